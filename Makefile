@@ -1,0 +1,50 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+DESIGN := designs/miller_opamp.json
+BENCHES := ac loop noise startup cmfb
+BENCH_DECKS := $(BENCHES:%=build/benches/%.sp)
+CONFIG := signoff/miller_opamp.toml
+
+.PHONY: size test venv netlist benches layout unit signoff clean
+.DELETE_ON_ERROR:
+
+# sizing is the main job; every later step reads the committed design file
+size: venv
+	$(PY) -m hibit.first_sizing
+	$(MAKE) signoff
+
+test: venv
+	@$(PY) -m hibit.steps unit "$(MAKE) unit" layout "$(MAKE) netlist benches layout" signoff "$(MAKE) signoff"
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+netlist: build/netlist/miller_opamp.spice
+
+build/netlist/miller_opamp.spice: $(DESIGN) templates/miller_opamp.spice.j2 | venv
+	$(PY) -m hibit.cli netlist
+
+benches: $(BENCH_DECKS)
+
+build/benches/%.sp: templates/benches/%.sp.j2 $(DESIGN) | venv
+	$(PY) -m hibit.cli benches $*
+
+layout: build/gds/miller_opamp.gds
+
+build/gds/miller_opamp.gds: build/netlist/miller_opamp.spice $(DESIGN) $(wildcard src/hibit/layout/*.py)
+	$(PY) -m hibit.cli layout
+
+unit: netlist benches
+	$(PY) -m pytest -q tests
+
+signoff: netlist benches layout
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

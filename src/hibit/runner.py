@@ -1,0 +1,78 @@
+"""Batch ngspice: one run folder for each run, one thread for each ngspice."""
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import conditions as conditions_module
+
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                    r"no such command|Unable to open|^Too (few|many) parameters|failed!$|Undefined parameter", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def values(text):
+    """{name: float} of the lines 'name = number'. A value that is not a number is NaN."""
+    found = {}
+    for name, word in VALUE.findall(text):
+        try:
+            found[name.lower()] = float(word.rstrip(","))
+        except ValueError:
+            found[name.lower()] = math.nan
+    return found
+
+
+def run(deck, folder, netlist, condition, seed=1, limit_steps=None):
+    """Run a bench deck body (title line first) with the op-amp's netlist at one condition; return its values.
+
+    Any ngspice error, a failed measure or a missing output fails loudly."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    title, _, body = Path(deck).read_text().partition("\n") if Path(deck).exists() else (None, None, None)
+    if title is None:
+        raise RunError(f"{deck}: no deck")
+    # the condition's parameters come last, since the last .param wins over the deck's defaults
+    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    text = "\n".join([title, conditions_module.header(condition, seed), f'.include "{Path(netlist).resolve()}"', body,
+                      f".param vdd={condition.vdd:g}", ".end", ""])
+    (folder / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)})
+    output = done.stdout + done.stderr
+    (folder / "run.out").write_text(output)
+    if done.returncode != 0 or ERRORS.search(output):
+        line = ERRORS.search(output)
+        raise RunError(f"ngspice failed at {condition.name}: {line[0].strip() if line else f'exit {done.returncode}'}; see {folder}/run.out")
+    return values(output)
+
+
+def run_all(deck, folder, netlist, chosen, workers=2):
+    """{condition: values} over the chosen conditions, one folder each, in parallel processes."""
+    folder = Path(folder)
+    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
+        futures = {condition: pool.submit(run, deck, folder / condition.name, netlist, condition) for condition in chosen}
+        return {condition: future.result() for condition, future in futures.items()}
+
+
+def worst(results, name, sense):
+    """(value, condition) of the worst figure; a missing or NaN figure anywhere is an error, never dropped."""
+    if sense not in ("min", "max"):
+        raise ValueError("sense is min or max")
+    pairs = []
+    for condition, found in results.items():
+        value = found.get(name)
+        if value is None or not math.isfinite(value):
+            raise RunError(f"{name} has no value at {condition.name}")
+        pairs.append((value, condition))
+    if not pairs:
+        raise RunError(f"no run gave {name}")
+    return (min if sense == "min" else max)(pairs, key=lambda pair: pair[0])

@@ -1,0 +1,112 @@
+* miller_opamp loop gain in unity feedback by Tian probes in both feedback branches, 2 pF per side
+.param vdd=3.3 vcm={{ design.vcm }} vicm={{ design.vicm }}
+.param probe_v=1 probe_i=0 probe_sign=-1 cm_i=0 cm_clamp=0
+
+* supplies and clocks, ph1 held high
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vcm}
+vph1 ph1 0 {vdd}
+vph2 ph2 0 0
+
+xdut {{ ports | join(' ') }} miller_opamp
+cl1 outp 0 2p
+cl2 outn 0 2p
+
+* feedback branches outp to inn and outn to inp, each through a probe (its + side towards the input,
+* where its current source injects) and a 1 F
+* capacitor that holds vcm - vicm, an ac short with a dc source in series
+vprobep fp outp dc 0 ac {probe_v}
+iprobep 0 fp dc 0 ac {probe_i}
+cfbp fp inn 1
+vproben fn outn dc 0 ac {probe_sign*probe_v}
+iproben 0 fn dc 0 ac {probe_sign*probe_i}
+cfbn fn inp 1
+
+* dc path of the feedback, differential only, open above 1 Hz; the inputs sit at vicm
+efbp dcp 0 value={vicm + (v(outp)-v(outn))/2}
+lfbp dcp inn 1e9
+efbn dcn 0 value={vicm - (v(outp)-v(outn))/2}
+lfbn dcn inp 1e9
+
+* common-mode loop by Blackman's impedance ratio at cmfb: T = Z(loop held) / Z(loop working) - 1,
+* where the loop is held by a clamp on the output common mode that acts above 1 Hz only
+icm 0 cmfb dc 0 ac {cm_i}
+ecmsense cmsense 0 value={(v(outp)+v(outn))/2 - v(vcm)}
+ccmsense cmsense cmac 1
+rcmsense cmac 0 1
+gclampp outp 0 value={cm_clamp*1e3*v(cmac)}
+gclampn outn 0 value={cm_clamp*1e3*v(cmac)}
+
+* cmfb servo: output common mode to vcm at dc, open above 1 Hz
+eservo servo 0 value={1.5 + 1.2*tanh(200*((v(outp)+v(outn))/2 - v(vcm)))}
+lservo servo cmfb 1e9
+
+* initial guess for the operating point; without it Newton starts from zero and needs gmin stepping,
+* where the resistor model's voltage coefficient can overflow
+.nodeset v(outp)={vcm} v(outn)={vcm} v(inp)={vicm} v(inn)={vicm} v(cmfb)=1.2
+.nodeset v(xdut.vbn)=1.2 v(xdut.vbp)={vdd-1.3} v(xdut.tail)={vicm+1.2} v(xdut.x1)=1 v(xdut.x2)=1 v(xdut.vctl)=1.3
+
+.control
+* differential loop: probes driven in antiphase
+alterparam probe_sign=-1
+alterparam probe_v=1
+alterparam probe_i=0
+reset
+ac dec 40 100k 10g
+let a = (i(vprobep) - i(vproben))/2
+let b = (v(fp) - v(fn))/2
+alterparam probe_v=0
+alterparam probe_i=1
+reset
+ac dec 40 100k 10g
+let c = (ac2.i(vprobep) - ac2.i(vproben))/2
+let d = (ac2.v(fp) - ac2.v(fn))/2
+let loop = -1/(1 - 1/(2*(ac1.a*d - ac1.b*c) + ac1.b + c))
+let loop_mag = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac ugf_hz when loop_mag=0
+meas ac phase_at_ugf find loop_phase when loop_mag=0
+let ugf_mhz = ugf_hz/1e6
+let pm_deg = 180 + phase_at_ugf
+print ugf_mhz pm_deg
+
+* input common-mode return ratio: probes driven in phase, at 1 MHz
+alterparam probe_sign=1
+alterparam probe_v=1
+alterparam probe_i=0
+reset
+ac lin 1 1meg 1meg
+let a = (i(vprobep) + i(vproben))/2
+let b = (v(fp) + v(fn))/2
+alterparam probe_v=0
+alterparam probe_i=1
+reset
+ac lin 1 1meg 1meg
+let c = (ac4.i(vprobep) + ac4.i(vproben))/2
+let d = (ac4.v(fp) + ac4.v(fn))/2
+let cm_input_loop = -1/(1 - 1/(2*(ac3.a*d - ac3.b*c) + ac3.b + c))
+let cm_input_loop_db = db(cm_input_loop[0])
+print cm_input_loop_db
+
+* common-mode feedback loop
+alterparam probe_v=0
+alterparam probe_i=0
+alterparam cm_i=1
+alterparam cm_clamp=0
+reset
+ac dec 40 100k 10g
+let z_working = v(cmfb)
+alterparam cm_clamp=1
+reset
+ac dec 40 100k 10g
+let cm_loop = ac6.v(cmfb)/ac5.z_working - 1
+let cm_loop_mag = db(cm_loop)
+let cm_loop_phase = 180/pi*cph(cm_loop)
+meas ac cm_ugf_hz when cm_loop_mag=0
+meas ac cm_phase_at_ugf find cm_loop_phase when cm_loop_mag=0
+let cm_ugf_mhz = cm_ugf_hz/1e6
+let cm_pm_deg = 180 + cm_phase_at_ugf
+print cm_ugf_mhz cm_pm_deg
+.endc
+.end
