@@ -15,7 +15,9 @@ size: venv
 	$(MAKE) signoff
 
 test: venv
-	@$(PY) -m hibit.steps unit "$(MAKE) unit" layout "$(MAKE) netlist benches layout" signoff "$(MAKE) signoff"
+	@t=$$(date +%s); $(MAKE) --no-print-directory unit || exit $$?; echo "step unit: $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(MAKE) --no-print-directory netlist benches layout || exit $$?; echo "step build: $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(MAKE) --no-print-directory signoff || exit $$?; echo "step signoff: $$(( $$(date +%s) - t )) s"
 
 venv: $(VENV)/.installed
 

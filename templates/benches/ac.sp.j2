@@ -29,10 +29,8 @@ cdn dn inn 1
 eservo servo 0 value={1.5 + 1.2*tanh(200*((v(outp)+v(outn))/2 - v(vcm)))}
 lservo servo cmfb 1e9
 
-* initial guess for the operating point; without it Newton starts from zero and needs gmin stepping,
-* where the resistor model's voltage coefficient can overflow
+* initial guess for the operating point at the ports
 .nodeset v(outp)={vcm} v(outn)={vcm} v(inp)={vicm} v(inn)={vicm} v(cmfb)=1.2
-.nodeset v(xdut.vbn)=1.2 v(xdut.vbp)={vdd-1.3} v(xdut.tail)={vicm+1.2} v(xdut.x1)=1 v(xdut.x2)=1 v(xdut.vctl)=1.3
 
 .control
 op

@@ -42,10 +42,8 @@ gclampn outn 0 value={cm_clamp*1e3*v(cmac)}
 eservo servo 0 value={1.5 + 1.2*tanh(200*((v(outp)+v(outn))/2 - v(vcm)))}
 lservo servo cmfb 1e9
 
-* initial guess for the operating point; without it Newton starts from zero and needs gmin stepping,
-* where the resistor model's voltage coefficient can overflow
+* initial guess for the operating point at the ports
 .nodeset v(outp)={vcm} v(outn)={vcm} v(inp)={vicm} v(inn)={vicm} v(cmfb)=1.2
-.nodeset v(xdut.vbn)=1.2 v(xdut.vbp)={vdd-1.3} v(xdut.tail)={vicm+1.2} v(xdut.x1)=1 v(xdut.x2)=1 v(xdut.vctl)=1.3
 
 .control
 * differential loop: probes driven in antiphase
@@ -86,7 +84,7 @@ ac lin 1 1meg 1meg
 let c = (ac4.i(vprobep) + ac4.i(vproben))/2
 let d = (ac4.v(fp) + ac4.v(fn))/2
 let cm_input_loop = -1/(1 - 1/(2*(ac3.a*d - ac3.b*c) + ac3.b + c))
-let cm_input_loop_db = db(cm_input_loop[0])
+let cm_input_loop_db = db(cm_input_loop)
 print cm_input_loop_db
 
 * common-mode feedback loop

@@ -1,0 +1,154 @@
+Design review findings
+======================
+
+This table holds the findings of the design review of the plan, the cases of its second review, and the findings
+made while the first op-amp was built. Each row gives the failing case, its severity, the fix, and the test or run
+that covers it. A row marked "not built yet" has its part on ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - A fresh clone rebuilt ``build/tables/`` and, by file date, took the design file for stale, so ``make test``
+       started a sizing run of about 21 hours on 2 cores. Judged at 3.3 V and 27 C only, a design drawing 1.9 mA
+       would draw 2.26 mA to 2.47 mA at 85 C.
+     - Sizing is its own target (``make size``). The committed design file is a source of every later step. The
+       sizing reads the 28 conditions from the locked limits file.
+     - ``tests/test_flow.py`` runs ``make -n test`` in a fresh clone and finds no sizing step. The supply current
+       is judged at 28 conditions by sign-off (``doc/corner_report.md``). The optimiser's run count is not built
+       yet.
+   * - 2
+     - serious
+     - One Tian probe in a fully differential loop gives (T/2)/(1 + T/2), which never crosses 0 dB.
+     - A probe in each feedback branch, driven in antiphase for the differential loop.
+     - ``tests/test_loop_bench.py``: the loop bench on a behavioural fully differential two-pole model reads
+       60.0 +/- 0.5 deg at 129.9 MHz, and a 45 deg model reads 45 deg.
+   * - 3
+     - serious
+     - Swapping ports on the ``.subckt`` line leaves every net name as it was, so netgen still matches.
+     - The ``.subckt`` line is the one port table. The layout generator wires each pin slot to the net that the
+       design file names and writes the label of the ``.subckt`` line there.
+     - The fault ``ports_swapped`` of ``signoff/miller_opamp.toml`` must fail lvs; the clean copy passes.
+       ``tests/test_layout.py`` checks that a swapped line moves the labels.
+   * - 4
+     - serious
+     - With the DC loop closed from output to input, the inputs sat at vcm = 1.5 V, where the tail is in triode
+       at 3.0 V, ss, -40 C.
+     - Every bench biases the inputs at the design's vicm. The ac bench prints the least VDS - VDSAT over the
+       signal path, and sign-off holds it to 50 mV at every condition (row ``saturation_margin``).
+     - ``tests/test_saturation.py`` (limit cases, garbled input, hand check of the tail, the margin printed at
+       ss, 3.0 V, -40 C) and the sign-off rows ``saturation_margin`` and ``saturation_margin_icm``.
+   * - 5
+     - serious
+     - Halving the input pair width raises the noise by at most the square root of 2, and halving the tail
+       current of a strongly inverted pair leaves gm1 at 0.62 to 0.71 of its value, so both faults may not trip.
+     - The faults run in sign-off; one that the design cannot trip is listed as a miss with its numbers.
+     - Faults ``pair_width_halved`` and ``tail_halved``. The equations that predict the faulted figures are not
+       built yet.
+   * - 6
+     - serious
+     - The estimated CI load was 64 minutes on 2 cores.
+     - The transient benches start from a known state, and CI prints the time of each step.
+     - ``doc/ci_times.md``, from ``.ci/run`` on this machine.
+   * - 7
+     - moderate
+     - A failed run could end a long sizing, or vanish from the worst when NaN comes first or last.
+     - ``hibit.runner.worst`` raises on a missing or NaN figure in either order.
+     - ``tests/test_runner.py``. The optimiser is not built yet.
+   * - 8
+     - moderate
+     - 0.35/t_r in unity feedback is 1.39 to 1.69 times the AC crossover, so a wide window passes a GBW read
+       twice too high.
+     - The step bandwidth is compared with A/(1 + A) from the ac bench within 15 %.
+     - Not built yet (the step bench and the cross-checks are on ``signoff/pending``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - NMOS-only CMFB switches cannot pass the high output at 3.0 V, ss, -40 C, so the common mode would sit
+       near 1.9 V with the outputs 1 V apart.
+     - The switches that see the outputs and vcm are thick-oxide transmission gates, with ph1b and ph2b made by
+       inverters inside the block. The switches on the bias side pass about 1.2 V and stay NMOS.
+     - Sign-off row ``cm_error_held`` (cmfb bench, 1 V differential held, 28 conditions).
+   * - 2
+     - serious
+     - The common-mode loop settles at vcm plus the difference between the cmfb voltage that the inverting stage
+       needs and the refresh bias, which loop gain does not remove, and no limit covered it.
+     - The inverting stage is a replica: m13 copies the reference diode mb1 at the same current density, and the
+       refresh caps are charged to vbn, so the needed cmfb voltage equals the refresh bias by construction. The
+       project's rows hold the error, the settling from a rail and the common-mode margin at 28 conditions.
+     - Sign-off rows ``cm_error``, ``cm_settling`` and ``cm_phase_margin``.
+   * - 3
+     - serious
+     - No bench powers up the bias, so a start-up branch too weak at ss, -40 C would pass.
+     - The startup bench ramps vdd from 0 V with every node discharged and the clocks running.
+     - Sign-off rows ``startup_current`` and ``startup_cm_error`` at 28 conditions, and
+       ``tests/test_startup_cmfb.py`` with a planted dead start-up.
+   * - 4
+     - serious
+     - A noise bench that drives +Vin and -Vin but refers to Vin reads half the true noise, and a transient
+       noise bench sized from that result agrees with it.
+     - The noise bench's source is the differential input voltage itself. The trnoise sources of noise_tran will
+       be sized by hand formula from device gm and flicker parameters.
+     - ``templates/benches/noise.sp.j2``. The noise_tran bench is not built yet.
+   * - 5
+     - serious
+     - The input range 0.6 V to 1.2 V was tested at 0.9 V only.
+     - The ac, loop and noise rows and the saturation margin are also judged at vicm of 0.6 V and 1.2 V.
+     - Sign-off rows ``*_icm`` at 28 conditions each.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - serious
+     - With the feedback branches of the open-loop benches carrying vcm - vicm, a second DC solution exists in
+       which the outputs sit at vdd, the inputs 0.6 V below, the pair off and the loads off. Newton found it at
+       several corners.
+     - The ac and noise benches close the DC loop differentially only, through an ideal source and a large
+       inductor, so the inputs sit at vicm exactly. The loop bench keeps real feedback branches, each with a
+       1 F capacitor that holds vcm - vicm, and takes its DC path the same way.
+     - Every ac, loop and noise run of sign-off.
+   * - B2
+     - serious
+     - In-phase Tian probes in the feedback branches do not break the switched-capacitor loop, which closes
+       inside the block through cmfb, so they read the input common-mode path only (about -40 dB).
+     - The common-mode margin comes from Blackman's impedance ratio at cmfb: T = Z(loop held) / Z(loop working)
+       - 1, with the loop held by a clamp on the output common mode above 1 Hz.
+     - Sign-off row ``cm_phase_margin``.
+   * - B3
+     - moderate
+     - A short res_xhigh_po (w = 0.69 um, l = 0.65 um) reaches a negative resistance in the kit's voltage
+       coefficient at a few volts, which gave false operating points at ff, 85 C.
+     - The nulling resistors are 2.85 um wide and 2.3 um long.
+     - Every ac, loop and noise run of sign-off.
