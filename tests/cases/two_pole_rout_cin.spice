@@ -1,0 +1,19 @@
+* behavioural fully differential two-pole amplifier with the op-amp's ports, 200 ohm in series with each output
+* and 1 pF from each input to ground
+* in unity feedback each input capacitor loads the other side's output, which moves the output pole to 265 MHz
+* the loop bench sees that load only through its probe currents
+.subckt miller_opamp vdd vss inp inn outp outn vcm ph1 ph2 cmfb
+egain n1 0 inp inn 1e4
+cinp inp 0 1p
+cinn inn 0 1p
+rpole1 n1 n2 1k
+cpole1 n2 0 {1/(6.283185307179586*15e3*1e3)}
+ebuffer n3 0 n2 0 1
+rpole2 n3 n4 1k
+cpole2 n4 0 {1/(6.283185307179586*225e6*1e3)}
+eoutp sourcep vcm n4 0 0.5
+eoutn sourcen vcm n4 0 -0.5
+routp sourcep outp 200
+routn sourcen outn 200
+rcmfb cmfb 0 1g
+.ends miller_opamp
