@@ -37,9 +37,9 @@ benches: $(BENCH_DECKS)
 build/benches/%.sp: templates/benches/%.sp.j2 $(DESIGN) | venv
 	$(PY) -m hibit.cli benches $*
 
-layout: build/gds/miller_opamp.gds
+layout: build/gds/miller_opamp.gds build/lef/miller_opamp.lef
 
-build/gds/miller_opamp.gds: build/netlist/miller_opamp.spice $(DESIGN) $(wildcard src/hibit/layout/*.py)
+build/gds/miller_opamp.gds build/lef/miller_opamp.lef &: build/netlist/miller_opamp.spice $(DESIGN) $(wildcard src/hibit/layout/*.py) | venv
 	$(PY) -m hibit.cli layout
 
 unit: netlist benches

@@ -9,7 +9,7 @@ from . import ROOT
 PATH = ROOT / "designs" / "miller_opamp.json"
 KINDS = {"nfet", "pfet", "res_xhigh_po", "cap_mim_m3_1"}
 # the kit's thick-oxide limits, in um
-LEAST = {"nfet": (0.42, 0.5), "pfet": (0.42, 0.5), "res_xhigh_po": (0.35, 0.5), "cap_mim_m3_1": (2.0, 2.0)}
+LEAST = {"nfet": (0.42, 0.5), "pfet": (0.42, 0.5), "res_xhigh_po": (0.35, 0.51), "cap_mim_m3_1": (2.0, 2.0)}
 
 
 class DesignError(ValueError):

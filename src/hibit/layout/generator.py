@@ -1,0 +1,593 @@
+"""Writes the Magic 8.3 Tcl script that draws the op-amp's layout.
+
+Every size comes from the design file and every connection from the rendered netlist; the floorplan (which
+device sits in which row) is this module's. The kit's generators draw the devices; the script then paints
+guard rings (the kit's guard_ring proc, which also paints a PMOS group's n-well), wires and vias, flattens
+the block into the cell miller_opamp (so that implants and the thick-oxide marker are derived over the
+whole block at once) and writes the GDS, the LEF and the .mag.
+
+Wiring scheme: devices stand in groups side by side in rows; each group of transistors or resistors has
+its own guard ring, tied to the one net that all its bodies share. Above each row runs a channel of
+horizontal metal2 tracks, one for each net that the row's terminals carry. Every terminal leaves upward on a
+metal3 stub (metal4 then metal3 from a MIM top plate) to its net's track; terminals of a row only ever enter
+the channel above it, so stubs never meet. A net that appears in more than one channel, and every port, also
+has a vertical metal3 trunk at the left of the rows, which its tracks reach. Port slot i is the left end of a
+track of the net design["ports"][i], run out to the left edge, and it is labelled with the i-th name of the
+.subckt line: a swapped .subckt line puts a name on another port's metal, which LVS then refuses.
+"""
+
+import re
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import ROOT, design as design_file, netlist as netlist_file
+from . import geometry as geo
+from .geometry import Pin, Rect
+
+CELL = "miller_opamp"
+NETLIST = ROOT / "build" / "netlist" / "miller_opamp.spice"
+TCL = ROOT / "build" / "layout" / "miller_opamp.tcl"
+
+# Rows from the bottom up. A row holds groups side by side; a group is (name, kind, entries), with an entry a
+# device, or (device, unit) for a device split into units that stand in different places. kind: cap (no ring),
+# res (p+ ring), nmos (thick-oxide p+ ring), pmos (n-well with a thick-oxide n+ ring). The entries "pair" build
+# the input pair's rows from m1, m2 and the dummies.
+FLOORPLAN = [
+    [("caps_big", "cap", ["cc1", "cc2"]), ("resistors", "res", ["rz1", "rb", "rz2"])],
+    [("caps_small", "cap", ["cs1", "cr1", "cr2", "cs2"]), ("nmos_bias", "nmos", ["m12", "m13", "mb1", "mb2", "ms2", "ms3"])],
+    [("nmos_stage", "nmos", ["m3", "m6", "m7", "m4"]),
+     ("nmos_switches", "nmos", ["sv1n", "sb1", "so1n", "sc1", "mi1n", "mi2n", "sc2", "so2n", "sb2", "sv2n"])],
+    [("pmos_out_a", "pmos", [("m8", 0), ("m9", 0)])],
+    [("pmos_out_b", "pmos", [("m9", 1), ("m8", 1)])],
+    [("pair_a", "pmos", "pair")],
+    [("pair_b", "pmos", "pair")],
+    [("pmos_bias", "pmos", ["mb3", "mb4", "m15", "ms1"])],
+    [("pmos_switches", "pmos", ["sv1p", "so1p", "mi1p", "m5", "mi2p", "so2p", "sv2p"])],
+]
+SPLIT = {"m8": 2, "m9": 2}  # units of a device split over rows, when its fingers divide evenly
+PAIR = ("m1", "m2")
+PAIR_UNITS = 4  # units of each input device: ABBA in pair_a, BAAB in pair_b
+DUMMY = re.compile(r"md\d+$")
+# nets of the two halves of the differential circuit, whose wiring is kept alike
+TWINS = dict(pair for a, b in [("inp", "inn"), ("x1", "x2"), ("outp", "outn"), ("z1", "z2"), ("b1", "b2"), ("t1", "t2")]
+             for pair in ((a, b), (b, a)))
+
+# Drawing rules of the generator itself, in nm (the kit's rules with some room)
+TRACK = 400  # metal2 track and metal3 stub width
+PITCH = 700  # between tracks
+GAP = {"cap": 1500, "res": 1000, "nmos": 600, "pmos": 600}  # between footprints in a row
+CLEAR = {"res": 800, "nmos": 600, "pmos": 600}  # footprint to the ring's inner diffusion edge
+RING = {  # ring diffusion width and the kit guard_ring parameters
+    "nmos": (290, "plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub guard_sub_surround 0"),
+    "res": (170, "plus_diff_type psd plus_contact_type psc sub_type psub guard_sub_surround 0"),
+    "pmos": (290, "plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33"),
+}
+OUTSIDE = {"nmos": 300, "res": 300, "pmos": 330, "cap": 0}  # beyond the ring's diffusion: implant or n-well
+CHANNEL_MIN = 2500  # least distance between two rows' outer edges
+GROUP_GAP = 2500  # between the outer edges of two groups in a row
+SUPPLY_TRUNK = 1000  # width of the trunks of the nets that rings tie; others are TRACK wide
+TRUNK_SPACE = 400
+SLOT_LENGTH = 1000  # the labelled part of a slot's metal2
+
+
+class LayoutError(design_file.DesignError):
+    pass
+
+
+@dataclass
+class Unit:
+    name: str  # instance name
+    device: str
+    cell: geo.Cell
+    x: int = 0  # origin of the cell in the block
+    y: int = 0
+
+    def pins(self):
+        return [Pin(p.net, p.x + self.x, p.y + self.y, p.layer, p.role, None if p.via_y is None else p.via_y + self.y)
+                for p in self.cell.pins]
+
+    def footprint(self):
+        return self.cell.footprint.moved(self.x, self.y)
+
+
+@dataclass
+class Group:
+    name: str
+    kind: str
+    units: list
+    ring_net: str = ""
+    content: Rect = None  # the units' footprints
+    ring: Rect = None  # centre lines of the ring's contacts
+    outer: Rect = None  # everything the group draws, implants and well included
+
+    def shift(self, dx, dy):
+        for u in self.units:
+            u.x += dx
+            u.y += dy
+        self.content = self.content.moved(dx, dy)
+        self.ring = self.ring and self.ring.moved(dx, dy)
+        self.outer = self.outer.moved(dx, dy)
+
+    def pins(self):
+        pins = [p for u in self.units for p in u.pins()]
+        if self.ring:  # ties at the top corners of the ring
+            pins += [Pin(self.ring_net, self.ring.x0, self.ring.y1, "m1", "ring"),
+                     Pin(self.ring_net, self.ring.x1, self.ring.y1, "m1", "ring")]
+        return pins
+
+
+@dataclass
+class Row:
+    groups: list
+    outer: Rect = None
+    tracks: dict = field(default_factory=dict)  # net: y of its track in the channel above
+    channel: tuple = (0, 0)  # y span of the channel's tracks
+
+    @property
+    def units(self):
+        return [u for g in self.groups for u in g.units]
+
+    def shift(self, dx, dy):
+        for g in self.groups:
+            g.shift(dx, dy)
+        self.outer = self.outer.moved(dx, dy)
+
+    def pins(self):
+        return [p for g in self.groups for p in g.pins()]
+
+
+# Reading the inputs
+
+def devices_of(text, cell=CELL):
+    """{device name: (nodes, model, {parameter: value})} of the .subckt block of cell."""
+    found, inside = {}, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            found[words[0][1:]] = (plain[:-1], plain[-1], values)
+    if not found:
+        raise LayoutError(f"the netlist has no devices in .subckt {cell}")
+    return found
+
+
+def _size(device, name, key):
+    try:
+        return geo.nm(device[key], f"{name} {key}")
+    except geo.GeometryError as error:
+        raise LayoutError(str(error)) from None
+
+
+def finger_width(device, name):
+    """The width of one finger in nm, on the 10 nm grid that keeps the kit's halves on grid."""
+    total = device["w"] * 1000
+    each = round(total / device["nf"] / 10) * 10
+    if abs(each * device["nf"] - total) > 0.002 * total:
+        raise LayoutError(f"{name}: w {device['w']} um over nf {device['nf']} gives fingers of {total / device['nf']:.4g} nm, "
+                          "which the 10 nm grid can't draw within 0.2 %")
+    return each
+
+
+def make_cell(name, device, nodes, model, fingers=None):
+    kind = device["kind"]
+    try:
+        if kind in ("nfet", "pfet"):
+            if not model.endswith(f"{kind}_g5v0d10v5"):
+                raise LayoutError(f"{name}: the netlist's model {model} is not the design's {kind}")
+            d, g, s, _ = nodes
+            return geo.mos(kind, finger_width(device, name), _size(device, name, "l"), fingers or device["nf"], (d, g, s))
+        if kind == "res_xhigh_po":
+            return geo.resistor(_size(device, name, "w"), _size(device, name, "l"), tuple(nodes[:2]))
+        if kind == "cap_mim_m3_1":
+            return geo.mim(_size(device, name, "w"), _size(device, name, "l"), tuple(nodes[:2]))
+    except geo.GeometryError as error:
+        raise LayoutError(f"{name}: {error}") from None
+    raise LayoutError(f"{name}: no generator for kind {kind}")
+
+
+def build_units(design, devices):
+    """The units of every row, in the floorplan's order. Checks that every device of the netlist has a place."""
+    sizes = design["devices"]
+    missing = sorted(set(devices) - set(sizes))
+    if missing:
+        raise LayoutError(f"devices of the netlist missing from the design file: {', '.join(missing)}")
+
+    def unit(name, index=None, count=1):
+        nodes, model, _ = devices[name]
+        device = sizes[name]
+        if count > 1:
+            return Unit(f"{name}_u{index}", name, make_cell(name, device, nodes, model, device["nf"] // count))
+        return Unit(name, name, make_cell(name, device, nodes, model))
+
+    def units_of(name):
+        count = SPLIT.get(name, 1)
+        return count if sizes[name].get("nf", 1) % count == 0 else 1
+
+    rows, placed = [], set()
+    for groups in FLOORPLAN:
+        row = Row([])
+        for group_name, kind, entries in groups:
+            if entries == "pair":
+                units = pair_row(group_name, design, devices, unit)
+                placed.update(u.device for u in units)
+            else:
+                units = []
+                for entry in entries:
+                    name, index = entry if isinstance(entry, tuple) else (entry, None)
+                    if name not in devices:
+                        raise LayoutError(f"the floorplan places {name}, which the netlist lacks")
+                    placed.add(name)
+                    count = units_of(name) if index is not None else 1
+                    if count > 1:
+                        units.append(unit(name, index, count))
+                    elif not index:
+                        units.append(unit(name))
+            expected = {"cap": "cap_mim_m3_1", "res": "res_xhigh_po", "nmos": "nfet", "pmos": "pfet"}[kind]
+            for u in units:
+                if sizes[u.device]["kind"] != expected:
+                    raise LayoutError(f"{u.device} is a {sizes[u.device]['kind']}, but group {group_name} holds {expected}")
+            if units:
+                row.groups.append(Group(group_name, kind, units))
+        if row.groups:
+            rows.append(row)
+    unplaced = sorted(set(devices) - placed)
+    if unplaced:
+        raise LayoutError(f"the floorplan has no place for {', '.join(unplaced)}")
+    return rows
+
+
+def pair_row(row_name, design, devices, unit):
+    """ABBA (pair_a) or BAAB (pair_b), each unit a quarter of m1 or m2, with a dummy at each end."""
+    sizes = design["devices"]
+    a, b = PAIR
+    for name in PAIR:
+        if name not in devices:
+            raise LayoutError(f"the input pair needs {name} in the netlist")
+    if any(sizes[a][key] != sizes[b][key] for key in ("kind", "w", "l", "nf")):
+        raise LayoutError(f"the common-centroid pair needs {a} and {b} of one size")
+    if sizes[a]["nf"] % PAIR_UNITS:
+        raise LayoutError(f"the common-centroid pair needs nf of {a} and {b} a multiple of {PAIR_UNITS} "
+                          f"(ABBA and BAAB, {PAIR_UNITS // 2} units of each in each row); it is {sizes[a]['nf']}")
+    dummies = sorted((name for name in devices if DUMMY.match(name)), key=lambda name: int(name[2:]))
+    if len(dummies) != 4:
+        raise LayoutError(f"the pair's two rows take a dummy at each end, 4 in all (md1 to md4); the netlist has {len(dummies)}")
+    for name in dummies:
+        nodes = devices[name][0]
+        if len(set(nodes)) != 1 or sizes[name]["kind"] != sizes[a]["kind"]:
+            raise LayoutError(f"dummy {name} must be a {sizes[a]['kind']} with all four terminals on one net")
+    if row_name == "pair_a":
+        order, ends, first = (a, b, b, a), dummies[:2], 0
+    else:
+        order, ends, first = (b, a, a, b), dummies[2:], 2
+    seen = defaultdict(int)
+    middle = []
+    for name in order:
+        index = first + seen[name]
+        seen[name] += 1
+        middle.append(unit(name, index, PAIR_UNITS))
+    return [unit(ends[0]), *middle, unit(ends[1])]
+
+
+# Placement and wiring
+
+def ring_net(group, devices):
+    if group.kind == "cap":
+        return ""
+    position = 3 if group.kind in ("nmos", "pmos") else 2
+    bodies = {devices[u.device][0][position] for u in group.units}
+    if len(bodies) != 1:
+        raise LayoutError(f"group {group.name}: the devices' bodies are on {', '.join(sorted(bodies))}; one ring ties one net")
+    return bodies.pop()
+
+
+def place_units(group):
+    """Lays the units side by side from x = 0, bottoms aligned at y = 0; returns the content rectangle."""
+    x, content = 0, None
+    for u in group.units:
+        fp = u.cell.footprint
+        u.x, u.y = x - fp.x0, -fp.y0
+        x = u.x + fp.x1 + GAP[group.kind]
+        content = u.footprint() if content is None else content.union(u.footprint())
+    return content
+
+
+def ring_of(group):
+    """Centre lines of the ring around the content, on the 10 nm grid, and the group's outer extent."""
+    if group.kind == "cap":
+        return None, group.content
+    width = RING[group.kind][0]
+    reach = CLEAR[group.kind] + width // 2
+    c = group.content
+    ring = Rect(c.x0 - reach, c.y0 - reach, c.x1 + reach, c.y1 + reach)
+    # the kit's guard_ring halves gw and gh, which must stay on the 5 nm grid
+    if ring.width % 10:
+        ring.x1 += 5
+    if ring.height % 10:
+        ring.y1 += 5
+    out = OUTSIDE[group.kind] + width // 2
+    return ring, Rect(ring.x0 - out, ring.y0 - out, ring.x1 + out, ring.y1 + out)
+
+
+def layout_plan(design, netlist_text):
+    """Everything the script draws: rows, tracks, trunks and slots, in nm."""
+    ports = netlist_file.ports_of(netlist_text, CELL)
+    meant = list(design["ports"])
+    if len(ports) != len(meant) or sorted(ports) != sorted(meant):
+        raise LayoutError(f"the .subckt line's ports ({' '.join(ports)}) are not the design's ({' '.join(meant)})")
+    devices = devices_of(netlist_text)
+    nets = {node for nodes, _, _ in devices.values() for node in nodes}
+    for port in meant:
+        if port not in nets:
+            raise LayoutError(f"port {port} reaches no device")
+    rows = build_units(design, devices)
+    for row in rows:
+        x = 0
+        for group in row.groups:
+            group.ring_net = ring_net(group, devices)
+            group.content = place_units(group)
+            group.ring, group.outer = ring_of(group)
+            group.shift(x - group.outer.x0, -group.outer.y0)  # bottoms aligned
+            x = group.outer.x1 + GROUP_GAP
+            row.outer = group.outer if row.outer is None else row.outer.union(group.outer)
+
+    # Channels: one track per net of the row's pins
+    channel_nets = []
+    for row in rows:
+        order = []
+        for pin in sorted(row.pins(), key=lambda p: p.x):
+            if pin.net not in order:
+                order.append(pin.net)
+        channel_nets.append(order)
+    count = defaultdict(int)
+    for order in channel_nets:
+        for net in order:
+            count[net] += 1
+    # Trunks for the nets of more than one channel: the rings' nets leftmost, then the nets of fewest channels,
+    # so that the nets with the most tracks have the shortest
+    supplies = {group.ring_net for row in rows for group in row.groups if group.ring_net}
+    trunk_nets = sorted((net for net in count if count[net] > 1), key=lambda n: (n not in supplies, count[n], n))
+
+    # Trunk column at the left, rows to its right, centred on one axis
+    x = SLOT_LENGTH + 1000
+    trunks = {}
+    for net in trunk_nets:
+        width = SUPPLY_TRUNK if net in supplies else TRACK
+        trunks[net] = (x + width // 2, width)
+        x += width + TRUNK_SPACE
+    left = x + 1500
+    widest = max(row.outer.width for row in rows)
+    axis = left + widest // 2
+    y = 0
+    for row, order in zip(rows, channel_nets):
+        dx = axis - (row.outer.x0 + row.outer.x1) // 2
+        dx -= dx % 5
+        row.shift(dx, y - row.outer.y0)
+        first = row.outer.y1 + 600
+        row.tracks = {net: first + k * PITCH for k, net in enumerate(order)}
+        last = first + (len(order) - 1) * PITCH
+        row.channel = (first - TRACK // 2, last + TRACK // 2)
+        y = max(row.outer.y1 + CHANNEL_MIN, last + TRACK // 2 + 900)
+    top = y
+
+    # Port slot i: the left end of a track of design["ports"][i], taken out to the left edge, in the middle one
+    # of the channels that the net runs in
+    slots = []
+    for net in meant:
+        ys = [row.tracks[net] for row in rows if net in row.tracks]
+        slots.append(ys[(len(ys) - 1) // 2])
+    return {"rows": rows, "trunks": trunks, "slots": slots, "ports": ports, "meant": meant, "top": top,
+            "right": max(row.outer.x1 for row in rows) + 1000, "devices": devices}
+
+
+# Painting
+
+class Painter:
+    def __init__(self):
+        self.lines = []
+
+    def rect(self, layer, r):
+        for value in (r.x0, r.y0, r.x1, r.y1):
+            if value % geo.GRID:
+                raise LayoutError(f"{layer} at {r} is off the {geo.GRID} nm grid")
+        if r.x0 >= r.x1 or r.y0 >= r.y1:
+            raise LayoutError(f"empty {layer} rectangle {r}")
+        self.lines.append(f"hb_paint {layer} {_um(r.x0)} {_um(r.y0)} {_um(r.x1)} {_um(r.y1)}")
+
+    def box(self, layer, x, y, half_w, half_h):
+        self.rect(layer, Rect(x - half_w, y - half_h, x + half_w, y + half_h))
+
+    def via1(self, x, y):
+        self.box("m1", x, y, 180, 130)
+        self.box("m2", x, y, 200, 200)
+        self.box("via1", x, y, 130, 130)
+
+    def via2(self, x, y):
+        self.box("m2", x, y, 200, 200)
+        self.box("via2", x, y, 140, 140)
+
+    def via3(self, x, y):
+        self.box("m4", x, y, 200, 200)
+        self.box("via3", x, y, 160, 160)
+
+
+def _um(value):
+    return f"{value / 1000:.3f}"
+
+
+def stub(paint, pin, y_track):
+    """From a terminal up to its track: the via stack at the terminal, a metal3 stub, a via2 on the track."""
+    x, top = pin.x, y_track + TRACK // 2
+    if pin.layer == "m1":
+        paint.via1(pin.x, pin.y)
+        paint.via2(pin.x, pin.y)
+        bottom = pin.y - 200
+    elif pin.layer == "m3":
+        bottom = pin.y
+    elif pin.layer == "m4":
+        y_via = pin.via_y
+        paint.rect("m4", Rect(x - 200, pin.y, x + 200, y_via + 200))
+        paint.via3(x, y_via)
+        bottom = y_via - 250
+    else:
+        raise LayoutError(f"no stub from {pin.layer}")
+    if y_track < bottom + 200:
+        raise LayoutError(f"the track at {y_track} lies below the terminal at ({x}, {pin.y})")
+    paint.rect("m3", Rect(x - 200, bottom, x + 200, max(top, bottom + 700)))
+    paint.via2(x, y_track)
+
+
+def tcl_script(design, netlist_text, sources=("designs/miller_opamp.json", "build/netlist/miller_opamp.spice")):
+    plan = layout_plan(design, netlist_text)
+    rows, trunks, slots = plan["rows"], plan["trunks"], plan["slots"]
+    out = [
+        f"# Layout of {CELL}, written by hibit.layout.generator from {sources[0]} and {sources[1]}; do not edit.",
+        "# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc build/layout/miller_opamp.tcl",
+        "set hb_here [file dirname [file normalize [info script]]]",
+        "set hb_build [file dirname $hb_here]",
+        "",
+        "proc hb_paint {layer x0 y0 x1 y1} {",
+        "    box values ${x0}um ${y0}um ${x1}um ${y1}um",
+        "    paint $layer",
+        "}",
+        "",
+        "proc hb_place {cell inst x y expect} {",
+        "    box values 0 0 0 0",
+        "    getcell $cell child 0 0 parent ${x}um ${y}um",
+        "    identify $inst",
+        "    set scale [cif scale out]",
+        "    set got {}",
+        "    foreach value [box values] { lappend got [expr {round($value * $scale * 1000)}] }",
+        "    if {$got ne $expect} {",
+        "        error \"$inst: the kit drew $cell at $got nm, where the generator expects $expect nm\"",
+        "    }",
+        "}",
+        "",
+        "proc hb_ring {cx cy gw gh params} {",
+        "    box values ${cx}um ${cy}um ${cx}um ${cy}um",
+        "    sky130::guard_ring $gw $gh [dict merge $sky130::ruleset {contact_size 0.17 diff_surround 0.06} $params]",
+        "}",
+        "",
+        "proc hb_main {} {",
+        "    global hb_build",
+        "    drc off",
+        "    snap internal",
+    ]
+    body = []
+    # The kit's cells, one for each distinct set of parameters
+    cells = {}
+    for row in rows:
+        for u in row.units:
+            key = u.cell.key()
+            if key not in cells:
+                cells[key] = f"c{len(cells)}"
+                args = " ".join(f"{k} {_param(k, v)}" for k, v in u.cell.params.items())
+                body.append(f"set cell({cells[key]}) [magic::gencell_makecell {u.cell.proc} {args}]")
+    body.append(f"load {CELL}_build")
+    body.append("snap internal")
+    for row in rows:
+        for group in row.groups:
+            body.append(f"# {group.name}")
+            for u in group.units:
+                b = u.cell.bbox.moved(u.x, u.y)
+                body.append(f"hb_place $cell({cells[u.cell.key()]}) x{u.name} {_um(u.x)} {_um(u.y)} {{{b.x0} {b.y0} {b.x1} {b.y1}}}")
+    # Guard rings, the kit's, around each group; a PMOS group's ring paints its n-well too
+    for row in rows:
+        for group in row.groups:
+            if group.ring:
+                r = group.ring
+                cx, cy = (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2
+                params = RING[group.kind][1] + " full_metal 1 viagb 100 viagt 100"  # metal1 on the sides would crowd the corners
+                body.append(f"hb_ring {_um(cx)} {_um(cy)} {_um(r.width)} {_um(r.height)} {{{params}}}")
+    paint = Painter()
+    slot_of = dict(zip(plan["meant"], slots))
+    # Devices' own paint, and the stubs to the tracks
+    for row in rows:
+        for u in row.units:
+            for layer, r in u.cell.paint:
+                paint.rect(layer, r.moved(u.x, u.y))
+        pins = row.pins()
+        for pin in pins:
+            stub(paint, pin, row.tracks[pin.net])
+        # Tracks: from the left-most stub (or the trunk) to the right-most stub
+        xs = defaultdict(list)
+        for pin in pins:
+            xs[pin.net].append(pin.x)
+        for net, y in row.tracks.items():
+            x0, x1 = min(xs[net]) - 300, max(xs[net]) + 300
+            twin = TWINS.get(net)
+            if twin in row.tracks:  # the two halves of the differential circuit get tracks of one length
+                x0, x1 = min(x0, min(xs[twin]) - 300), max(x1, max(xs[twin]) + 300)
+            if net in trunks:
+                x0 = trunks[net][0] - 300
+                paint.via2(trunks[net][0], y)
+            if net in slot_of and slot_of[net] == y:
+                x0 = 0  # a port's slot: the track runs out to the left edge
+            paint.rect("m2", Rect(x0, y - TRACK // 2, x1, y + TRACK // 2))
+    # Trunks: from the lowest to the highest track of their net
+    for net, (x, width) in trunks.items():
+        ys = [row.tracks[net] for row in rows if net in row.tracks]
+        paint.rect("m3", Rect(x - width // 2, min(ys) - 300, x + width // 2, max(ys) + 300))
+    body += paint.lines
+    # Slot i, wired above to the net design["ports"][i], is labelled with the i-th name of the .subckt line
+    body.append(f"flatten {CELL}")
+    body.append(f"load {CELL}")
+    body.append("snap internal")
+    for index, (name, y) in enumerate(zip(plan["ports"], slots)):
+        use = {"vdd": "power", "vss": "ground"}.get(name)
+        body.append(f"box values 0um {_um(y - TRACK // 2)}um {_um(SLOT_LENGTH)}um {_um(y + TRACK // 2)}um")
+        body.append(f"label {name} c metal2")
+        body.append(f"port make {index + 1}")
+        body.append("port class inout")
+        if use:
+            body.append(f"port use {use}")
+    body += [
+        "select top cell",
+        f"file mkdir $hb_build/gds $hb_build/lef $hb_build/layout",
+        f"gds write $hb_build/gds/{CELL}.gds",
+        f"lef write $hb_build/lef/{CELL}.lef",
+        f"save $hb_build/layout/{CELL}.mag",
+    ]
+    out += ["    " + line for line in body]
+    out += [
+        "}",
+        "",
+        "if {[catch hb_main message]} {",
+        "    puts stderr \"hibit layout: $message\"",
+        "    exit 1",
+        "}",
+        "exit 0",
+        "",
+    ]
+    return "\n".join(out), plan
+
+
+def _param(key, value):
+    return f"{value / 1000:g}" if key in ("w", "l") else str(value)
+
+
+def generate(design_path=design_file.PATH, netlist_path=NETLIST, out=TCL):
+    """Writes the Tcl script; returns its path and the plan."""
+    design = design_file.load(design_path)
+    netlist_path = Path(netlist_path)
+    if not netlist_path.exists():
+        raise LayoutError(f"{netlist_path}: no rendered netlist; run `hibit netlist` first")
+    text, plan = tcl_script(design, netlist_path.read_text(), (_shown(design_path), _shown(netlist_path)))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out, plan
+
+
+def _shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)

@@ -1,0 +1,109 @@
+"""What the layout generator guarantees by itself, without Magic."""
+
+import copy
+import json
+import re
+
+import pytest
+
+from hibit import design as design_file, netlist
+from hibit.layout import LayoutError, generate, tcl_script
+from hibit.layout.generator import devices_of
+
+
+@pytest.fixture(scope="module")
+def design():
+    return design_file.load()
+
+
+@pytest.fixture(scope="module")
+def text(design):
+    return netlist.render_netlist(design)
+
+
+@pytest.fixture(scope="module")
+def drawn(design, text):
+    return tcl_script(design, text)
+
+
+def labels(tcl):
+    """[(label text, y of its slot in um)] in the order the script writes them."""
+    return [(name, (float(y0) + float(y1)) / 2) for y0, y1, name in
+            re.findall(r"^ *box values 0um (\S+)um \S+um (\S+)um\n *label (\S+) c metal2$", tcl, re.M)]
+
+
+def slot_net(plan, y_um):
+    """The net whose trunk the slot's metal2 at y reaches."""
+    y = round(y_um * 1000)
+    index = plan["slots"].index(y)
+    return plan["meant"][index]
+
+
+def test_every_netlist_device_is_placed(text, drawn):
+    tcl, _ = drawn
+    placed = set(re.findall(r"^ *hb_place \S+ x(\S+?)(?:_u\d+)? ", tcl, re.M))
+    assert placed == set(devices_of(text))
+
+
+def test_sizes_come_from_the_design_file(design, text):
+    bigger = copy.deepcopy(design)
+    bigger["devices"]["m6"]["w"] = design["devices"]["m6"]["w"] * 2
+    each = bigger["devices"]["m6"]["w"] / bigger["devices"]["m6"]["nf"]
+    tcl, _ = tcl_script(bigger, text)
+    assert re.search(rf"nfet_g5v0d10v5 w {each:g} l {design['devices']['m6']['l']:g} nf {design['devices']['m6']['nf']} ", tcl)
+
+
+def test_label_slots_follow_the_port_table(design, text, drawn):
+    tcl, plan = drawn
+    written = labels(tcl)
+    assert [name for name, _ in written] == netlist.ports_of(text) == design["ports"]
+    for index, (name, y) in enumerate(written):
+        net = design["ports"][index]
+        assert slot_net(plan, y) == net
+        # the slot is a track of its net, run out to the left edge
+        assert any(row.tracks.get(net) == round(y * 1000) for row in plan["rows"])
+        assert re.search(rf"^ *hb_paint m2 0\.000 {y - 0.2:.3f} \S+ {y + 0.2:.3f}$", tcl, re.M)
+
+
+def test_a_swapped_subckt_line_moves_the_labels(design, text, drawn):
+    ports = design["ports"]
+    i, j = ports.index("inp"), ports.index("outn")
+    swapped = list(ports)
+    swapped[i], swapped[j] = swapped[j], swapped[i]
+    line = f".subckt miller_opamp {' '.join(ports)}"
+    assert line in text
+    tcl, plan = tcl_script(design, text.replace(line, f".subckt miller_opamp {' '.join(swapped)}"))
+    before, after = dict(labels(drawn[0])), dict(labels(tcl))
+    # the label "outn" now sits on the metal wired to inp, and "inp" on outn's
+    assert slot_net(plan, after["outn"]) == "inp"
+    assert slot_net(plan, after["inp"]) == "outn"
+    assert after["outn"] == before["inp"] and after["inp"] == before["outn"]
+    for name in ports:
+        if name not in ("inp", "outn"):
+            assert after[name] == before[name]
+
+
+def test_a_subckt_line_with_other_names_fails(design, text):
+    line = f".subckt miller_opamp {' '.join(design['ports'])}"
+    with pytest.raises(LayoutError, match="not the design's"):
+        tcl_script(design, text.replace(line, line.replace(" cmfb", " vcmfb")))
+
+
+def test_a_missing_design_file_fails(tmp_path):
+    with pytest.raises(design_file.DesignError, match="no design file"):
+        generate(tmp_path / "nowhere.json", tmp_path / "nowhere.spice", tmp_path / "out.tcl")
+    assert not (tmp_path / "out.tcl").exists()
+
+
+def test_a_missing_netlist_fails(tmp_path, design):
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(design))
+    with pytest.raises(LayoutError, match="no rendered netlist"):
+        generate(path, tmp_path / "nowhere.spice", tmp_path / "out.tcl")
+
+
+def test_an_unplaceable_pair_fails(design, text):
+    odd = copy.deepcopy(design)
+    odd["devices"]["m1"]["nf"] = odd["devices"]["m2"]["nf"] = 6
+    with pytest.raises(LayoutError, match="multiple of 4"):
+        tcl_script(odd, text)
