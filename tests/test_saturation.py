@@ -304,3 +304,9 @@ def test_margin_at_slow_cold_low_supply(tmp_path, capsys, record_property):
     record_property("sat_margin_mv", worst.mv)
     with capsys.disabled():
         print(f"\n{condition.name}: sat_margin_mv = {worst.mv:.4g} at {worst.describe()}")
+
+
+def test_reversed_device_uses_the_magnitude_of_vds():
+    device = saturation.Device("x2", "vss", "x1", "outp", "vss")
+    assert saturation.Margin("m.xdut.x2.msky130_fd", device, -1.5, 0.2).mv == pytest.approx(1300)
+    assert saturation.Margin("m.xdut.x2.msky130_fd", device, 1.5, 0.2).mv == pytest.approx(1300)

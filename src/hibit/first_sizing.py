@@ -33,14 +33,15 @@ CHOICES = {
     "unit_pmos_w": 16.0,  # um of pmos for one reference current, l = 2
     "tail_units": 8,
     "load_units": 4,  # m3, m4 each
-    "second_units": 15,  # m8, m9 each
+    "load_l": 3.0,
+    "second_units": 16,  # m8, m9 each
     "steer_units": 2,  # m15; m13 takes one unit back at balance, m12 keeps one
     "pair_gm_over_id": 12.0,  # 1/V at tt, from ngspice
     "second_gm_over_id": 10.0,
     "pair_finger_w": 10.0, "pair_fingers": 24, "pair_l": 1.0,
-    "second_finger_w": 10.0, "second_fingers": 7, "second_l": 0.7,
+    "second_finger_w": 10.0, "second_fingers": 6, "second_l": 0.6,
     "miller_side_um": 24.0,
-    "nulling_w": 2.85, "nulling_l": 2.3,
+    "nulling_w": 2.85, "nulling_l": 2.1,
     "sense_side_um": 7.0,
     "load_pf": 2.0,
     "vicm": 0.9, "vcm": 1.5,
@@ -126,7 +127,9 @@ def devices(choices):
     pair = mos("pfet", choices["pair_finger_w"] * choices["pair_fingers"], choices["pair_l"], choices["pair_fingers"])
     found |= {"m1": pair, "m2": dict(pair)}
     found |= {name: mos("pfet", choices["pair_finger_w"], choices["pair_l"]) for name in ("md1", "md2", "md3", "md4")}
-    load = mos("nfet", choices["load_units"] * unit_n, 2, choices["load_units"])
+    # the loads and their diode m12 keep the current density of the unit at their own length
+    load_unit = unit_n * choices["load_l"] / 2
+    load = mos("nfet", choices["load_units"] * load_unit, choices["load_l"], choices["load_units"])
     second = mos("nfet", choices["second_finger_w"] * choices["second_fingers"], choices["second_l"], choices["second_fingers"])
     source = mos("pfet", choices["second_units"] * unit_p, 2, 2 * choices["second_units"])
     found |= {"m3": load, "m4": dict(load), "m6": second, "m7": dict(second), "m8": source, "m9": dict(source)}
@@ -134,7 +137,7 @@ def devices(choices):
     miller = {"kind": "cap_mim_m3_1", "w": choices["miller_side_um"], "l": choices["miller_side_um"]}
     found |= {"rz1": nulling, "rz2": dict(nulling), "cc1": miller, "cc2": dict(miller)}
     found |= {"m15": mos("pfet", choices["steer_units"] * unit_p, 2, 2 * choices["steer_units"]),
-              "m13": mos("nfet", unit_n, 2), "m12": mos("nfet", unit_n, 2)}
+              "m13": mos("nfet", unit_n, 2), "m12": mos("nfet", load_unit, choices["load_l"])}
     sense = {"kind": "cap_mim_m3_1", "w": choices["sense_side_um"], "l": choices["sense_side_um"]}
     found |= {name: dict(sense) for name in ("cs1", "cs2", "cr1", "cr2")}
     switch_n, switch_p = mos("nfet", 1, 0.5), mos("pfet", 2, 0.5)

@@ -47,7 +47,9 @@ class Margin:
 
     @property
     def mv(self):
-        return 1000 * (self.vds - self.vdsat)
+        # an extracted device may have its drain and source named the other way round; ngspice then runs it in
+        # reverse mode and shows a negative vds, so the margin is taken on the magnitude
+        return 1000 * (abs(self.vds) - self.vdsat)
 
     def describe(self):
         device = self.device
