@@ -107,3 +107,21 @@ def test_an_unplaceable_pair_fails(design, text):
     odd["devices"]["m1"]["nf"] = odd["devices"]["m2"]["nf"] = 6
     with pytest.raises(LayoutError, match="multiple of 4"):
         tcl_script(odd, text)
+
+
+def test_first_stage_nets_stay_local(drawn):
+    _, plan = drawn
+    for net in ("x1", "x2", "z1", "z2"):
+        channels = [row for row in plan["rows"] if net in row.tracks]
+        assert len(channels) == 1, net
+        assert net not in plan["trunks"]
+    assert "tail" in plan["links"] and "tail" not in plan["trunks"]
+
+
+def test_pair_drains_share_the_channel_between_the_pair_rows(drawn):
+    _, plan = drawn
+    names = [[group.name for group in row.groups] for row in plan["rows"]]
+    lower = next(k for k, row in enumerate(names) if "pair_a" in row)
+    assert "pair_b" in names[lower + 1]
+    nets = {pin.net for pin in plan["channel_pins"][lower]}
+    assert {"x1", "x2"} <= nets and "tail" not in nets

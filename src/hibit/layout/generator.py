@@ -8,10 +8,13 @@ whole block at once) and writes the GDS, the LEF and the .mag.
 
 Wiring scheme: devices stand in groups side by side in rows; each group of transistors or resistors has
 its own guard ring, tied to the one net that all its bodies share. Above each row runs a channel of
-horizontal metal2 tracks, one for each net that the row's terminals carry. Every terminal leaves upward on a
-metal3 stub (metal4 then metal3 from a MIM top plate) to its net's track; terminals of a row only ever enter
-the channel above it, so stubs never meet. A net that appears in more than one channel, and every port, also
-has a vertical metal3 trunk at the left of the rows, which its tracks reach. Port slot i is the left end of a
+horizontal metal2 tracks, one for each net that reaches it. A terminal leaves on a metal3 stub (metal4 then
+metal3 from a MIM top plate) to its net's track, upward into the channel above its row or, for the
+terminals that DOWN names, downward into the channel below; the tracks of a channel are ordered so that an
+upward and a downward stub never meet. Diffusion columns of one net at one end of a device share a metal2
+strap and one stub. Most nets that appear in more than one channel have a vertical metal3 trunk at the left
+of the rows, which their tracks reach; a net in LINKS is joined by a short link beside the pair instead, and
+the first-stage nets x1, x2, z1 and z2 stay in one channel each. Port slot i is the left end of a
 track of the net design["ports"][i], run out to the left edge, and it is labelled with the i-th name of the
 .subckt line: a swapped .subckt line puts a name on another port's metal, which LVS then refuses.
 """
@@ -34,17 +37,34 @@ TCL = ROOT / "build" / "layout" / "miller_opamp.tcl"
 # res (p+ ring), nmos (thick-oxide p+ ring), pmos (n-well with a thick-oxide n+ ring). The entries "pair" build
 # the input pair's rows from m1, m2 and the dummies.
 FLOORPLAN = [
-    [("caps_big", "cap", ["cc1", "cc2"]), ("resistors", "res", ["rz1", "rb", "rz2"])],
-    [("caps_small", "cap", ["cs1", "cr1", "cr2", "cs2"]), ("nmos_bias", "nmos", ["m12", "m13", "mb1", "mb2", "ms2", "ms3"])],
-    [("nmos_stage", "nmos", ["m3", "m6", "m7", "m4"]),
-     ("nmos_switches", "nmos", ["sv1n", "sb1", "so1n", "sc1", "mi1n", "mi2n", "sc2", "so2n", "sb2", "sv2n"])],
+    [("caps_small", "cap", ["cs1", "cr1", "cr2", "cs2"]), ("nmos_bias", "nmos", ["m12", "m13", "mb1", "mb2", "ms2", "ms3"]),
+     ("bias_resistor", "res", ["rb"])],
+    [("nmos_switches", "nmos", ["sv1n", "sb1", "so1n", "sc1", "mi1n", "mi2n", "sc2", "so2n", "sb2", "sv2n"])],
     [("pmos_out_a", "pmos", [("m8", 0), ("m9", 0)])],
     [("pmos_out_b", "pmos", [("m9", 1), ("m8", 1)])],
-    [("pair_a", "pmos", "pair")],
-    [("pair_b", "pmos", "pair")],
+    [("miller_a", "cap", ["cc1"]), ("tail_source", "pmos", ["m5"]), ("miller_b", "cap", ["cc2"])],
+    [("stage_a", "nmos", ["m6"]), ("nulling_a", "res", ["rz1"]), ("pair_a", "pmos", "pair"),
+     ("nulling_b", "res", ["rz2"]), ("stage_b", "nmos", ["m7"])],
+    [("load_a", "nmos", ["m3"]), ("pair_b", "pmos", "pair"), ("load_b", "nmos", ["m4"])],
     [("pmos_bias", "pmos", ["mb3", "mb4", "m15", "ms1"])],
-    [("pmos_switches", "pmos", ["sv1p", "so1p", "mi1p", "m5", "mi2p", "so2p", "sv2p"])],
+    [("pmos_switches", "pmos", ["sv1p", "so1p", "mi1p", "mi2p", "so2p", "sv2p"])],
 ]
+# Terminals that leave downward into the channel below their row, as (group, device): roles; (group, None)
+# takes the ring ties to the bottom corners. This keeps x1 and x2 in the one channel between the pair rows and
+# z1, z2 and the pair_a side of tail in the channel under pair_a.
+DOWN = {
+    ("pair_a", "m1"): ("source",), ("pair_a", "m2"): ("source",),
+    ("pair_b", "m1"): ("drain",), ("pair_b", "m2"): ("drain",),
+    ("load_a", "m3"): ("drain",), ("load_b", "m4"): ("drain",),
+    ("stage_a", "m6"): ("drain", "source"), ("stage_b", "m7"): ("drain", "source"),
+    ("nulling_a", "rz1"): ("bottom",), ("nulling_b", "rz2"): ("bottom",),
+    ("stage_a", None): ("ring",), ("stage_b", None): ("ring",),
+    ("nulling_a", None): ("ring",), ("nulling_b", None): ("ring",),
+}
+DRAIN_INSIDE = {"m1", "m2", "m3", "m4", "m5"}  # drain on the inner columns, which are one fewer
+GATE_LEFT = {("stage_b", "m7")}  # gate stub at the left end of the strap, towards the pair, as m6's is
+LINKS = {"tail": "pair_a"}  # metal3 link in the gap left of the group, instead of a trunk
+QUIET = {"x1", "x2", "z1", "z2", "tail"}  # two free pitches on each side of their tracks
 SPLIT = {"m8": 2, "m9": 2}  # units of a device split over rows, when its fingers divide evenly
 PAIR = ("m1", "m2")
 PAIR_UNITS = 4  # units of each input device: ABBA in pair_a, BAAB in pair_b
@@ -69,6 +89,7 @@ GROUP_GAP = 2500  # between the outer edges of two groups in a row
 SUPPLY_TRUNK = 1000  # width of the trunks of the nets that rings tie; others are TRACK wide
 TRUNK_SPACE = 400
 SLOT_LENGTH = 1000  # the labelled part of a slot's metal2
+STRAP_CLEAR = 540  # from a metal2 strap's centre line to another net's via stack: half a pad and the spacing
 
 
 class LayoutError(design_file.DesignError):
@@ -82,13 +103,44 @@ class Unit:
     cell: geo.Cell
     x: int = 0  # origin of the cell in the block
     y: int = 0
+    down: tuple = ()  # roles of the terminals that leave downward
+    gate_left: bool = False
 
     def pins(self):
-        return [Pin(p.net, p.x + self.x, p.y + self.y, p.layer, p.role, None if p.via_y is None else p.via_y + self.y)
-                for p in self.cell.pins]
+        pins = []
+        for p in self.cell.pins:
+            down = p.role in self.down
+            if down and p.down_y is None:
+                raise LayoutError(f"{self.name}: its {p.role} can't leave downward")
+            x = self.cell.first_gate if p.role == "gate" and self.gate_left else p.x
+            pins.append(Pin(p.net, x + self.x, (p.down_y if down else p.y) + self.y, p.layer, p.role,
+                            None if p.via_y is None else p.via_y + self.y, side="down" if down else "up"))
+        return strapped(pins)
 
     def footprint(self):
         return self.cell.footprint.moved(self.x, self.y)
+
+
+def strapped(pins):
+    """Diffusion columns of one net that leave on one side share a metal2 strap and one stub, the middle one,
+    unless another net's via stack stands along the strap."""
+    columns = defaultdict(list)
+    for pin in pins:
+        if pin.role in ("drain", "source"):
+            columns[pin.net, pin.side, pin.y].append(pin)
+    merged = []
+    for (net, side, y), group in columns.items():
+        if len(group) < 2:
+            continue
+        x0, x1 = min(p.x for p in group), max(p.x for p in group)
+        if any(p.net != net and p.side == side and abs(p.y - y) < STRAP_CLEAR and x0 - STRAP_CLEAR < p.x < x1 + STRAP_CLEAR
+               for p in pins):
+            continue
+        group.sort(key=lambda p: p.x)
+        keep = group[(len(group) - 1) // 2]
+        keep.joined = tuple(p.x for p in group if p is not keep)
+        merged += [p for p in group if p is not keep]
+    return [p for p in pins if not any(p is m for m in merged)]
 
 
 @dataclass
@@ -111,9 +163,11 @@ class Group:
 
     def pins(self):
         pins = [p for u in self.units for p in u.pins()]
-        if self.ring:  # ties at the top corners of the ring
-            pins += [Pin(self.ring_net, self.ring.x0, self.ring.y1, "m1", "ring"),
-                     Pin(self.ring_net, self.ring.x1, self.ring.y1, "m1", "ring")]
+        if self.ring:  # ties at the top corners of the ring, or the bottom ones
+            down = "ring" in DOWN.get((self.name, None), ())
+            y, side = (self.ring.y0, "down") if down else (self.ring.y1, "up")
+            pins += [Pin(self.ring_net, self.ring.x0, y, "m1", "ring", side=side),
+                     Pin(self.ring_net, self.ring.x1, y, "m1", "ring", side=side)]
         return pins
 
 
@@ -178,14 +232,15 @@ def finger_width(device, name):
     return each
 
 
-def make_cell(name, device, nodes, model, fingers=None):
+def make_cell(name, device, nodes, model, fingers=None, drain_inside=False):
     kind = device["kind"]
     try:
         if kind in ("nfet", "pfet"):
             if not model.endswith(f"{kind}_g5v0d10v5"):
                 raise LayoutError(f"{name}: the netlist's model {model} is not the design's {kind}")
             d, g, s, _ = nodes
-            return geo.mos(kind, finger_width(device, name), _size(device, name, "l"), fingers or device["nf"], (d, g, s))
+            return geo.mos(kind, finger_width(device, name), _size(device, name, "l"), fingers or device["nf"], (d, g, s),
+                           drain_inside)
         if kind == "res_xhigh_po":
             return geo.resistor(_size(device, name, "w"), _size(device, name, "l"), tuple(nodes[:2]))
         if kind == "cap_mim_m3_1":
@@ -205,9 +260,10 @@ def build_units(design, devices):
     def unit(name, index=None, count=1):
         nodes, model, _ = devices[name]
         device = sizes[name]
+        inside = name in DRAIN_INSIDE
         if count > 1:
-            return Unit(f"{name}_u{index}", name, make_cell(name, device, nodes, model, device["nf"] // count))
-        return Unit(name, name, make_cell(name, device, nodes, model))
+            return Unit(f"{name}_u{index}", name, make_cell(name, device, nodes, model, device["nf"] // count, inside))
+        return Unit(name, name, make_cell(name, device, nodes, model, drain_inside=inside))
 
     def units_of(name):
         count = SPLIT.get(name, 1)
@@ -236,6 +292,9 @@ def build_units(design, devices):
             for u in units:
                 if sizes[u.device]["kind"] != expected:
                     raise LayoutError(f"{u.device} is a {sizes[u.device]['kind']}, but group {group_name} holds {expected}")
+            for u in units:
+                u.down = DOWN.get((group_name, u.device), ())
+                u.gate_left = (group_name, u.device) in GATE_LEFT
             if units:
                 row.groups.append(Group(group_name, kind, units))
         if row.groups:
@@ -340,22 +399,20 @@ def layout_plan(design, netlist_text):
             x = group.outer.x1 + GROUP_GAP
             row.outer = group.outer if row.outer is None else row.outer.union(group.outer)
 
-    # Channels: one track per net of the row's pins
-    channel_nets = []
-    for row in rows:
-        order = []
-        for pin in sorted(row.pins(), key=lambda p: p.x):
-            if pin.net not in order:
-                order.append(pin.net)
-        channel_nets.append(order)
+    # Channel k runs above row k; it takes the terminals of row k that leave upward and those of row k + 1 that
+    # leave downward
+    if any(pin.side == "down" for pin in rows[0].pins()):
+        raise LayoutError("the bottom row has no channel below it")
+    channel_pins = gather(rows)
     count = defaultdict(int)
-    for order in channel_nets:
-        for net in order:
+    for pins in channel_pins:
+        for net in {p.net for p in pins}:
             count[net] += 1
     # Trunks for the nets of more than one channel: the rings' nets leftmost, then the nets of fewest channels,
     # so that the nets with the most tracks have the shortest
     supplies = {group.ring_net for row in rows for group in row.groups if group.ring_net}
-    trunk_nets = sorted((net for net in count if count[net] > 1), key=lambda n: (n not in supplies, count[n], n))
+    trunk_nets = sorted((net for net in count if count[net] > 1 and net not in LINKS),
+                        key=lambda n: (n not in supplies, count[n], n))
 
     # Trunk column at the left, rows to its right, centred on one axis
     x = SLOT_LENGTH + 1000
@@ -367,14 +424,54 @@ def layout_plan(design, netlist_text):
     left = x + 1500
     widest = max(row.outer.width for row in rows)
     axis = left + widest // 2
-    y = 0
-    for row, order in zip(rows, channel_nets):
+    for row in rows:
         dx = axis - (row.outer.x0 + row.outer.x1) // 2
-        dx -= dx % 5
-        row.shift(dx, y - row.outer.y0)
+        row.shift(dx - dx % 5, 0)
+    offset_pair(rows)
+    channel_pins = gather(rows)
+
+    # Links: a metal3 column in the gap left of a group, kept a pitch from other nets' stubs (in the end channels
+    # only from those that come from the link's side)
+    links = {}
+    extra = [[] for _ in rows]  # the links' ends, as terminals of their channels
+    groups = {group.name: group for row in rows for group in row.groups}
+    for net, name in LINKS.items():
+        channels = [k for k, pins in enumerate(channel_pins) if any(p.net == net for p in pins)]
+        if len(channels) < 2:
+            continue
+        if name not in groups:
+            raise LayoutError(f"the link of {net} stands beside group {name}, which the floorplan lacks")
+        low, high = channels[0], channels[-1]
+        centre = groups[name].outer.x0 - GROUP_GAP // 2
+        centre -= centre % 5
+
+        def clear(x):
+            for k in range(low, high + 1):
+                sides = {low: {"down"}, high: {"up"}}.get(k, {"up", "down"})
+                if any(p.net != net and p.side in sides and abs(p.x - x) < PITCH for p in channel_pins[k]):
+                    return False
+            return True
+
+        steps = [step for distance in range(0, GROUP_GAP // 2, 5) for step in (-distance, distance)]
+        x = next((centre + step for step in steps if clear(centre + step)), None)
+        if x is None:
+            raise LayoutError(f"no room for the link of {net} beside group {name}")
+        links[net] = (x, low, high)
+        extra[low].append(Pin(net, x, 0, side="down"))
+        extra[high].append(Pin(net, x, 0, side="up"))
+
+    # Tracks, ordered so that a stub from below never meets a stub from above
+    y = 0
+    for k, row in enumerate(rows):
+        row.shift(0, y - row.outer.y0)
+        order = track_order(channel_pins[k] + extra[k], k)
         first = row.outer.y1 + 600
-        row.tracks = {net: first + k * PITCH for k, net in enumerate(order)}
-        last = first + (len(order) - 1) * PITCH
+        row.tracks, track = {}, first
+        for index, net in enumerate(order):
+            if index:
+                track += PITCH * (3 if net in QUIET or order[index - 1] in QUIET else 1)
+            row.tracks[net] = track
+        last = track if order else first
         row.channel = (first - TRACK // 2, last + TRACK // 2)
         y = max(row.outer.y1 + CHANNEL_MIN, last + TRACK // 2 + 900)
     top = y
@@ -385,8 +482,67 @@ def layout_plan(design, netlist_text):
     for net in meant:
         ys = [row.tracks[net] for row in rows if net in row.tracks]
         slots.append(ys[(len(ys) - 1) // 2])
-    return {"rows": rows, "trunks": trunks, "slots": slots, "ports": ports, "meant": meant, "top": top,
-            "right": max(row.outer.x1 for row in rows) + 1000, "devices": devices}
+    return {"rows": rows, "trunks": trunks, "links": links, "slots": slots, "ports": ports, "meant": meant, "top": top,
+            "right": max(row.outer.x1 for row in rows) + 1000, "devices": devices, "axis": axis,
+            "channel_pins": channel_pins, "extra": extra}
+
+
+def gather(rows):
+    """The terminals of each channel, as they stand now."""
+    channels = []
+    for k, row in enumerate(rows):
+        above = rows[k + 1].pins() if k + 1 < len(rows) else []
+        channels.append([p for p in row.pins() if p.side == "up"] + [p for p in above if p.side == "down"])
+    return channels
+
+
+def offset_pair(rows):
+    """Moves pair_b one finger pitch right of pair_a, so that a drain of pair_b stands over a source of pair_a.
+
+    The drains of both rows share the channel between them; in line, an x1 drain of one row would stand over an
+    x2 drain of the other, and their stubs would meet.
+    """
+    groups = {group.name: (row, group) for row in rows for group in row.groups}
+    if "pair_a" not in groups or "pair_b" not in groups:
+        return
+    (_, lower), (upper_row, upper) = groups["pair_a"], groups["pair_b"]
+    first = next(u for u in lower.units if u.device in PAIR)
+    pitch = geo.finger_pitch(first.cell.params["l"])
+    target = next(u for u in upper.units if u.device in PAIR)
+    upper_row.shift(first.x + pitch - target.x, 0)
+
+
+def track_order(pins, index):
+    """The channel's nets from the bottom up: by first appearance from the left, except that a net whose stub
+    comes from below lies under every other net whose stub comes from above within a pitch of it."""
+    order = []
+    for pin in sorted(pins, key=lambda p: p.x):
+        if pin.net not in order:
+            order.append(pin.net)
+    above = defaultdict(set)
+    for a in pins:
+        for b in pins:
+            if a.net == b.net or abs(a.x - b.x) >= PITCH:
+                continue
+            if a.side == b.side:
+                raise LayoutError(f"channel {index}: stubs of {a.net} and {b.net} at x {a.x} and {b.x} would touch")
+            if a.side == "up":
+                above[a.net].add(b.net)
+    below = defaultdict(int)
+    for net in above:
+        for other in above[net]:
+            below[other] += 1
+    result = []
+    waiting = sorted(order, key=lambda net: net in QUIET)  # quiet nets last, away from the crowd
+    while waiting:
+        ready = next((net for net in waiting if not below[net]), None)
+        if ready is None:
+            raise LayoutError(f"channel {index}: no track order suits the stubs of {', '.join(waiting)}")
+        waiting.remove(ready)
+        result.append(ready)
+        for other in above[ready]:
+            below[other] -= 1
+    return result
 
 
 # Painting
@@ -424,8 +580,25 @@ def _um(value):
     return f"{value / 1000:.3f}"
 
 
-def stub(paint, pin, y_track):
-    """From a terminal up to its track: the via stack at the terminal, a metal3 stub, a via2 on the track."""
+def stub(paint, pin, y_track, via=True):
+    """From a terminal to its track: the via stack at the terminal, a metal3 stub, a via2 on the track."""
+    for x in pin.joined:
+        paint.via1(x, pin.y)
+    if pin.joined:
+        xs = (pin.x, *pin.joined)
+        paint.rect("m2", Rect(min(xs) - 200, pin.y - 200, max(xs) + 200, pin.y + 200))
+    if pin.side == "down":
+        if pin.layer != "m1":
+            raise LayoutError(f"no stub down from {pin.layer}")
+        paint.via1(pin.x, pin.y)
+        paint.via2(pin.x, pin.y)
+        top = pin.y + 200
+        if y_track > top - 200:
+            raise LayoutError(f"the track at {y_track} lies above the terminal at ({pin.x}, {pin.y})")
+        paint.rect("m3", Rect(pin.x - 200, min(y_track - TRACK // 2, top - 700), pin.x + 200, top))
+        if via:
+            paint.via2(pin.x, y_track)
+        return
     x, top = pin.x, y_track + TRACK // 2
     if pin.layer == "m1":
         paint.via1(pin.x, pin.y)
@@ -443,12 +616,13 @@ def stub(paint, pin, y_track):
     if y_track < bottom + 200:
         raise LayoutError(f"the track at {y_track} lies below the terminal at ({x}, {pin.y})")
     paint.rect("m3", Rect(x - 200, bottom, x + 200, max(top, bottom + 700)))
-    paint.via2(x, y_track)
+    if via:
+        paint.via2(x, y_track)
 
 
 def tcl_script(design, netlist_text, sources=("designs/miller_opamp.json", "build/netlist/miller_opamp.spice")):
     plan = layout_plan(design, netlist_text)
-    rows, trunks, slots = plan["rows"], plan["trunks"], plan["slots"]
+    rows, trunks, links, slots = plan["rows"], plan["trunks"], plan["links"], plan["slots"]
     out = [
         f"# Layout of {CELL}, written by hibit.layout.generator from {sources[0]} and {sources[1]}; do not edit.",
         "# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc build/layout/miller_opamp.tcl",
@@ -515,28 +689,43 @@ def tcl_script(design, netlist_text, sources=("designs/miller_opamp.json", "buil
         for u in row.units:
             for layer, r in u.cell.paint:
                 paint.rect(layer, r.moved(u.x, u.y))
-        pins = row.pins()
-        for pin in pins:
-            stub(paint, pin, row.tracks[pin.net])
+    for k, row in enumerate(rows):
+        above = rows[k + 1].pins() if k + 1 < len(rows) else []
+        pins = [p for p in row.pins() if p.side == "up"] + [p for p in above if p.side == "down"]
+        # two stubs of a net that land within a pitch share one via2; two would be too close
+        landed = defaultdict(list)
+        for pin in sorted(pins, key=lambda p: p.x):
+            y = row.tracks[pin.net]
+            near = [x for x in landed[pin.net] if abs(x - pin.x) < PITCH]
+            stub(paint, pin, y, via=not near)
+            if near:
+                paint.rect("m3", Rect(min(near[0], pin.x) - 200, y - 200, max(near[0], pin.x) + 200, y + 200))
+            else:
+                landed[pin.net].append(pin.x)
         # Tracks: from the left-most stub (or the trunk) to the right-most stub
         xs = defaultdict(list)
-        for pin in pins:
+        for pin in pins + plan["extra"][k]:
             xs[pin.net].append(pin.x)
+        mirror = 2 * plan["axis"]
         for net, y in row.tracks.items():
             x0, x1 = min(xs[net]) - 300, max(xs[net]) + 300
             twin = TWINS.get(net)
-            if twin in row.tracks:  # the two halves of the differential circuit get tracks of one length
-                x0, x1 = min(x0, min(xs[twin]) - 300), max(x1, max(xs[twin]) + 300)
+            if twin in row.tracks:  # the two halves of the differential circuit get mirrored tracks
+                x0, x1 = min(x0, mirror - max(xs[twin]) - 300), max(x1, mirror - min(xs[twin]) + 300)
             if net in trunks:
                 x0 = trunks[net][0] - 300
                 paint.via2(trunks[net][0], y)
+            if net in links:
+                paint.via2(links[net][0], y)
             if net in slot_of and slot_of[net] == y:
                 x0 = 0  # a port's slot: the track runs out to the left edge
             paint.rect("m2", Rect(x0, y - TRACK // 2, x1, y + TRACK // 2))
-    # Trunks: from the lowest to the highest track of their net
+    # Trunks and links: from the lowest to the highest track of their net
     for net, (x, width) in trunks.items():
         ys = [row.tracks[net] for row in rows if net in row.tracks]
         paint.rect("m3", Rect(x - width // 2, min(ys) - 300, x + width // 2, max(ys) + 300))
+    for net, (x, low, high) in links.items():
+        paint.rect("m3", Rect(x - TRACK // 2, rows[low].tracks[net] - 300, x + TRACK // 2, rows[high].tracks[net] + 300))
     body += paint.lines
     # Slot i, wired above to the net design["ports"][i], is labelled with the i-th name of the .subckt line
     body.append(f"flatten {CELL}")

@@ -66,6 +66,9 @@ class Pin:
     layer: str = "m1"
     role: str = ""
     via_y: int = None  # an m4 terminal: where it drops to metal3
+    down_y: int = None  # where a stub down to the channel below starts, if the terminal reaches there
+    side: str = "up"
+    joined: tuple = ()  # x of further terminals of the net strapped to this one on metal2
 
 
 @dataclass
@@ -78,6 +81,7 @@ class Cell:
     pins: list
     paint: list = field(default_factory=list)  # (layer, Rect) painted beside the cell, in its frame
     kind: str = "mos"
+    first_gate: int = None  # a MOS: x of its first gate, under the metal1 strap of the gates
 
     def key(self):
         return (self.proc, tuple(sorted(self.params.items())))
@@ -90,13 +94,18 @@ def _round_away(value):
     return whole * GRID if value >= 0 else -whole * GRID
 
 
-def mos(kind, w, l, nf, nets):
-    """A thick-oxide MOS of nf fingers of width w and length l (nm); nets = (d, g, s)."""
+def finger_pitch(l):
+    return l + 290
+
+
+def mos(kind, w, l, nf, nets, drain_inside=False):
+    """A thick-oxide MOS of nf fingers of width w and length l (nm); nets = (d, g, s). The drain takes the even
+    columns, the two outer ones among them, unless drain_inside."""
     if kind not in ("nfet", "pfet"):
         raise GeometryError(f"no MOS kind {kind}")
     d, g, s = nets
     gpc = 275 if kind == "nfet" else 320  # gate_to_polycont
-    dx = l + 290  # finger pitch with shared diffusion contacts
+    dx = finger_pitch(l)  # shared diffusion contacts
     yc = -_round_away((gpc + 35) / 2)  # centre of the diffusion
     hw, hl = half(w), half(l)
     span = (nf - 1) * dx  # between the first and last gate centres
@@ -108,14 +117,18 @@ def mos(kind, w, l, nf, nets):
     gates = [-half(span) + i * dx for i in range(nf)]
     y_gate = yc + hw + gpc
     x_gate = columns[-1] + 950
-    pins = [Pin(d if j % 2 == 0 else s, x, yc + hw - 200, "m1", "drain" if j % 2 == 0 else "source")
-            for j, x in enumerate(columns)]
+    # metal1 covers each diffusion column over the full finger width, so a column can be left at either end
+    outer, inner = ((s, "source"), (d, "drain")) if drain_inside else ((d, "drain"), (s, "source"))
+    pins = []
+    for j, x in enumerate(columns):
+        net, role = outer if j % 2 == 0 else inner
+        pins.append(Pin(net, x, yc + hw - 200, "m1", role, down_y=yc - hw + 200))
     pins.append(Pin(g, x_gate, y_gate, "m1", "gate"))
     strap = Rect(gates[0] - hl + 20, y_gate - 115, x_gate + 180, y_gate + 115)
     footprint = Rect(bbox.x0, bbox.y0, max(bbox.x1, x_gate + 200), max(bbox.y1, y_gate + 200))
     proc = f"sky130::sky130_fd_pr__{kind}_g5v0d10v5"
     params = {"w": w, "l": l, "nf": nf, "m": 1, "guard": 0, "topc": 1, "botc": 0}
-    return Cell(proc, params, bbox, footprint, pins, [("m1", strap)], "mos")
+    return Cell(proc, params, bbox, footprint, pins, [("m1", strap)], "mos", gates[0])
 
 
 def resistor(w, l, nets):
@@ -135,12 +148,12 @@ def resistor(w, l, nets):
     y_pin = hl + 1080
     paint = []
     if side >= 580:  # room for two stacks side by side on the end contacts
-        pins = [Pin(top, 400, y_pin, "m1", "top"), Pin(bottom, -400, -y_pin, "m1", "bottom")]
+        pins = [Pin(top, 400, y_pin, "m1", "top"), Pin(bottom, -400, -y_pin, "m1", "bottom", down_y=-y_pin)]
         footprint = bbox
     else:  # take the bottom end out to the left, beside the body
         x_out = -hw - 700
         paint.append(("m1", Rect(x_out - 180, -y_pin - 130, 0, -y_pin + 130)))
-        pins = [Pin(top, 0, y_pin, "m1", "top"), Pin(bottom, x_out, -y_pin, "m1", "bottom")]
+        pins = [Pin(top, 0, y_pin, "m1", "top"), Pin(bottom, x_out, -y_pin, "m1", "bottom", down_y=-y_pin)]
         footprint = Rect(x_out - 200, bbox.y0, bbox.x1, bbox.y1)
     proc = f"sky130::sky130_fd_pr__res_xhigh_po_{XHIGH_PO[w]}"
     params = {"w": w, "l": l, "m": 1, "nx": 1, "guard": 0}
