@@ -33,7 +33,7 @@ CHOICES = {
     "unit_pmos_w": 16.0,  # um of pmos for one reference current, l = 2
     "tail_units": 8,
     "load_units": 4,  # m3, m4 each
-    "load_l": 3.0,
+    "load_l": 2.5,
     "second_units": 16,  # m8, m9 each
     "steer_units": 2,  # m15; m13 takes one unit back at balance, m12 keeps one
     "pair_gm_over_id": 12.0,  # 1/V at tt, from ngspice
