@@ -41,7 +41,7 @@ CHOICES = {
     "pair_finger_w": 10.0, "pair_fingers": 24, "pair_l": 1.0,
     "second_finger_w": 10.0, "second_fingers": 6, "second_l": 0.6,
     "miller_side_um": 24.0,
-    "nulling_w": 2.85, "nulling_l": 2.1,
+    "nulling_w": 2.85, "nulling_l": 2.3,
     "sense_side_um": 7.0,
     "load_pf": 2.0,
     "vicm": 0.9, "vcm": 1.5,
