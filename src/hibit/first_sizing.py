@@ -42,7 +42,7 @@ CHOICES = {
     "second_finger_w": 10.0, "second_fingers": 6, "second_l": 0.6,
     "miller_side_um": 24.0,
     "nulling_w": 2.85, "nulling_l": 2.3,
-    "sense_side_um": 7.0,
+    "sense_side_um": 10.0,
     "load_pf": 2.0,
     "vicm": 0.9, "vcm": 1.5,
     "integrator_cs_pf": 1.0, "integrator_cf_pf": 2.0,
@@ -141,8 +141,11 @@ def devices(choices):
     sense = {"kind": "cap_mim_m3_1", "w": choices["sense_side_um"], "l": choices["sense_side_um"]}
     found |= {name: dict(sense) for name in ("cs1", "cs2", "cr1", "cr2")}
     switch_n, switch_p = mos("nfet", 1, 0.5), mos("pfet", 2, 0.5)
-    for name in ("sv1n", "sv2n", "sb1", "sb2", "so1n", "so2n", "sc1", "sc2", "mi1n", "mi2n"):
+    for name in ("sv1n", "sv2n", "so1n", "so2n", "mi1n", "mi2n"):
         found[name] = dict(switch_n)
+    # the switches on the top plates see only about 1.2 V, and the least width keeps their charge off cmfb
+    for name in ("sb1", "sb2", "sc1", "sc2"):
+        found[name] = mos("nfet", 0.42, 0.5)
     for name in ("sv1p", "sv2p", "so1p", "so2p", "mi1p", "mi2p"):
         found[name] = dict(switch_p)
     return found
