@@ -33,12 +33,13 @@ CONDITIONS = chosen()
 NETLISTS = ["schematic"] + (["extracted"] if EXTRACTED.exists() else [])
 
 
-def planted_copy(source, device):
-    """The netlist without one device's instance line."""
+def leaky_copy(source, name, leak, without=None):
+    """The netlist with a leak inside the block, and without one device's instance line."""
     lines = source.read_text().splitlines(keepends=True)
-    kept = [line for line in lines if line.split()[:1] != [device]]
-    assert len(kept) == len(lines) - 1, f"{source} has no single instance {device}"
-    return netlist.write(WORK / f"miller_opamp_without_{device}.spice", "".join(kept))
+    kept = [line for line in lines if without is None or line.split()[:1] != [without]]
+    assert len(kept) == len(lines) - (without is not None), f"{source} has no single instance {without}"
+    text = "".join(kept).replace(".ends miller_opamp", f"{leak}\n.ends miller_opamp")
+    return netlist.write(WORK / f"miller_opamp_{name}.spice", text)
 
 
 def timed_run(deck, folder, netlist_path, condition):
@@ -57,9 +58,11 @@ def figures():
         netlist.write(SCHEMATIC, netlist.render_netlist(design))
     decks = {bench: netlist.write(WORK / f"{bench}.sp", netlist.render_bench(bench, design)) for bench in BENCHES}
     netlists = {"schematic": SCHEMATIC, "extracted": EXTRACTED}
-    netlists["planted"] = planted_copy(SCHEMATIC, CASES["planted"]["device"])
+    planted = CASES["planted"]
+    netlists["leak"] = leaky_copy(SCHEMATIC, "leak", planted["leak"])
+    netlists["planted"] = leaky_copy(SCHEMATIC, "planted", planted["leak"], planted["device"])
 
-    jobs = [(name, bench) for name in NETLISTS for bench in BENCHES] + [("planted", CASES["planted"]["bench"])]
+    jobs = [(name, bench) for name in NETLISTS for bench in BENCHES] + [(name, planted["bench"]) for name in ("leak", "planted")]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         futures = {(name, bench, condition.name): pool.submit(timed_run, decks[bench], WORK / name / bench / condition.name,
                                                                netlists[name], condition)
@@ -100,9 +103,18 @@ def test_figure(figures, name, condition, bench, figure, bound):
         assert abs(value) <= bound["magnitude_max"], f"{figure} = {value:g}, beyond +/-{bound['magnitude_max']:g}"
 
 
-def test_planted_start_up_fault_fails(figures):
+def start_currents(figures, name):
     planted = CASES["planted"]
-    bound = CASES[planted["bench"]][planted["figure"]]["min"]
-    found = {condition.name: values_of(figures, ("planted", planted["bench"], condition.name))[planted["figure"]]
-             for condition in CONDITIONS}
-    assert min(found.values()) < bound, f"the bias started without {planted['device']} at every condition: {found}"
+    return {condition.name: values_of(figures, (name, planted["bench"], condition.name))[planted["figure"]] for condition in CONDITIONS}
+
+
+def test_start_up_overcomes_a_leak(figures):
+    bound = CASES[CASES["planted"]["bench"]][CASES["planted"]["figure"]]["min"]
+    found = start_currents(figures, "leak")
+    assert min(found.values()) >= bound, f"the bias did not start against the leak: {found}"
+
+
+def test_planted_start_up_fault_fails(figures):
+    bound = CASES[CASES["planted"]["bench"]][CASES["planted"]["figure"]]["min"]
+    found = start_currents(figures, "planted")
+    assert min(found.values()) < bound, f"the bias started without {CASES['planted']['device']} at every condition: {found}"

@@ -36,6 +36,8 @@ CHOICES = {
     "load_l": 2.5,
     "second_units": 16,  # m8, m9 each
     "steer_units": 2,  # m15; m13 takes one unit back at balance, m12 keeps one
+    # m15 is trimmed 2.5 % short, which centres the offset of the switched-capacitor loop over the conditions
+    "steer_trim": 0.975,
     "pair_gm_over_id": 12.0,  # 1/V at tt, from ngspice
     "second_gm_over_id": 10.0,
     "pair_finger_w": 10.0, "pair_fingers": 24, "pair_l": 1.0,
@@ -136,7 +138,7 @@ def devices(choices):
     nulling = {"kind": "res_xhigh_po", "w": choices["nulling_w"], "l": choices["nulling_l"]}
     miller = {"kind": "cap_mim_m3_1", "w": choices["miller_side_um"], "l": choices["miller_side_um"]}
     found |= {"rz1": nulling, "rz2": dict(nulling), "cc1": miller, "cc2": dict(miller)}
-    found |= {"m15": mos("pfet", choices["steer_units"] * unit_p, 2, 2 * choices["steer_units"]),
+    found |= {"m15": mos("pfet", round(choices["steer_units"] * unit_p * choices["steer_trim"], 2), 2, 2 * choices["steer_units"]),
               "m13": mos("nfet", unit_n, 2), "m12": mos("nfet", load_unit, choices["load_l"])}
     sense = {"kind": "cap_mim_m3_1", "w": choices["sense_side_um"], "l": choices["sense_side_um"]}
     found |= {name: dict(sense) for name in ("cs1", "cs2", "cr1", "cr2")}

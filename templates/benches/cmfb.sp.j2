@@ -81,13 +81,13 @@ let settle_final = vecmax(window_end*(abs(cm_period - cm_period[last-w]) gt band
 * an output common mode that never enters the band reads as the whole window
 let settle_low_ns = 1e9*$settle_low
 let settle_high_ns = 1e9*settle
-let settle_ns = max(settle_low_ns, settle_high_ns)
-let settle_final_ns = 1e9*max($settle_final_low, settle_final)
+let settle_vcm_ns = max(settle_low_ns, settle_high_ns)
+let settle_ns = 1e9*max($settle_final_low, settle_final)
 let cm_error_mv = 1000*$cm_settled
 let cm_ripple_mv = 1000*$cm_settled_pp
 let cm_error_held_mv = 1000*$cm_held
 let cm_ripple_held_mv = 1000*$cm_held_pp
-print settle_low_ns settle_high_ns settle_ns settle_final_ns
+print settle_low_ns settle_high_ns settle_vcm_ns settle_ns
 print cm_error_mv cm_ripple_mv cm_error_held_mv cm_ripple_held_mv
 .endc
 .end

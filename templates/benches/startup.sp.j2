@@ -1,6 +1,6 @@
-* miller_opamp power-up from zero with the CMFB clocks running, 2 pF per side
+* miller_opamp power-up from zero, then the CMFB clocks, 2 pF per side
 .param vdd=3.3 vcm={{ design.vcm }} vicm={{ design.vicm }}
-.param ramp=10u settle=1u tstep=0.5n
+.param ramp=10u settle=2u tstep=2n
 .param period=31.25n edge=0.5n gap=0.5n high={period/2-2*edge-gap}
 
 * supply ramp from zero
@@ -14,10 +14,11 @@ vicm icm 0 pwl(0 0 {ramp} {vicm})
 rinp icm inp 10k
 rinn icm inn 10k
 
-* non-overlapping clocks whose high level follows the supply, each through a 50 ohm driver. Without
-* the resistors the step control failed on the sources' branches during the ramp at some conditions.
-vck1 ck1 0 pulse(1 0 {high} {edge} {edge} {period-high-2*edge} {period})
-vck2 ck2 0 pulse(0 1 {high+edge+gap} {edge} {edge} {high} {period})
+* ph1 follows the supply while it ramps and the clocks start when it is up, so the slow ramp costs few
+* time steps; a slow ramp is the hard case for the start-up branch. The clocks are non-overlapping, each
+* through a 50 ohm driver, without which the step control failed on the sources' branches at some conditions.
+vck1 ck1 0 pulse(1 0 {ramp+high} {edge} {edge} {period-high-2*edge} {period})
+vck2 ck2 0 pulse(0 1 {ramp+high+edge+gap} {edge} {edge} {high} {period})
 bph1 drive1 0 v=v(vdd)*v(ck1)
 bph2 drive2 0 v=v(vdd)*v(ck2)
 rph1 drive1 ph1 50
