@@ -152,3 +152,21 @@ Found while building
        coefficient at a few volts, which gave false operating points at ff, 85 C.
      - The nulling resistors are 2.85 um wide and 2.3 um long.
      - Every ac, loop and noise run of sign-off.
+   * - B4
+     - serious
+     - With the clocks running, the switched-capacitor loop held the output common mode 8 mV to 24 mV above vcm
+       on the schematic and 126 mV to 223 mV above it on the extracted netlist. On the schematic a static
+       part came from the mirrors of the steering stage, and the rest from the charge of the top-plate
+       switches. On the layout the clocks coupled 5 fF to 8 fF each onto cmfb.
+     - m15 is trimmed 2.5 % short, which centres the static part over the conditions. The sense and refresh
+       capacitors are 10 um square and the top-plate switches take the least width. The layout keeps the
+       clocks away from cmfb, t1 and t2 and draws the two halves alike.
+     - Sign-off rows ``cm_error``, ``cm_error_held`` and ``startup_cm_error``, and ``tests/test_startup_cmfb.py``.
+   * - B5
+     - moderate
+     - On the schematic the reference started at every condition even without its start-up branch, so a test
+       that only removes ms3 could not show that the start-up check ever fails.
+     - The planted case adds a 10 Mohm leak from vbn to vss, which holds the zero-current state. With the
+       start-up branch the reference starts against it at every tested condition, and without it the
+       reference stays dead at ss, 3.0 V, -40 C.
+     - ``tests/test_startup_cmfb.py`` (``test_start_up_overcomes_a_leak`` and ``test_planted_start_up_fault_fails``).

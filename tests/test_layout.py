@@ -125,3 +125,52 @@ def test_pair_drains_share_the_channel_between_the_pair_rows(drawn):
     assert "pair_b" in names[lower + 1]
     nets = {pin.net for pin in plan["channel_pins"][lower]}
     assert {"x1", "x2"} <= nets and "tail" not in nets
+
+
+CLOCKS = {"ph1", "ph2", "ph1b", "ph2b"}
+SENSED = {"cmfb", "t1", "t2"}
+HALVES = [("cs1", "cs2"), ("cr1", "cr2"), ("sv1n", "sv2n"), ("sv1p", "sv2p"), ("sb1", "sb2"), ("so1n", "so2n"),
+          ("so1p", "so2p"), ("sc1", "sc2")]
+SIDES = {"t1": "t2", "b1": "b2", "outp": "outn"}
+
+
+def test_clocks_keep_out_of_the_sensing_channel(drawn):
+    _, plan = drawn
+    sensing = [row for row in plan["rows"] if SENSED & set(row.tracks)]
+    assert sensing
+    for row in sensing:
+        assert not CLOCKS & set(row.tracks)
+    assert not CLOCKS & (set(plan["trunks"]) | set(plan["links"]))
+    for pins in plan["channel_pins"]:
+        nets = {pin.net for pin in pins}
+        assert not (nets & CLOCKS and nets & SENSED)
+
+
+def test_sensing_halves_are_mirror_images(drawn):
+    _, plan = drawn
+    units = {u.name: u for row in plan["rows"] for u in row.units}
+    mirror = 2 * plan["axis"]
+    for left, right in HALVES:
+        a = {(SIDES.get(p.net, p.net), mirror - p.x, p.y) for p in units[left].pins()}
+        b = {(p.net, p.x, p.y) for p in units[right].pins()}
+        assert len(a) == len(b), (left, right)
+        for net, x, y in a:
+            assert any(net == other and abs(x - there) <= 10 and y == height for other, there, height in b), (left, net)
+
+
+def test_twins_share_a_level_away_from_vbn(drawn):
+    tcl, plan = drawn
+    row = next(row for row in plan["rows"] if "cmfb" in row.tracks)
+    mirror = 2 * plan["axis"]
+    for left, right in (("t1", "t2"), ("b1", "b2")):
+        y = row.tracks[left]
+        assert row.tracks[right] == y
+        painted = re.findall(rf"^ *hb_paint m2 (\S+) {(y - 200) / 1000:.3f} (\S+) {(y + 200) / 1000:.3f}$", tcl, re.M)
+        spans = sorted((round(float(x0) * 1000), round(float(x1) * 1000)) for x0, x1 in painted)
+        spans = [(x0, x1) for x0, x1 in spans if x1 - x0 > 400]  # not the via pads
+        assert len(spans) == 2
+        (a0, a1), (b0, b1) = spans
+        assert a1 < plan["axis"] < b0
+        assert abs(mirror - a1 - b0) <= 10 and abs(mirror - a0 - b1) <= 10
+    for net in ("b1", "b2"):
+        assert abs(row.tracks[net] - row.tracks["vbn"]) >= 2 * 700

@@ -17,11 +17,17 @@ of the rows, which their tracks reach; a net in LINKS is joined by a short link 
 the first-stage nets x1, x2, z1 and z2 stay in one channel each. Port slot i is the left end of a
 track of the net design["ports"][i], run out to the left edge, and it is labelled with the i-th name of the
 .subckt line: a swapped .subckt line puts a name on another port's metal, which LVS then refuses.
+
+The switched-capacitor sensing fills the two bottom rows, its right half drawn as the flipped image of its left
+half. The switches send their sources and drains down into the capacitors' channel and only their gates up, so
+the clocks run in the channel above and never beside cmfb, t1 or t2. In the capacitors' channel each pair of
+twins (t1 and t2, b1 and b2) shares one level, one net in each half, and every other track is drawn symmetric
+about the axis.
 """
 
 import re
 from collections import defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import ROOT, design as design_file, netlist as netlist_file
@@ -37,21 +43,23 @@ TCL = ROOT / "build" / "layout" / "miller_opamp.tcl"
 # res (p+ ring), nmos (thick-oxide p+ ring), pmos (n-well with a thick-oxide n+ ring). The entries "pair" build
 # the input pair's rows from m1, m2 and the dummies.
 FLOORPLAN = [
-    [("caps_small", "cap", ["cs1", "cr1", "cr2", "cs2"]), ("nmos_bias", "nmos", ["m12", "m13", "mb1", "mb2", "ms2", "ms3"]),
-     ("bias_resistor", "res", ["rb"])],
-    [("nmos_switches", "nmos", ["sv1n", "sb1", "so1n", "sc1", "mi1n", "mi2n", "sc2", "so2n", "sb2", "sv2n"])],
+    [("sensing_a", "cap", ["cs1", "cr1"]), ("sense", "nmos", ["m13"]), ("sensing_b", "cap", ["cr2", "cs2"])],
+    [("transmission_a", "pmos", ["mi1p", "sv1p", "so1p"]), ("switches_a", "nmos", ["mi1n", "sv1n", "so1n", "sb1", "sc1"]),
+     ("switches_b", "nmos", ["sc2", "sb2", "so2n", "sv2n", "mi2n"]), ("transmission_b", "pmos", ["so2p", "sv2p", "mi2p"])],
     [("pmos_out_a", "pmos", [("m8", 0), ("m9", 0)])],
     [("pmos_out_b", "pmos", [("m9", 1), ("m8", 1)])],
     [("miller_a", "cap", ["cc1"]), ("tail_source", "pmos", ["m5"]), ("miller_b", "cap", ["cc2"])],
     [("stage_a", "nmos", ["m6"]), ("nulling_a", "res", ["rz1"]), ("pair_a", "pmos", "pair"),
      ("nulling_b", "res", ["rz2"]), ("stage_b", "nmos", ["m7"])],
     [("load_a", "nmos", ["m3"]), ("pair_b", "pmos", "pair"), ("load_b", "nmos", ["m4"])],
-    [("pmos_bias", "pmos", ["mb3", "mb4", "m15", "ms1"])],
-    [("pmos_switches", "pmos", ["sv1p", "so1p", "mi1p", "mi2p", "so2p", "sv2p"])],
+    [("pmos_bias", "pmos", ["mb3", "mb4", "m15", "ms1"]), ("nmos_bias", "nmos", ["m12", "mb1", "mb2", "ms2", "ms3"]),
+     ("bias_resistor", "res", ["rb"])],
 ]
 # Terminals that leave downward into the channel below their row, as (group, device): roles; (group, None)
 # takes the ring ties to the bottom corners. This keeps x1 and x2 in the one channel between the pair rows and
-# z1, z2 and the pair_a side of tail in the channel under pair_a.
+# z1, z2 and the pair_a side of tail in the channel under pair_a. The switches drop their channel terminals
+# to the capacitors' channel and lift only their gates, so that the clocks and cmfb, t1 and t2 never share
+# a channel.
 DOWN = {
     ("pair_a", "m1"): ("source",), ("pair_a", "m2"): ("source",),
     ("pair_b", "m1"): ("drain",), ("pair_b", "m2"): ("drain",),
@@ -60,15 +68,23 @@ DOWN = {
     ("nulling_a", "rz1"): ("bottom",), ("nulling_b", "rz2"): ("bottom",),
     ("stage_a", None): ("ring",), ("stage_b", None): ("ring",),
     ("nulling_a", None): ("ring",), ("nulling_b", None): ("ring",),
+    **{(group, name): ("drain", "source") for group, names in [
+        ("transmission_a", ["sv1p", "so1p"]), ("switches_a", ["sv1n", "so1n", "sb1", "sc1"]),
+        ("switches_b", ["sc2", "sb2", "so2n", "sv2n"]), ("transmission_b", ["so2p", "sv2p"])] for name in names},
 }
 DRAIN_INSIDE = {"m1", "m2", "m3", "m4", "m5"}  # drain on the inner columns, which are one fewer
 GATE_LEFT = {("stage_b", "m7")}  # gate stub at the left end of the strap, towards the pair, as m6's is
 LINKS = {"tail": "pair_a"}  # metal3 link in the gap left of the group, instead of a trunk
 QUIET = {"x1", "x2", "z1", "z2", "tail"}  # two free pitches on each side of their tracks
+APART = {frozenset(pair) for pair in [("b1", "vbn"), ("b2", "vbn")]}  # two free pitches between them when the order makes them neighbours
 SPLIT = {"m8": 2, "m9": 2}  # units of a device split over rows, when its fingers divide evenly
 PAIR = ("m1", "m2")
 PAIR_UNITS = 4  # units of each input device: ABBA in pair_a, BAAB in pair_b
 DUMMY = re.compile(r"md\d+$")
+# drawn flipped left to right, as mirror images of their twins in the other half
+MIRRORED = {"cs2", "cr2", "sc2", "sb2", "so2n", "sv2n", "mi2n", "so2p", "sv2p", "mi2p"}
+# bottom-up track order of the capacitors' channel, twins sharing a level
+SENSE_ORDER = ["cmfb", "vss", "vctl", "t1", "b1", "vcm", "vbn", "outp", "outn"]
 # nets of the two halves of the differential circuit, whose wiring is kept alike
 TWINS = dict(pair for a, b in [("inp", "inn"), ("x1", "x2"), ("outp", "outn"), ("z1", "z2"), ("b1", "b2"), ("t1", "t2")]
              for pair in ((a, b), (b, a)))
@@ -105,6 +121,7 @@ class Unit:
     y: int = 0
     down: tuple = ()  # roles of the terminals that leave downward
     gate_left: bool = False
+    flip: bool = False  # placed mirrored about its origin
 
     def pins(self):
         pins = []
@@ -177,6 +194,8 @@ class Row:
     outer: Rect = None
     tracks: dict = field(default_factory=dict)  # net: y of its track in the channel above
     channel: tuple = (0, 0)  # y span of the channel's tracks
+    shared: set = field(default_factory=set)  # twins whose tracks share a level, one in each half
+    mirrored: bool = False  # every other track of the channel is drawn symmetric about the axis
 
     @property
     def units(self):
@@ -263,7 +282,10 @@ def build_units(design, devices):
         inside = name in DRAIN_INSIDE
         if count > 1:
             return Unit(f"{name}_u{index}", name, make_cell(name, device, nodes, model, device["nf"] // count, inside))
-        return Unit(name, name, make_cell(name, device, nodes, model, drain_inside=inside))
+        cell = make_cell(name, device, nodes, model, drain_inside=inside)
+        if name in MIRRORED:
+            return Unit(name, name, cell.mirrored(), flip=True)
+        return Unit(name, name, cell)
 
     def units_of(name):
         count = SPLIT.get(name, 1)
@@ -464,13 +486,20 @@ def layout_plan(design, netlist_text):
     y = 0
     for k, row in enumerate(rows):
         row.shift(0, y - row.outer.y0)
-        order = track_order(channel_pins[k] + extra[k], k)
+        pins = channel_pins[k] + extra[k]
+        shared = shared_twins(pins, set(trunks) | set(links) | set(meant), axis)
+        order = track_order([replace(p, net=shared.get(p.net, p.net)) for p in pins], k)
         first = row.outer.y1 + 600
         row.tracks, track = {}, first
         for index, net in enumerate(order):
             if index:
-                track += PITCH * (3 if net in QUIET or order[index - 1] in QUIET else 1)
+                previous = order[index - 1]
+                track += PITCH * (3 if net in QUIET or previous in QUIET or {net, previous} in APART else 1)
             row.tracks[net] = track
+        for net, twin in shared.items():
+            row.tracks[net] = row.tracks[twin]
+        row.shared = set(shared) | set(shared.values())
+        row.mirrored = bool(shared)
         last = track if order else first
         row.channel = (first - TRACK // 2, last + TRACK // 2)
         y = max(row.outer.y1 + CHANNEL_MIN, last + TRACK // 2 + 900)
@@ -485,6 +514,24 @@ def layout_plan(design, netlist_text):
     return {"rows": rows, "trunks": trunks, "links": links, "slots": slots, "ports": ports, "meant": meant, "top": top,
             "right": max(row.outer.x1 for row in rows) + 1000, "devices": devices, "axis": axis,
             "channel_pins": channel_pins, "extra": extra}
+
+
+def shared_twins(pins, joined, axis):
+    """{net: twin} for the twins that can share one level of the capacitors' channel: each stays in its own
+    half, and neither runs out to a trunk, a link or a slot."""
+    xs = defaultdict(list)
+    for pin in pins:
+        xs[pin.net].append(pin.x)
+    shared = {}
+    if "cmfb" not in xs:
+        return shared
+    for net, twin in TWINS.items():
+        if net < twin or net not in xs or twin not in xs or {net, twin} & joined:
+            continue
+        left, right = (twin, net) if max(xs[twin]) < axis else (net, twin)
+        if max(xs[left]) < axis - PITCH and min(xs[right]) > axis + PITCH:
+            shared[net] = twin
+    return shared
 
 
 def gather(rows):
@@ -533,7 +580,8 @@ def track_order(pins, index):
         for other in above[net]:
             below[other] += 1
     result = []
-    waiting = sorted(order, key=lambda net: net in QUIET)  # quiet nets last, away from the crowd
+    rank = {net: i for i, net in enumerate(SENSE_ORDER)} if "cmfb" in order else {}
+    waiting = sorted(order, key=lambda net: (rank.get(net, len(rank)), net in QUIET))  # quiet nets last, away from the crowd
     while waiting:
         ready = next((net for net in waiting if not below[net]), None)
         if ready is None:
@@ -634,10 +682,13 @@ def tcl_script(design, netlist_text, sources=("designs/miller_opamp.json", "buil
         "    paint $layer",
         "}",
         "",
-        "proc hb_place {cell inst x y expect} {",
+        "proc hb_place {cell inst x y expect {flip 0}} {",
         "    box values 0 0 0 0",
         "    getcell $cell child 0 0 parent ${x}um ${y}um",
         "    identify $inst",
+        "    if {$flip} {",
+        "        sideways",
+        "    }",
         "    set scale [cif scale out]",
         "    set got {}",
         "    foreach value [box values] { lappend got [expr {round($value * $scale * 1000)}] }",
@@ -673,7 +724,8 @@ def tcl_script(design, netlist_text, sources=("designs/miller_opamp.json", "buil
             body.append(f"# {group.name}")
             for u in group.units:
                 b = u.cell.bbox.moved(u.x, u.y)
-                body.append(f"hb_place $cell({cells[u.cell.key()]}) x{u.name} {_um(u.x)} {_um(u.y)} {{{b.x0} {b.y0} {b.x1} {b.y1}}}")
+                flip = " 1" if u.flip else ""
+                body.append(f"hb_place $cell({cells[u.cell.key()]}) x{u.name} {_um(u.x)} {_um(u.y)} {{{b.x0} {b.y0} {b.x1} {b.y1}}}{flip}")
     # Guard rings, the kit's, around each group; a PMOS group's ring paints its n-well too
     for row in rows:
         for group in row.groups:
@@ -707,6 +759,8 @@ def tcl_script(design, netlist_text, sources=("designs/miller_opamp.json", "buil
         for pin in pins + plan["extra"][k]:
             xs[pin.net].append(pin.x)
         mirror = 2 * plan["axis"]
+        if row.mirrored:
+            left = min(x for each in xs.values() for x in each) - 300
         for net, y in row.tracks.items():
             x0, x1 = min(xs[net]) - 300, max(xs[net]) + 300
             twin = TWINS.get(net)
@@ -719,6 +773,9 @@ def tcl_script(design, netlist_text, sources=("designs/miller_opamp.json", "buil
                 paint.via2(links[net][0], y)
             if net in slot_of and slot_of[net] == y:
                 x0 = 0  # a port's slot: the track runs out to the left edge
+            if row.mirrored and net not in row.shared:
+                inner = max(x0, left)  # leaves out the run to a trunk or a slot
+                x0, x1 = min(x0, mirror - x1), max(x1, mirror - inner)
             paint.rect("m2", Rect(x0, y - TRACK // 2, x1, y + TRACK // 2))
     # Trunks and links: from the lowest to the highest track of their net
     for net, (x, width) in trunks.items():

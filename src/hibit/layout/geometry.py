@@ -7,7 +7,7 @@ Tcl script checks each cell's bounding box against `bbox` when Magic draws it, a
 so a kit that draws otherwise fails loudly instead of giving shifted wiring.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 GRID = 5  # nm, the manufacturing grid and Magic's internal unit here
 
@@ -85,6 +85,20 @@ class Cell:
 
     def key(self):
         return (self.proc, tuple(sorted(self.params.items())))
+
+    def mirrored(self):
+        """The cell flipped left to right about its origin, as Magic's sideways flips it about the centre of a
+        bounding box that is symmetric about the origin."""
+        if self.bbox.x0 != -self.bbox.x1:
+            raise GeometryError(f"{self.proc}: a bounding box off centre can't be flipped in place")
+        pins = [replace(p, x=-p.x, joined=tuple(-x for x in p.joined)) for p in self.pins]
+        paint = [(layer, _flipped(r)) for layer, r in self.paint]
+        first_gate = None if self.first_gate is None else -self.first_gate
+        return replace(self, footprint=_flipped(self.footprint), pins=pins, paint=paint, first_gate=first_gate)
+
+
+def _flipped(r):
+    return Rect(-r.x1, r.y0, -r.x0, r.y1)
 
 
 def _round_away(value):
