@@ -35,7 +35,8 @@ CHOICES = {
     "load_units": 4,  # m3, m4 each
     "load_l": 2.5,
     "second_units": 16,  # m8, m9 each
-    "steer_units": 2,  # m15; m13 takes one unit back at balance, m12 keeps one
+    "steer_units": 4,  # m15; m13 takes half back at balance, and m12 keeps half
+    "sink_units": 2,  # m13 and m12 each, which sets the pole at vctl of the common-mode loop
     # m15 is trimmed 2.5 % short, which centres the offset of the switched-capacitor loop over the conditions
     "steer_trim": 0.975,
     "pair_gm_over_id": 12.0,  # 1/V at tt, from ngspice
@@ -139,7 +140,8 @@ def devices(choices):
     miller = {"kind": "cap_mim_m3_1", "w": choices["miller_side_um"], "l": choices["miller_side_um"]}
     found |= {"rz1": nulling, "rz2": dict(nulling), "cc1": miller, "cc2": dict(miller)}
     found |= {"m15": mos("pfet", round(choices["steer_units"] * unit_p * choices["steer_trim"], 2), 2, 2 * choices["steer_units"]),
-              "m13": mos("nfet", unit_n, 2), "m12": mos("nfet", load_unit, choices["load_l"])}
+              "m13": mos("nfet", choices["sink_units"] * unit_n, 2, choices["sink_units"]),
+              "m12": mos("nfet", choices["sink_units"] * load_unit, choices["load_l"], choices["sink_units"])}
     sense = {"kind": "cap_mim_m3_1", "w": choices["sense_side_um"], "l": choices["sense_side_um"]}
     found |= {name: dict(sense) for name in ("cs1", "cs2", "cr1", "cr2")}
     switch_n, switch_p = mos("nfet", 1, 0.5), mos("pfet", 2, 0.5)

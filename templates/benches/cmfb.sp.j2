@@ -23,6 +23,10 @@ cl1 outp 0 2p
 cl2 outn 0 2p
 
 * the operating point is solved with the outputs and cmfb held at the rail, and they are released at t = 0
+* With the outputs held at a rail the solver can also find the reference at a fraction of its current, from
+* which it recovers in microseconds; the guess keeps it on the working state, and the start-up bench covers
+* the reference's own start from zero
+.nodeset v(xdut.vbn)=1.2 v(xdut.vbp)={vdd-1.3}
 .ic v(outp)={rail} v(outn)={rail} v(cmfb)={rail}
 
 * at the default tolerance the averaged common-mode error moves by about 1 mV with the time step,
