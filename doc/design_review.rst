@@ -160,7 +160,8 @@ Found while building
        switches. On the layout the clocks coupled 5 fF to 8 fF each onto cmfb.
      - m15 is trimmed 2.5 % short, which centres the static part over the conditions. The sense and refresh
        capacitors are 10 um square and the top-plate switches take the least width. The layout keeps the
-       clocks away from cmfb, t1 and t2 and draws the two halves alike.
+       clocks away from cmfb, t1 and t2 (under 0.2 fF each) and draws the two halves alike. The extracted
+       error is now -10.8 mV to 10.7 mV over the 28 conditions (``doc/corner_report.md``'s run).
      - Sign-off rows ``cm_error``, ``cm_error_held`` and ``startup_cm_error``, and ``tests/test_startup_cmfb.py``.
    * - B5
      - moderate
@@ -170,3 +171,20 @@ Found while building
        start-up branch the reference starts against it at every tested condition, and without it the
        reference stays dead at ss, 3.0 V, -40 C.
      - ``tests/test_startup_cmfb.py`` (``test_start_up_overcomes_a_leak`` and ``test_planted_start_up_fault_fails``).
+   * - B6
+     - serious
+     - The voltage coefficient of the kit's res_xhigh_po model turns negative beyond about 40 V across rb, so
+       the operating point has false solutions with rb at hundreds of kilovolts and the reference near zero
+       current. Gmin stepping reached one at ss_lowrc, 3.0 V, -40 C with vicm at 0.6 V, where the gain looked
+       right but the GBW read 8 MHz. Plain Newton through the servo loop also overflowed the same model and
+       printed an error.
+     - The AC benches guess the operating point at the main nodes, rb and st included, and shunt every node to
+       ground through 100 Gohm. Each AC bench prints its operating current, and the project's rows hold it to
+       0.2 mA at every condition, so a false solution fails sign-off instead of passing unseen.
+     - Sign-off rows ``operating_current_*`` and ``servo_operating_point*``.
+   * - B7
+     - moderate
+     - With the outputs held at a rail for the operating point of the cmfb bench, the solver also found the
+       reference at a fraction of its current, and the release from vdd then took 1.24 us at ss, 3.0 V, 85 C.
+     - The cmfb bench guesses vbn and vbp. The reference's own start from zero is the startup bench's.
+     - Sign-off rows ``cm_settling`` and ``startup_current``.
