@@ -47,7 +47,9 @@ Review of the plan
      - Every bench biases the inputs at the design's vicm. The ac bench prints the least VDS - VDSAT over the
        signal path, and sign-off holds it to 50 mV at every condition (row ``saturation_margin``).
      - ``tests/test_saturation.py`` (limit cases, garbled input, hand check of the tail, the margin printed at
-       ss, 3.0 V, -40 C) and the sign-off rows ``saturation_margin`` and ``saturation_margin_icm``.
+       ss, 3.0 V, -40 C) and the sign-off rows ``saturation_margin`` and ``saturation_margin_icm``. At ss,
+       3.0 V, -40 C the test reads 21.6 mV for the tail with the inputs at 1.5 V, under the 50 mV limit but
+       not negative as the review's numbers had it, and 488 mV at vicm = 0.9 V.
    * - 5
      - serious
      - Halving the input pair width raises the noise by at most the square root of 2, and halving the tail

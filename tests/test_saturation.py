@@ -256,9 +256,11 @@ print hand_vdd hand_tail hand_vdsat
 """
 
 
-def run_ac_bench(tmp_path, condition):
+def run_ac_bench(tmp_path, condition, vicm=None):
     """Margins and printed values of the ac bench on the schematic, with v(vdd), v(tail) and vdsat of m5 printed."""
     design = design_file.load()
+    if vicm is not None:
+        design = design | {"vicm": vicm}
     netlist_path = netlist.write(tmp_path / "miller_opamp.spice", netlist.render_netlist(design))
     deck = netlist.render_bench("ac", design)
     show = "show m : vds vdsat\n"
@@ -304,6 +306,25 @@ def test_margin_at_slow_cold_low_supply(tmp_path, capsys, record_property):
     record_property("sat_margin_mv", worst.mv)
     with capsys.disabled():
         print(f"\n{condition.name}: sat_margin_mv = {worst.mv:.4g} at {worst.describe()}")
+
+
+@needs_kit
+def test_tail_margin_fails_with_the_inputs_at_vcm(tmp_path, capsys):
+    # design review finding 4: with the inputs at vcm = 1.5 V the tail loses its saturation margin at ss,
+    # 3.0 V, -40 C, so the project's check fails there, and at the design's vicm it passes
+    condition = next(one for one in conditions.binding() if (one.corner, one.vdd, one.temp) == ("ss", 3.0, -40))
+    vicm = design_file.load()["vicm"]
+    found = {}
+    for level in (1.5, vicm):
+        margins, _ = run_ac_bench(tmp_path / f"vicm_{level:g}", condition, level)
+        found[level] = (margins, next(record for record in margins if record.device.name == "xm5").mv)
+    with capsys.disabled():
+        print(f"\n{condition.name}: m5 margin {found[1.5][1]:.1f} mV with the inputs at 1.5 V, "
+              f"{found[vicm][1]:.1f} mV at the design's vicm of {vicm:g} V")
+    assert found[1.5][1] < saturation.LIMIT_MV < found[vicm][1]
+    with pytest.raises(saturation.SaturationError):
+        saturation.check(found[1.5][0])
+    saturation.check(found[vicm][0])
 
 
 def test_reversed_device_uses_the_magnitude_of_vds():

@@ -20,7 +20,7 @@ Within sign-off the checks took:
 | lvs | 2 |
 | pex | 2 |
 | lef | 0 |
-| spec (16 benches' rows at 28, 56 or 84 conditions each) | 939 |
+| spec (28 rows, each at 28 or 56 conditions) | 939 |
 | faults (4 planted copies, each rebuilt and re-judged) | 114 |
 
 The spec check runs the ac, loop and noise benches at the 28 conditions and again with vicm at 0.6 V and 1.2 V,
