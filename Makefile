@@ -12,6 +12,7 @@ CONFIG := signoff/miller_opamp.toml
 # sizing is the main job; every later step reads the committed design file
 size: venv
 	$(PY) -m hibit.first_sizing
+	$(PY) tests/faults/make_patches.py
 	$(MAKE) signoff
 
 test: venv
