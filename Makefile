@@ -6,16 +6,18 @@ BENCHES := ac loop noise startup cmfb
 BENCH_DECKS := $(BENCHES:%=build/benches/%.sp)
 CONFIG := signoff/miller_opamp.toml
 
-.PHONY: size test venv netlist benches layout unit signoff clean
+.PHONY: size test venv tables start agreement papers netlist benches layout unit signoff clean
 .DELETE_ON_ERROR:
 
 # sizing is the main job; every later step reads the committed design file
-size: venv
+size: venv tables
+	$(PY) -m hibit.equations.start
 	$(PY) -m hibit.first_sizing
 	$(PY) tests/faults/make_patches.py
 	$(MAKE) signoff
 
 test: venv
+	@t=$$(date +%s); $(MAKE) --no-print-directory tables || exit $$?; echo "step tables: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory unit || exit $$?; echo "step unit: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory netlist benches layout || exit $$?; echo "step build: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory signoff || exit $$?; echo "step signoff: $$(( $$(date +%s) - t )) s"
@@ -27,6 +29,23 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e .
 	touch $@
+
+# device tables of every corner and temperature, for the design equations
+tables: build/tables/.built
+
+build/tables/.built: src/hibit/equations/devices.py signoff/miller_opamp.limits.toml | venv
+	$(PY) -m hibit.equations.devices --workers 2
+	touch $@
+
+# the start point is a source like the design file, so only this target rewrites it
+start: venv tables
+	$(PY) -m hibit.equations.start
+
+agreement: venv tables
+	$(PY) -m hibit.equations.agreement
+
+papers: venv
+	$(PY) -m hibit.equations.papers
 
 netlist: build/netlist/miller_opamp.spice
 
@@ -43,7 +62,7 @@ layout: build/gds/miller_opamp.gds build/lef/miller_opamp.lef
 build/gds/miller_opamp.gds build/lef/miller_opamp.lef &: build/netlist/miller_opamp.spice $(DESIGN) $(wildcard src/hibit/layout/*.py) | venv
 	$(PY) -m hibit.cli layout
 
-unit: netlist benches
+unit: netlist benches tables
 	$(PY) -m pytest -q tests
 
 signoff: netlist benches layout

@@ -55,8 +55,9 @@ Review of the plan
      - Halving the input pair width raises the noise by at most the square root of 2, and halving the tail
        current of a strongly inverted pair leaves gm1 at 0.62 to 0.71 of its value, so both faults may not trip.
      - The faults run in sign-off; one that the design cannot trip is listed as a miss with its numbers.
-     - Faults ``pair_width_halved`` and ``tail_halved``. The equations that predict the faulted figures are not
-       built yet.
+     - Faults ``pair_width_halved`` and ``tail_halved``. The design equations compute the faulted noise and GBW
+       at their worst conditions, and ``tests/test_equations_ngspice.py`` holds each within a factor 1.25 of
+       ngspice there (``doc/equations_agreement.md``: 11.01 against 11.05 uVrms, 59.6 against 66.1 MHz).
    * - 6
      - serious
      - The estimated CI load was 64 minutes on 2 cores.
@@ -190,3 +191,51 @@ Found while building
        reference at a fraction of its current, and the release from vdd then took 1.24 us at ss, 3.0 V, 85 C.
      - The cmfb bench guesses vbn and vbp. The reference's own start from zero is the startup bench's.
      - Sign-off rows ``cm_settling`` and ``startup_current``.
+
+Found while building the design equations
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - serious
+     - The kit reports the intrinsic dQg/dVd of a saturated device as almost nothing, while the drain's charge
+       follows the gate through the channel (dQd/dVg). A half circuit with one reciprocal gate-drain capacitor
+       put the right half-plane zero of the open loop at 3.4 GHz instead of the 1.2 GHz that pz finds, and read
+       the phase margin at tt 11 deg above ngspice's.
+     - The tables hold cdg beside cgd, and the half circuit uses cdg for the feedforward of the pair and of m6
+       and cgd for their Miller feedback.
+     - ``tests/test_tables.py`` checks cdg against the drain current of an ac run; the phase margin and the zero
+       agree with ngspice in ``doc/equations_agreement.md``.
+   * - E2
+     - serious
+     - The reference's mb2 sits about 0.1 V above its body. With body-bias points at 0 and 0.3 V, mb2's current
+       at ss, -40 C read 11 % low, and the reference current and the supply current 14 % low.
+     - Body-bias points at 0, 0.1, 0.2, 0.35, 0.55, 0.8, 1.1, 1.5 and 2.0 V. The supply current at ss, 3.0 V,
+       -40 C now reads about 6 % low, most of it from the kit's threshold shift that follows a device's total
+       width, which a table of one-finger devices cannot hold.
+     - The supply-current row at its worst condition in ``doc/equations_agreement.md``.
+   * - E3
+     - moderate
+     - The noise tables reached a gm/ID of 25, and the pair of a start candidate at -40 C sat at 25.1, so the
+       lookup failed. The loads of a candidate with a large tail fell below the tables' lower end of 2, and the
+       pair's body bias reached 1.6 V against a table that stopped at 1.5 V.
+     - The noise tables run from each device's own peak gm/ID down to 1, and the body bias up to 2.0 V. A
+       candidate that still leaves the tables is judged infinitely short, never extrapolated.
+     - ``python -m hibit.equations.start``, which evaluates every candidate at all 28 conditions.
+   * - E4
+     - moderate
+     - The settling model takes the summing node's step and the pair's and m6's large-signal curves from the
+       tables, but leaves out the tail node's capacitance and the common-mode loop. It reads the integrating-
+       phase error 1.3 to 1.5 times the settle bench's (1.21 against 0.82 % at tt, 7.2 against 5.1 % at ss,
+       3.0 V, -40 C).
+     - Kept within the stated factor of 2 and listed here. The next design issue compares the kick, the slew
+       and the linear part separately.
+     - ``doc/equations_agreement.md``.

@@ -18,6 +18,7 @@ def test_fresh_clone_runs_no_sizing(tmp_path):
     listed = subprocess.run(["make", "-n", "test"], cwd=clone, capture_output=True, text=True)
     assert listed.returncode == 0, listed.stderr
     assert "first_sizing" not in listed.stdout
+    assert "hibit.equations.start" not in listed.stdout
     assert "signoff run" in listed.stdout
 
 

@@ -1,0 +1,1 @@
+"""Design equations of the op-amp: device tables, stages, compensation, noise, settling and the modulator's budget."""

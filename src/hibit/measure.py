@@ -1,0 +1,231 @@
+"""Figures from ngspice that the design equations are compared with: stage gains, poles and zero, settling."""
+
+import itertools
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from . import ROOT, design as design_file, netlist, runner
+
+WORK = ROOT / "build" / "measure"
+SETTLE = ("error_pct", "kick_mv", "settle_1pct_ns", "settle_01pct_ns", "vod_step_mv", "drift_pct")
+STAGES = ("gain_db", "stage1_gain_db", "stage2_gain_db", "vid_op", "cmfb_op", "idd_ma")
+HELD = ("idd_ma", "vod_op_mv", "vocm_error_mv")
+ROOT_LINE = re.compile(r"^(pole|zero)\(\d+\)\s*=\s*(\S+?),(\S+)\s*$", re.M)
+
+# roots of pz closer than this (relative) are one pole-zero pair that cancels in the differential gain
+CANCEL = 1e-3
+# the pz model must follow the sweep this closely up to twice the unity-gain frequency; a lost root in the
+# band shows as tens of degrees, the roots left out above it as up to 4 degrees
+PZ_DB, PZ_DEG = 1.0, 8.0
+HELD_MV = 50
+FIT_TOP_HZ = 10e9
+FIT2_TOP_HZ = 1e9
+
+
+class MeasureError(runner.RunError):
+    pass
+
+
+def checked(found, names, where):
+    """The named figures of a run; a missing or non-finite one raises."""
+    missing = [name for name in names if not math.isfinite(found.get(name, math.nan))]
+    if missing:
+        raise MeasureError(f"{where}: no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def prepare(design_path, folder, netlist_path):
+    """The design, and a netlist rendered into the run's own folder so that no two workers share a file."""
+    path = Path(design_path or design_file.PATH)
+    design = design_file.load(path)
+    if netlist_path is None:
+        text = netlist.render_netlist(design, source=str(path))
+        netlist_path = netlist.write(Path(folder) / "miller_opamp.spice", text)
+    return design, Path(netlist_path)
+
+
+def settle(condition, design_path=None, folder=WORK / "settle", netlist_path=None, deck=None):
+    """error_pct, kick_mv, settle_1pct_ns, settle_01pct_ns, vod_step_mv and drift_pct of the settle bench."""
+    folder = Path(folder) / condition.name
+    design, netlist_path = prepare(design_path, folder, netlist_path)
+    deck = deck or netlist.write(folder / "settle.sp", netlist.render_bench("settle", design))
+    found = runner.run(deck, folder / "run", netlist_path, condition)
+    return checked(found, SETTLE, f"settle at {condition.name}")
+
+
+def poles(condition, design_path=None, folder=WORK / "poles", netlist_path=None):
+    """Stage gains, and the poles and zeros of the open-loop differential gain in Hz.
+
+    p1_hz to p3_hz and z_hz come from pz on an open-loop copy held at the closed-loop operating point, and
+    p23_hz and p23_q take p2 and p3 as one pair. A zero is positive in the left half-plane and negative in
+    the right. fit_* is the least-squares fit of one zero
+    and three real poles to the sweep from 10 Hz to 10 GHz; fit2z_* adds a second zero and stops at 1 GHz.
+    pz_rms_db and pz_rms_deg give how closely the pz roots follow the sweep up to twice the unity-gain
+    frequency."""
+    folder = Path(folder) / condition.name
+    design, netlist_path = prepare(design_path, folder, netlist_path)
+    deck = netlist.write(folder / "poles.sp", netlist.render_bench("poles", design))
+    found = checked(runner.run(deck, folder / "ac", netlist_path, condition), STAGES, f"poles at {condition.name}")
+    try:
+        sweep = np.loadtxt(folder / "ac" / "response.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"poles at {condition.name}: no sweep ({error})") from None
+    frequency, gain = sweep[:, 0], sweep[:, 1] + 1j * sweep[:, 2]
+
+    # pz runs on an open-loop copy of the same deck
+    hold = {"vid": f"{found['vid_op']:.10e}", "cmfb": f"{found['cmfb_op']:.10f}"}
+    template = netlist.environment().get_template("benches/poles.sp.j2")
+    text = template.render(design=design, ports=design["ports"], hold=hold)
+    deck = netlist.write(folder / "pz.sp", text)
+    copy = checked(runner.run(deck, folder / "pz", netlist_path, condition), HELD, f"pz at {condition.name}")
+    offset_mv = max(abs(copy["vod_op_mv"]), abs(copy["vocm_error_mv"]))
+    if offset_mv > HELD_MV or not math.isclose(copy["idd_ma"], found["idd_ma"], rel_tol=0.02, abs_tol=1e-3):
+        raise MeasureError(f"poles at {condition.name}: the open-loop copy sits at {copy['idd_ma']:.3f} mA and "
+                           f"{offset_mv:.1f} mV off at the outputs, away from the closed-loop operating point")
+    roots = pz_roots((folder / "pz" / "run.out").read_text())
+    if roots is None:
+        raise MeasureError(f"poles at {condition.name}: pz found no poles; see {folder}/pz/run.out")
+    found_poles, found_zeros = uncancelled(*roots)
+    figures = {name: found[name] for name in ("gain_db", "stage1_gain_db", "stage2_gain_db")}
+    figures.update(from_roots(found_poles, found_zeros, f"pz at {condition.name}"))
+
+    # pz often drops some of the kit's parasitic poles far above the band and keeps their zeros, so only
+    # the roots below ten times the band's top enter the check
+    ugf = unity_crossing(frequency, gain)
+    band = frequency <= 2 * ugf
+    near = 2 * math.pi * 20 * ugf
+    model = roots_response(frequency[band], [pole for pole in found_poles if abs(pole) < near],
+                           [zero for zero in found_zeros if abs(zero) < near], abs(gain[0]))
+    error_db = 20 * np.log10(np.abs(model / gain[band]))
+    error_deg = np.degrees(np.angle(model / gain[band]))
+    figures["pz_rms_db"] = float(np.sqrt(np.mean(error_db**2)))
+    figures["pz_rms_deg"] = float(np.sqrt(np.mean(error_deg**2)))
+    worst_db, worst_deg = np.abs(error_db).max(), np.abs(error_deg).max()
+    if worst_db > PZ_DB or worst_deg > PZ_DEG:
+        raise MeasureError(f"poles at {condition.name}: the pz roots miss the sweep by up to {worst_db:.2f} dB and "
+                           f"{worst_deg:.1f} deg below {2 * ugf / 1e6:.0f} MHz, so pz lost a root")
+
+    guess = [figures[name] for name in ("p1_hz", "p2_hz", "p3_hz")]
+    zeros = [figures["z_hz"], figures.get("z2_hz", 1e3 * ugf)]
+    first = fit(frequency, gain, zeros=1, top=FIT_TOP_HZ, guess=(guess, zeros))
+    second = fit(frequency, gain, zeros=2, top=FIT2_TOP_HZ, guess=(guess, zeros))
+    figures.update({f"fit_{name}": value for name, value in first.items()})
+    figures.update({f"fit2z_{name}": value for name, value in second.items()})
+    return figures
+
+
+def pz_roots(text):
+    """(poles, zeros) in rad/s from the log of a pz analysis, or None if it printed none."""
+    poles, zeros = [], []
+    for kind, real, imaginary in ROOT_LINE.findall(text):
+        (poles if kind == "pole" else zeros).append(complex(float(real), float(imaginary)))
+    return (poles, zeros) if poles else None
+
+
+def uncancelled(poles, zeros):
+    """The poles and zeros that remain once every pole-zero pair within CANCEL of each other is taken out."""
+    poles, left = list(poles), []
+    for zero in zeros:
+        distances = [abs(pole - zero) / abs(pole) for pole in poles]
+        if distances and min(distances) < CANCEL:
+            poles.pop(int(np.argmin(distances)))
+        else:
+            left.append(zero)
+    return sorted(poles, key=abs), sorted(left, key=abs)
+
+
+def from_roots(poles, zeros, where):
+    """p1_hz to p3_hz and z_hz, with z2_hz if there is one, from roots in rad/s.
+
+    A complex root reads as its magnitude."""
+    if len(poles) < 3 or not zeros:
+        raise MeasureError(f"{where}: {len(poles)} poles and {len(zeros)} zeros remain, "
+                           "three poles and a zero are needed")
+    if any(pole.real >= 0 for pole in poles):
+        raise MeasureError(f"{where}: a pole in the right half-plane")
+    figures = {f"p{index + 1}_hz": abs(pole) / (2 * math.pi) for index, pole in enumerate(poles[:3])}
+    figures.update(pair(poles[1], poles[2]))
+    for name, zero in zip(("z_hz", "z2_hz"), zeros):
+        figures[name] = math.copysign(abs(zero), -zero.real) / (2 * math.pi)
+    return figures
+
+
+def pair(second, third):
+    """p23_hz and p23_q of the non-dominant poles taken as one second-order pair (real poles give q <= 0.5).
+
+    Near q = 0.5 the two poles split freely and only their product is well defined."""
+    product = math.sqrt(abs(second * third))
+    return {"p23_hz": product / (2 * math.pi), "p23_q": product / abs(second + third)}
+
+
+def roots_response(frequency, poles, zeros, dc_gain):
+    s = 2j * math.pi * np.asarray(frequency)
+    response = np.full(s.shape, dc_gain, dtype=complex)
+    for zero in zeros:
+        response *= 1 - s / zero
+    for pole in poles:
+        response /= 1 - s / pole
+    return response
+
+
+def unity_crossing(frequency, gain):
+    below = np.flatnonzero(np.abs(gain) < 1)
+    if not below.size:
+        raise MeasureError("the open-loop gain never falls below 1")
+    return float(frequency[below[0]])
+
+
+def fit(frequency, gain, zeros=1, poles=3, top=FIT_TOP_HZ, guess=None):
+    """Least-squares fit of real poles and real zeros (Hz, zero positive in the left half-plane) to a sweep.
+
+    The residual is the error of the natural log of the gain and of the unwrapped phase, so every decade
+    weighs the same. rms_db and rms_deg are what is left."""
+    band = frequency <= top * (1 + 1e-9)
+    frequency, gain = frequency[band], gain[band]
+    magnitude, phase = np.log(np.abs(gain)), np.unwrap(np.angle(gain))
+
+    def residual(x):
+        pole_hz, zero_tau = 10.0 ** x[1:1 + poles], x[1 + poles:]
+        model_magnitude = x[0] - np.log(np.abs(1 + 1j * frequency[:, None] / pole_hz)).sum(axis=1)
+        model_magnitude += np.log(np.abs(1 + 2j * math.pi * frequency[:, None] * zero_tau)).sum(axis=1)
+        model_phase = np.arctan(2 * math.pi * frequency[:, None] * zero_tau).sum(axis=1)
+        model_phase -= np.arctan(frequency[:, None] / pole_hz).sum(axis=1)
+        return np.concatenate([model_magnitude - magnitude, model_phase - phase])
+
+    # starts: the caller's guess, and a spread about the unity-gain frequency
+    first = frequency[np.argmax(np.abs(gain) < abs(gain[0]) / math.sqrt(2))]
+    ugf = unity_crossing(frequency, gain)
+    starts = []
+    if guess:
+        starts.append((list(guess[0])[:poles], list(guess[1])[:zeros]))
+    for high, zero in itertools.product(itertools.combinations((0.5, 2, 8), poles - 1), (-3, -0.3, 0.3, 3)):
+        starts.append(([first] + [ratio * ugf for ratio in high], [zero * ugf * 10**index for index in range(zeros)]))
+    best = None
+    for pole_hz, zero_hz in starts:
+        x0 = [math.log(abs(gain[0]))] + [math.log10(value) for value in pole_hz]
+        x0 += [1 / (2 * math.pi * value) for value in zero_hz]
+        scale = [1.0] * (1 + poles) + [abs(value) for value in x0[1 + poles:]]
+        try:
+            result = optimize.least_squares(residual, x0, x_scale=scale, ftol=1e-12, xtol=1e-12)
+        except ValueError:
+            continue
+        if best is None or result.cost < best.cost:
+            best = result
+    if best is None or not best.success:
+        raise MeasureError("the rational fit did not converge")
+
+    count = len(frequency)
+    pole_hz = sorted(10.0 ** best.x[1:1 + poles])
+    zero_hz = sorted((1 / (2 * math.pi * tau) for tau in best.x[1 + poles:]), key=abs)
+    figures = {f"p{index + 1}_hz": float(value) for index, value in enumerate(pole_hz)}
+    if poles >= 3:
+        figures.update(pair(-2 * math.pi * pole_hz[1], -2 * math.pi * pole_hz[2]))
+    for index, value in enumerate(zero_hz):
+        figures["z_hz" if index == 0 else f"z{index + 1}_hz"] = float(value)
+    figures["rms_db"] = float(20 / math.log(10) * np.sqrt(np.mean(best.fun[:count] ** 2)))
+    figures["rms_deg"] = float(np.degrees(np.sqrt(np.mean(best.fun[count:] ** 2))))
+    return figures

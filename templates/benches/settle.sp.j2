@@ -1,0 +1,71 @@
+* miller_opamp integrating phase of the SC integrator as a linear step, switches closed, 1 V differential step
+.param vdd=3.3 vcm={{ design.vcm }} vicm={{ design.vicm }}
+.param cs={{ design.integrator.cs_pf }}p cf={{ design.integrator.cf_pf }}p cload=0.5p
+.param tstep=2n rise=50p tstop=300n window=12n
+
+* supplies and clocks, ph1 held high
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vcm}
+vph1 ph1 0 {vdd}
+vph2 ph2 0 0
+
+xdut {{ ports | join(' ') }} miller_opamp
+cl1 outp 0 {cload}
+cl2 outn 0 {cload}
+
+* sampling capacitors from the stepped source, 0.5 V a side
+vstep step 0 pwl(0 0 {tstep} 0 {tstep+rise} 1)
+esp sp 0 step 0 0.5
+esn sn 0 step 0 -0.5
+cs1 sp inp {cs}
+cs2 sn inn {cs}
+
+* integrating capacitors
+cf1 outn inp {cf}
+cf2 outp inn {cf}
+
+* dc feedback, differential only; the inductors carry no current change within the run, so the inputs
+* sit at vicm and the outputs at vcm at the operating point and the capacitors alone act after it
+efbp fbp 0 value={vicm + (v(outp)-v(outn))/2}
+lfbp fbp inn 1e9
+efbn fbn 0 value={vicm - (v(outp)-v(outn))/2}
+lfbn fbn inp 1e9
+
+{% include 'benches/parts/servo.sp.j2' %}
+
+* a 0.1 % read is 0.5 mV of the 0.5 V output step, so the time step is held to 20 ps and the tolerance
+* tightened from 1e-3; 5 ps steps or reltol 1e-5 move error_pct by under 0.05 % of itself
+.option reltol=1e-4
+.csparam tstep={tstep} tstop={tstop} window={window}
+
+.control
+tran 10p $&tstop 0 20p
+rusage time
+let vod = v(outp) - v(outn)
+let at_window = tstep + window
+let before_end = tstop - 50n
+meas tran vod_before find vod at=$&tstep
+meas tran vod_window find vod at=$&at_window
+meas tran vod_late find vod at=$&before_end
+let vod_end = vod[length(vod)-1]
+let swing = vod_end - vod_before
+let vod_step_mv = 1000*swing
+let error_pct = 100*abs(vod_window - vod_end)/abs(swing)
+let drift_pct = 100*abs(vod_late - vod_end)/abs(swing)
+
+* wrong-way excursion: against the sense of the final step
+let sense = 2*(swing gt 0) - 1
+let wrong = -sense*(vod - vod_before)
+meas tran wrong_most max wrong from=$&tstep to=$&tstop
+let kick_mv = 500*(wrong_most + abs(wrong_most))
+
+* settling time: the last crossing of each error band
+let error = abs(vod - vod_end)/abs(swing)
+meas tran out_1pct when error=0.01 cross=last
+meas tran out_01pct when error=0.001 cross=last
+let settle_1pct_ns = 1e9*(out_1pct - tstep)
+let settle_01pct_ns = 1e9*(out_01pct - tstep)
+print vod_step_mv error_pct kick_mv settle_1pct_ns settle_01pct_ns drift_pct
+.endc
+.end

@@ -1,0 +1,118 @@
+import math
+
+import numpy as np
+import pytest
+
+from hibit.equations import compensation, noise, settling
+
+# a half circuit with well separated poles: A0 = 80 dB, p1 ~ 10 kHz, GBW ~ 100 MHz, p2 ~ 500 MHz
+VALUES = {"gm1": 1e-3, "gm6": 5e-3, "g1": 1e-5, "g2": 5e-5, "c1": 0.1e-12, "c2": 2e-12, "cc": 1.6e-12,
+          "rz": 200.0, "cgd1": 1e-18, "cgd6": 1e-18, "cdg1": 1e-18, "cdg6": 1e-18, "cin": 1e-18}
+
+
+def test_dc_gain_is_the_product_of_the_stages():
+    gain, _, _ = compensation.response(VALUES, [1.0])
+    expected = VALUES["gm1"] / VALUES["g1"] * VALUES["gm6"] / VALUES["g2"]
+    assert abs(gain[0]) == pytest.approx(expected, rel=1e-4)
+    assert gain[0].real > 0
+
+
+def test_gbw_is_gm1_over_cc_when_the_poles_are_far():
+    far = VALUES | {"c2": 0.05e-12, "rz": 1 / VALUES["gm6"]}
+    gbw, margin = compensation.crossing(far)
+    assert gbw == pytest.approx(VALUES["gm1"] / (2 * math.pi * VALUES["cc"]), rel=0.03)
+    assert margin > 80
+
+
+def test_exact_roots_follow_the_approximations():
+    poles, zeros, approximate = compensation.roots(VALUES)
+    p2 = VALUES["gm6"] * VALUES["cc"] / (VALUES["c1"] * VALUES["c2"] + VALUES["cc"] * (VALUES["c1"] + VALUES["c2"]))
+    assert approximate["p2"] == pytest.approx(p2 / (2 * math.pi))
+    assert poles[1].real == pytest.approx(approximate["p2"], rel=0.15)
+    assert poles[0].real == pytest.approx(approximate["p1"], rel=0.05)
+    # rz = 1/gm6 puts the zero at infinity; a longer rz moves it into the left half-plane, a shorter one right
+    left = compensation.roots(VALUES | {"rz": 400.0})[1][0]
+    right = compensation.roots(VALUES | {"rz": 100.0})[1][0]
+    assert left.real > 0 > right.real
+    assert left.real == pytest.approx(1 / (2 * math.pi * VALUES["cc"] * (400.0 - 200.0)), rel=0.05)
+    assert compensation.roots(VALUES | {"rz": 400.0})[2]["z"] == pytest.approx(left.real, rel=0.05)
+
+
+def test_a_larger_second_pole_gives_more_margin_in_either_order():
+    slow, fast = VALUES | {"gm6": 2e-3}, VALUES | {"gm6": 8e-3}
+    assert compensation.crossing(fast)[1] > compensation.crossing(slow)[1]
+
+
+def test_loop_margin_is_below_the_open_loop_margin_with_the_input_load():
+    loaded = VALUES | {"cin": 0.5e-12}
+    assert compensation.crossing(loaded, loop=True)[1] < compensation.crossing(loaded)[1]
+
+
+def test_no_crossing_fails():
+    with pytest.raises(ValueError):
+        compensation.crossing(VALUES | {"gm1": 1e-12})
+
+
+class Mos:
+    def __init__(self, gamma, kf, af):
+        self.coefficients = {"gamma": gamma, "kf": kf, "af": af}
+
+    def noise(self, l, gm_id):
+        return self.coefficients
+
+
+class Device:
+    def __init__(self, gm, gds, w=10.0, nf=1, l=1.0, gamma=1.0, kf=0.0, af=1.0):
+        self.values = {"gm": gm, "gds": gds, "gm_id": 10.0}
+        self.w, self.nf, self.l = w, nf, l
+        self.mos = Mos(gamma, kf, af)
+
+    def get(self, name):
+        return self.values[name]
+
+
+def point(pair, load):
+    quiet = Device(1.0, 1e-9, gamma=0.0)
+    return {"m1": pair, "m3": load, "m6": quiet, "m8": quiet}
+
+
+def test_thermal_noise_against_hand_formula():
+    kelvin = 300.0
+    found = noise.figures(point(Device(1e-3, 1e-6), Device(0.5e-3, 1e-6)), kelvin)
+    side = 4 * noise.BOLTZMANN * kelvin / 1e-3 * (1 + 0.5)
+    assert found["vn_uvrms"] == pytest.approx(1e6 * math.sqrt(2 * side * (500e3 - 1e3)), rel=1e-3)
+
+
+def test_flicker_noise_against_hand_formula():
+    kf = 1e-10
+    pair = Device(1e-3, 1e-6, w=10.0, nf=2, l=1.0, gamma=0.0, kf=kf, af=1.0)
+    found = noise.figures(point(pair, Device(1e-9, 1e-9, gamma=0.0)), 300.0, points=4000)
+    per_side = kf / 20.0
+    assert found["vn_uvrms"] == pytest.approx(1e6 * math.sqrt(2 * per_side * math.log(500)), rel=1e-3)
+    assert found["psd_1k_nv_rthz"] == pytest.approx(1e9 * math.sqrt(2 * per_side / 1e3), rel=1e-6)
+
+
+def test_single_pole_settling_against_hand_formula():
+    # a fast second stage and a small x node leave one slow pole: tau = cc / (beta gm1)
+    values = {"gm1": 1e-3, "gm6": 0.1, "g1": 1e-9, "g2": 1e-9, "c1": 0.05e-12, "c2": 0.5e-12, "cc": 1e-12,
+              "rz": 1.0, "cgd1": 0.0, "cgd6": 0.0, "cdg1": 0.0, "cdg6": 0.0, "cin": 0.0}
+    cs, cf = 1e-12, 2e-12
+    tau = values["cc"] / (cf / (cs + cf) * values["gm1"])
+    early, _, _ = settling.run(values, cs, cf, tail_a=1.0, second_a=1.0, linear=True, read_ns=6.0)
+    late, _, _ = settling.run(values, cs, cf, tail_a=1.0, second_a=1.0, linear=True)
+    assert late["final_v"] == pytest.approx(-0.5, rel=1e-3)
+    slowest = settling.time_constants(values, cs, cf)[0][0]
+    assert slowest == pytest.approx(1e9 * tau, rel=0.05)
+    assert early["error_pct"] / late["error_pct"] == pytest.approx(math.exp(6 / slowest), rel=0.02)
+    assert late["error_pct"] == pytest.approx(100 * math.exp(-12e-9 / tau), rel=0.2)
+
+
+def test_slewing_needs_the_time_that_the_tail_gives():
+    values = {"gm1": 1e-3, "gm6": 0.1, "g1": 1e-9, "g2": 1e-9, "c1": 0.05e-12, "c2": 0.5e-12, "cc": 1e-12,
+              "rz": 1.0, "cgd1": 0.0, "cgd6": 0.0, "cdg1": 0.0, "cdg6": 0.0, "cin": 0.0}
+    tail = 20e-6
+    found, _, _ = settling.run(values, 1e-12, 2e-12, tail_a=tail, second_a=1.0)
+    # each output moves 0.25 V at tail / 2 into cc
+    assert found["slew_ns"] == pytest.approx(1e9 * 0.25 * values["cc"] / (tail / 2), rel=0.25)
+    fast, _, _ = settling.run(values, 1e-12, 2e-12, tail_a=2 * tail, second_a=1.0)
+    assert fast["slew_ns"] < found["slew_ns"]

@@ -1,0 +1,144 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hibit import conditions, design as design_file, measure, netlist, runner
+
+CASES = Path(__file__).resolve().parent / "cases"
+SINGLE_POLE = CASES / "settle" / "single_pole.spice"
+MILLER = CASES / "poles" / "miller_model.spice"
+GBW = 100e6
+INPUT_FARADS = 0.2e-12
+WINDOW = 12e-9
+
+pytestmark = pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not installed")
+
+
+def time_constant(gbw):
+    integrator = design_file.load()["integrator"]
+    cs, cf = integrator["cs_pf"] * 1e-12, integrator["cf_pf"] * 1e-12
+    beta = cf / (cf + cs + INPUT_FARADS)
+    return 1 / (2 * math.pi * beta * gbw)
+
+
+def expected_error_pct(gbw):
+    return 100 * math.exp(-WINDOW / time_constant(gbw))
+
+
+def model_with_gbw(folder, gbw):
+    text = SINGLE_POLE.read_text().replace("params: gbw=100e6", f"params: gbw={gbw:g}")
+    assert text != SINGLE_POLE.read_text()
+    return netlist.write(folder / "single_pole.spice", text)
+
+
+def settle_bench(folder, replace=None):
+    text = netlist.render_bench("settle", design_file.load())
+    if replace:
+        assert replace[0] in text
+        text = text.replace(*replace)
+    return netlist.write(folder / "settle.sp", text)
+
+
+def test_single_pole_error(tmp_path):
+    found = measure.settle(conditions.typical(), folder=tmp_path, netlist_path=SINGLE_POLE)
+
+    assert found["error_pct"] == pytest.approx(expected_error_pct(GBW), rel=0.1)
+    assert found["vod_step_mv"] == pytest.approx(500, rel=0.01)
+    assert found["kick_mv"] < 1
+    assert found["settle_1pct_ns"] == pytest.approx(1e9 * time_constant(GBW) * math.log(100), rel=0.02)
+    assert found["settle_01pct_ns"] == pytest.approx(1e9 * time_constant(GBW) * math.log(1000), rel=0.02)
+
+
+def test_halved_gbw_moves_the_error(tmp_path):
+    full = measure.settle(conditions.typical(), folder=tmp_path / "full", netlist_path=SINGLE_POLE)
+    halved = model_with_gbw(tmp_path, GBW / 2)
+    half = measure.settle(conditions.typical(), folder=tmp_path / "half", netlist_path=halved)
+
+    ratio = expected_error_pct(GBW / 2) / expected_error_pct(GBW)
+    assert ratio > 5
+    assert half["error_pct"] / full["error_pct"] == pytest.approx(ratio, rel=0.1)
+
+
+def test_failed_measure_raises(tmp_path):
+    # a run that stops before the read-out time leaves the window's measure without a value
+    deck = settle_bench(tmp_path, ("tstop=300n", "tstop=10n"))
+    with pytest.raises(runner.RunError):
+        measure.settle(conditions.typical(), folder=tmp_path, netlist_path=SINGLE_POLE, deck=deck)
+
+
+def test_missing_figure_raises(tmp_path):
+    deck = settle_bench(tmp_path, ("print vod_step_mv error_pct kick_mv", "print vod_step_mv error_pct"))
+    with pytest.raises(measure.MeasureError, match="kick_mv"):
+        measure.settle(conditions.typical(), folder=tmp_path, netlist_path=SINGLE_POLE, deck=deck)
+
+
+def miller_roots():
+    """Poles and zero of the behavioural Miller model's differential half circuit, in Hz, from its nodal equations.
+
+    With Y1 = G1 + sC1, Y2 = G2 + sC2 and the series branch Yc = sCc/(1 + sRzCc), the gain is
+    gm1 (gm2 - Yc)/(Y1 Y2 + Yc (Y1 + Y2 + gm2)), so the zero is at 1/(Cc (Rz - 1/gm2))."""
+    gm1, g1, c1 = 0.5e-3, 1 / 200e3, 0.2e-12
+    gm2, g2, c2 = 2e-3, 1 / 35e3, 0.3e-12 + 2e-12
+    cc, rz = 1e-12, 1e3
+    tau = rz * cc
+    denominator = [tau * c1 * c2,
+                   c1 * c2 + tau * (g1 * c2 + g2 * c1) + cc * (c1 + c2),
+                   g1 * c2 + g2 * c1 + tau * g1 * g2 + cc * (g1 + g2 + gm2),
+                   g1 * g2]
+    poles = sorted(np.abs(np.roots(denominator)) / (2 * math.pi))
+    assert all(np.roots(denominator).real < 0)
+    zero = 1 / (2 * math.pi * cc * (rz - 1 / gm2))
+    gains = 20 * math.log10(gm1 / g1), 20 * math.log10(gm2 / g2)
+    return poles, zero, gains
+
+
+def test_poles_of_the_miller_model(tmp_path):
+    poles, zero, gains = miller_roots()
+    found = measure.poles(conditions.typical(), folder=tmp_path, netlist_path=MILLER)
+
+    assert found["stage1_gain_db"] == pytest.approx(gains[0], abs=0.05)
+    assert found["stage2_gain_db"] == pytest.approx(gains[1], abs=0.05)
+    for prefix in ("", "fit_"):
+        for index, pole in enumerate(poles):
+            assert found[f"{prefix}p{index + 1}_hz"] == pytest.approx(pole, rel=0.05)
+        assert found[f"{prefix}z_hz"] == pytest.approx(zero, rel=0.05)
+
+
+def test_lost_root_raises(tmp_path, monkeypatch):
+    # pz can return without a root and say nothing, as it did with a node shunt in the copy
+    kept = measure.uncancelled
+
+    def without_second_pole(poles, zeros):
+        poles, zeros = kept(poles, zeros)
+        return poles[:1] + poles[2:] + [-1e13], zeros
+
+    monkeypatch.setattr(measure, "uncancelled", without_second_pole)
+    with pytest.raises(measure.MeasureError, match="lost a root"):
+        measure.poles(conditions.typical(), folder=tmp_path, netlist_path=MILLER)
+
+
+def test_cancelled_roots_drop_out():
+    poles = [-1e4, -2e9 + 0j, -1.0370e4, -5e9]
+    zeros = [-1.03701e4, -6e8, 7e9]
+    left_poles, left_zeros = measure.uncancelled(poles, zeros)
+    figures = measure.from_roots(left_poles, left_zeros, "roots")
+
+    assert [abs(pole) for pole in left_poles] == [1e4, 2e9, 5e9]
+    assert figures["z_hz"] == pytest.approx(6e8 / (2 * math.pi))
+    assert figures["z2_hz"] == pytest.approx(-7e9 / (2 * math.pi))
+
+
+def test_pair_reads_complex_and_real_poles():
+    natural = 2 * math.pi * 300e6
+    complex_pair = natural * complex(-0.5, math.sqrt(0.75))
+    assert measure.pair(complex_pair, complex_pair.conjugate())["p23_q"] == pytest.approx(1.0)
+    assert measure.pair(-natural, -natural)["p23_q"] == pytest.approx(0.5)
+    assert measure.pair(-natural / 2, -2 * natural)["p23_hz"] == pytest.approx(300e6)
+
+
+def test_too_few_roots_raise():
+    with pytest.raises(measure.MeasureError):
+        measure.from_roots([-1e4, -2e9], [-6e8], "roots")
