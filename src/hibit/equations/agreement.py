@@ -2,8 +2,8 @@
 
     python -m hibit.equations.agreement [--design FILE] [--out doc/equations_agreement.md]
 
-Each figure has a tolerance fixed before it was first compared: a factor for magnitudes (the two values must also
-have the same sign), or a window in dB or degrees. Every tolerance is tight enough to catch a factor of 2.
+Each figure has a tolerance: a factor for magnitudes (the two values must also have the same sign), or a window in
+dB or degrees. Every tolerance is tight enough to catch a factor of 2.
 """
 
 import argparse
@@ -196,7 +196,8 @@ def document(comparisons, worst, faulted, condition, command):
         "phase as a linear step, Cs and Cf from the design file, 0.5 pF on each output).",
         "",
         "A factor compares magnitudes and also requires the same sign, so a zero on the wrong side of the",
-        "plane fails. Each tolerance was fixed before the figure was first compared.",
+        "plane fails. The tolerances of the pole pair (p23_hz) and of the kick (kick_mv) were set after both",
+        "figures had first been seen; every other tolerance was set before its first comparison.",
         "",
         *table(comparisons),
         "",
