@@ -13,8 +13,10 @@ from scipy import optimize
 
 from . import devices
 
-# devices of the signal path, and the nets that each one's drain sits on
 SIGNAL_PATH = ("m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "m9")
+NEEDED = {"mb1": "nfet", "mb2": "nfet", "mb3": "pfet", "mb4": "pfet", "rb": "res_xhigh_po", "ms1": "pfet",
+          "m1": "pfet", "m3": "nfet", "m5": "pfet", "m6": "nfet", "m8": "pfet", "m15": "pfet",
+          "rz1": "res_xhigh_po", "cc1": "cap_mim_m3_1", "cs1": "cap_mim_m3_1"}
 
 
 class StageError(ValueError):
@@ -125,8 +127,25 @@ def startup_current(design, tables, vdd):
     return per_width * device["w"] * longest / device["l"]
 
 
+def check(design):
+    """Every device and value that the equations read, with its kind; a missing one fails in one line."""
+    for key in ("vcm", "vicm", "devices", "integrator"):
+        if key not in design:
+            raise StageError(f"the design has no '{key}'")
+    for name, kind in NEEDED.items():
+        device = design["devices"].get(name)
+        if device is None:
+            raise StageError(f"the design has no device {name}, which the equations need")
+        if device.get("kind") != kind:
+            raise StageError(f"device {name} is {device.get('kind')!r}, where the equations need {kind}")
+        sizes = [device.get(key) for key in ("w", "l")] + ([device.get("nf")] if kind in ("nfet", "pfet") else [])
+        if not all(isinstance(size, (int, float)) and not isinstance(size, bool) and size > 0 for size in sizes):
+            raise StageError(f"device {name} has sizes {sizes}, which are not positive numbers")
+
+
 def operating_point(design, tables, condition, vicm=None):
     """Every signal-path device at its bias, the node voltages and the supply current, at one condition."""
+    check(design)
     vdd, vcm = condition.vdd, design["vcm"]
     vicm = design["vicm"] if vicm is None else vicm
     found = reference(design, tables, vdd)

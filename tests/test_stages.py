@@ -1,0 +1,88 @@
+import copy
+import math
+import types
+
+import pytest
+
+from hibit import conditions, design as design_file, spec
+from hibit.equations import devices, predict, stages, start
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return devices.load(conditions.typical())
+
+
+def broken(change):
+    design = copy.deepcopy(design_file.load())
+    change(design)
+    return design
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda design: design["devices"].pop("m6"), "no device m6"),
+    (lambda design: design["devices"]["m1"].update(kind="nfet"), "m1 is 'nfet'"),
+    (lambda design: design["devices"]["rz1"].update(l=-1.0), "rz1 has sizes"),
+    (lambda design: design["devices"]["m5"].update(w="128"), "m5 has sizes"),
+    (lambda design: design.pop("integrator"), "no 'integrator'"),
+])
+def test_a_garbled_design_fails_in_one_line(tables, change, words):
+    with pytest.raises(stages.StageError, match=words):
+        predict.evaluate(broken(change), conditions.typical(), tables)
+
+
+def test_the_supply_current_is_the_sum_of_the_branches(tables):
+    point = stages.operating_point(design_file.load(), tables, conditions.typical())
+    branches = (point["mb3"].id + point["mb4"].id + point["m5"].id + 2 * point["m8"].id + point["m15"].id
+                + point["startup_a"])
+    assert point["idd_a"] == pytest.approx(branches)
+    # the pair shares the tail and the loads take it, so x sits at m6's gate voltage
+    assert point["m1"].id == pytest.approx(point["m5"].id / 2)
+    assert point["m3"].id == pytest.approx(point["m5"].id / 2)
+    assert point["x"] == pytest.approx(point["m6"].vgs)
+
+
+def test_the_reference_meets_its_own_equation(tables):
+    found = stages.reference(design_file.load(), tables, 3.3)
+    # mb2's source sits at its current times rb, and both branches carry the same current
+    assert found["mb1"].vgs - found["mb2"].vgs == pytest.approx(found["mb4"].id * found["rb_ohm"], abs=1e-6)
+    assert found["mb2"].id == pytest.approx(found["mb4"].id, rel=1e-5)
+
+
+def fake(margins):
+    return {name: types.SimpleNamespace(name=name, margin=margins.get(name, 1.0)) for name in stages.SIGNAL_PATH}
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.4), (0.4, 0.2)])
+def test_the_least_margin_is_picked_in_either_order(order):
+    found = stages.margins(fake({"m5": order[0], "m8": order[1]}))
+    assert found["sat_margin_mv"] == pytest.approx(1000 * min(order))
+    assert found["sat_margin_device"] == ("m5" if order[0] < order[1] else "m8")
+
+
+def test_a_negative_margin_is_kept():
+    assert stages.margins(fake({"m3": -0.05}))["sat_margin_mv"] == pytest.approx(-50.0)
+
+
+def test_a_specification_without_a_row_fails():
+    table = spec.load()
+    table["spec"] = [entry for entry in table["spec"] if entry["name"] != "settling"]
+    with pytest.raises(spec.SpecError, match="settling"):
+        start.targets(table)
+
+
+def test_a_garbled_specification_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]]\nname = \n")
+    with pytest.raises(spec.SpecError, match="not TOML"):
+        spec.load(path)
+
+
+def test_gains_follow_the_small_signal_values(tables):
+    point = stages.operating_point(design_file.load(), tables, conditions.typical())
+    found = stages.gains(point)
+    first = point["m1"].get("gm") / (point["m1"].get("gds") + point["m3"].get("gds"))
+    second = point["m6"].get("gm") / (point["m6"].get("gds") + point["m8"].get("gds"))
+    assert found["stage1_gain_db"] == pytest.approx(20 * math.log10(first))
+    assert found["gain_db"] == pytest.approx(found["stage1_gain_db"] + found["stage2_gain_db"])
+    assert found["gain_db"] == pytest.approx(20 * math.log10(first * second))
