@@ -116,3 +116,17 @@ def test_slewing_needs_the_time_that_the_tail_gives():
     assert found["slew_ns"] == pytest.approx(1e9 * 0.25 * values["cc"] / (tail / 2), rel=0.25)
     fast, _, _ = settling.run(values, 1e-12, 2e-12, tail_a=2 * tail, second_a=1.0)
     assert fast["slew_ns"] < found["slew_ns"]
+
+
+@pytest.mark.parametrize("volts, amperes", [([0.0, 0.1, 0.1], [0.0, 1.0, 2.0]), ([0.0, 0.1], [0.0]),
+                                            ([[0.0, 0.1]], [[0.0, 1.0]])])
+def test_a_garbled_curve_fails(volts, amperes):
+    with pytest.raises(ValueError):
+        settling.Curve(volts, amperes)
+
+
+def test_a_curve_is_flat_beyond_its_ends():
+    curve = settling.Curve([-1.0, 0.0, 1.0], [-2.0, 0.0, 2.0])
+    assert curve(0.5) == (1.0, 2.0)
+    assert curve(3.0) == (2.0, 0.0)
+    assert curve(-3.0) == (-2.0, 0.0)

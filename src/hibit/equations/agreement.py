@@ -88,13 +88,8 @@ def compare(equation, simulated, checks=CHECKS):
 
 def simulate(design_path, condition, folder):
     """Bench figures at one condition on the schematic netlist of a design file."""
-    design = design_file.load(design_path)
-    folder = Path(folder) / condition.name
-    spice = netlist.write(folder / "miller_opamp.spice", netlist.render_netlist(design, str(design_path)))
-    found = {}
-    for bench in ("ac", "loop", "noise"):
-        deck = netlist.write(folder / "benches" / f"{bench}.sp", netlist.render_bench(bench, design))
-        found[bench] = runner.run(deck, folder / bench, spice, condition)
+    found = {bench: simulate_one(design_path, condition, folder, bench) for bench in ("ac", "loop", "noise")}
+    spice = Path(folder) / condition.name / "miller_opamp.spice"
     found["poles"] = measure.poles(condition, design_path=design_path, folder=folder, netlist_path=spice)
     found["settle"] = measure.settle(condition, design_path=design_path, folder=folder, netlist_path=spice)
     return found

@@ -5,17 +5,6 @@ from .. import conditions as conditions_module
 
 INTEGRATOR_LOAD_F = 0.5e-12
 
-# the bench figure that each equation figure stands for, and the sense of its row
-ROWS = {
-    "dc_gain": ("gain_db", "min"),
-    "gbw": ("gbw_mhz", "min"),
-    "phase_margin": ("pm_deg", "min"),
-    "input_noise": ("vn_uvrms", "max"),
-    "supply_current": ("idd_ma", "max"),
-    "settling": ("error_pct", "max"),
-}
-
-
 def evaluate(design, condition, tables=None, vicm=None, settle=True):
     tables = tables or devices.load(condition)
     point = stages.operating_point(design, tables, condition, vicm)
