@@ -117,8 +117,9 @@ def _reference(design, tables, vdd):
 
 
 def startup_current(design, tables, vdd):
-    """ms1 is far longer than the tables; its saturation current is scaled from the longest length by 1/L,
-    which is rough but the branch draws only microamperes."""
+    """An estimate of ms1's current, not a table lookup. ms1 is far longer and narrower than the tables, so its
+    current per width is read at the nearest tabulated width and the longest length and scaled by 1/L. That is
+    rough, but the branch draws only about 1 uA of the block's 0.5 mA to 1.9 mA."""
     device = design["devices"]["ms1"]
     mos = tables.mos("pfet")
     longest = max(mos.axes["l"])
