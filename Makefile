@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := designs/miller_opamp.json
-BENCHES := ac loop noise startup cmfb
+BENCHES := ac loop noise startup cmfb integrator
 BENCH_DECKS := $(BENCHES:%=build/benches/%.sp)
 CONFIG := signoff/miller_opamp.toml
 

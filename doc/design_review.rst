@@ -239,3 +239,128 @@ Found while building the design equations
      - Kept within the stated factor of 2 and listed here. The next design issue compares the kick, the slew
        and the linear part separately.
      - ``doc/equations_agreement.md``.
+
+Found at review
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The cell in the sign-off configuration had no ``parasitics`` key, so the extraction took capacitance
+       only and the wire resistance of x1/x2, z1/z2 and the outputs was never simulated.
+     - ``parasitics = "rc"`` on the cell; every bench now runs on the netlist with wire resistance. Worst
+       figure of each binding row before (capacitance only, corner report of commit 255399f) and after
+       (the sign-off run of ``doc/corner_report.md``): dc_gain 68.97 to 68.77 dB, gbw 137.5 to 127.2 MHz, phase_margin 60.02 to 58.25 deg, input_noise 8.605 to 8.585 uVrms, supply_current 1.903 to 1.845 mA, all still met. The settling row had no bench before; with R it reads 4.94 % at ss, 3.0 V, -40 C.
+     - ``signoff run signoff/miller_opamp.toml``; ``doc/corner_report.md`` names the run.
+   * - R2
+     - serious
+     - On the netlist with wire resistance the ac bench's operating point fell onto false states at two of its
+       84 conditions (sf, 3.6 V, -40 C: 0.39 mA and the output common mode 1.89 V above vcm; ss_lowrc, 3.6 V,
+       -40 C, vicm 0.6 V: 41 mA), which failed every ac, loop and noise row there.
+     - A closer guess of the tail node (vicm + 1.55 V) lets Newton converge without gmin stepping at 72 of
+       the 84 ac conditions. Where the solve still lands on a false state (output common mode more than
+       50 mV from vcm, or under 0.2 mA), it is repeated with gmin at 1e-10 and then by source stepping, and
+       later analyses keep the option that worked. Each bench prints ``op_tries``. The loop and noise benches
+       name their plots from ``$curplot``, because an extra solve renumbers them.
+     - The ``servo_operating_point`` and ``operating_current`` rows at every condition.
+   * - R3
+     - serious
+     - The netlist with wire resistance holds some 1,100 nodes in dense meshes (6,083 resistors, 3,611 of them
+       on vdd). At ss, 3.0 V, -40 C one run on one core took 78 s for the loop bench (seven solves of the
+       operating point by gmin stepping, about 4 s each), 151 s for startup and 202 s for cmfb, which put
+       sign-off at over two hours on 2 cores.
+     - The operating-point guess of R2. The startup and cmfb transients use KLU with a 1 Tohm shunt on every
+       node, the default tolerance and a larger largest time step (17 s and 27 s). Their common-mode figures
+       moved by up to 0.93 mV on the schematic at four conditions, against rows of 20 mV. The integrator bench
+       keeps the sparse solver and reltol 1e-4, since KLU lost the time step there.
+     - ``doc/ci_times.md``.
+   * - R4
+     - serious
+     - With wire resistance the output common-mode error grows at 85 C. The cmfb bench reads -21.63 mV
+       (cm_error) and -21.44 mV (cm_error_held) at ff, 3.6 V, 85 C, the startup bench -60.12 mV at ss_lowrc,
+       3.0 V, 85 C and the integrator bench -22.29 mV at ff, 3.6 V, 85 C, against 20 mV. On the schematic the
+       cmfb and integrator benches read about -9 mV at ff, 3.6 V, 85 C.
+     - Not fixed. The rows fail and stand on ``signoff/pending`` with their figures; the cause in the layout
+       (a leakage path through the extracted resistance of the CMFB or the outputs is suspected, not shown)
+       has not been found.
+     - Sign-off rows ``cm_error``, ``cm_error_held``, ``startup_cm_error`` and ``integrator_cm_error``.
+   * - R5
+     - moderate
+     - ``signoff/pending`` lacked rows for the optimiser, spicelib in the runner, the symbol, the Verilog-A
+       model, the datasheet and the schematic runs of the binding rows, and no test read the list.
+     - One row each (the spicelib row is gone now that the runner reads every raw file). ``hibit.pending``
+       reads the list and refuses a malformed key, an empty reason or a row listed twice.
+     - ``tests/test_pending.py``, with garbled rows that must fail.
+   * - R6
+     - moderate
+     - A design file with its ports cut to three pins rendered a three-pin ``.subckt``; one without m6 failed
+       with a Jinja2 traceback; m1 with w = 240 and nf = 7 (34.2857 um a finger) was accepted off the kit's
+       5 nm grid.
+     - ``hibit.design`` checks the design file before any netlist is written: the ten pins each once in any
+       order, every device that the netlist template draws and no other, each of the kind its macro takes, and
+       finger widths and lengths on the 5 nm grid. Each error is one line naming the file, the key and the
+       value.
+     - ``tests/test_design.py``, one case for each edit and a clean case.
+   * - R7
+     - serious
+     - The settling row had no bench. The SC integrator bench kept outside the project read the landed design
+       at 0.73 % (tt) to 5.5 % (ff_highrc, 3.0 V, -40 C) against 0.1 %.
+     - ``templates/benches/integrator.sp.j2`` (see the README), judged by sign-off at 28 conditions. The
+       figures of both benches are in the table below. Where they differ by more than a factor of 2 (ff and
+       ss_lowrc at 3.6 V, 85 C) the difference is the switches: with ideal 50 ohm switches in place of the
+       transmission gates, this bench reads within a factor of 1.6 of the other one at every condition. The
+       gates' on-resistance sits in series with Cs in the feedback path and their junctions add to the
+       summing node.
+     - Sign-off row ``settling``; ``tests/test_integrator_bench.py``.
+
+Settling error 12 ns into the integrating phase, in %, of the other team's bench and of this one: runs of
+``hibit.runner`` on the schematic with the transmission gates and with ideal 50 ohm switches, and the sign-off
+run of ``doc/corner_report.md`` on the extracted netlist (tt at 3.3 V, 27 C is no sign-off condition, so that
+cell is a runner run on the same extracted netlist):
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - other bench
+     - this bench
+     - this bench, ideal switches
+     - this bench, extracted
+   * - tt, 3.3 V, 27 C
+     - 0.73
+     - 1.02
+     - 0.66
+     - 1.04
+   * - ss, 3.0 V, -40 C
+     - 5.1
+     - 4.93
+     - 4.13
+     - 4.94
+   * - ss, 3.0 V, 85 C
+     - 2.1
+     - 2.40
+     - 1.86
+     - 2.46
+   * - ff_highrc, 3.0 V, -40 C
+     - 5.5
+     - 5.21
+     - 3.91
+     - 4.79
+   * - ff, 3.6 V, 85 C
+     - 0.055
+     - 0.160
+     - 0.086
+     - 0.174
+   * - ss_lowrc, 3.6 V, 85 C
+     - 0.058
+     - 0.167
+     - 0.087
+     - 0.186

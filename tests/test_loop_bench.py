@@ -15,7 +15,9 @@ GBW = 150e6
 FIRST_POLE = 15e3
 LOAD = 2e-12
 
-pytestmark = pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not installed")
+
+def test_ngspice_is_installed():
+    assert shutil.which("ngspice"), "these benches need ngspice"
 
 
 def loop_gain(frequency, second_pole=225e6, output_ohms=0.0, input_farads=0.0):

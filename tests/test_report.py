@@ -4,8 +4,8 @@ import pytest
 
 from hibit import conditions, report
 
-UNITS = {"dc_gain": "dB", "gbw": "MHz", "phase_margin": "deg", "input_noise": "uVrms", "supply_current": "mA"}
-BASE = {"dc_gain": 70.0, "gbw": 150.0, "phase_margin": 62.0, "input_noise": 11.0, "supply_current": 1.5}
+UNITS = {"dc_gain": "dB", "gbw": "MHz", "phase_margin": "deg", "input_noise": "uVrms", "supply_current": "mA", "settling": "%"}
+BASE = {"dc_gain": 70.0, "gbw": 150.0, "phase_margin": 62.0, "input_noise": 11.0, "supply_current": 1.5, "settling": 0.05}
 
 
 def write(path, change=None, netlist="layout", skip=None):
@@ -67,3 +67,11 @@ def test_nan_fails(tmp_path):
 def test_schematic_figures_fail(tmp_path):
     with pytest.raises(report.ReportError):
         report.render(report.read(write(tmp_path / "v.csv", netlist="schematic")), "run F")
+
+
+@pytest.mark.parametrize("first, second", [(4, 24), (24, 4)])
+def test_settling_column_takes_the_largest(tmp_path, first, second):
+    change = {("settling", first): 0.099, ("settling", second): 0.101}
+    text = report.render(report.read(write(tmp_path / "v.csv", change)), "run S")
+    assert "settling (%)" in text
+    assert "| settling | at most 0.1 | 0.101 |" in text and "missed" in text

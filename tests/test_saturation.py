@@ -248,7 +248,11 @@ def kit_missing():
     return ""
 
 
-needs_kit = pytest.mark.skipif(bool(kit_missing()), reason=kit_missing() or "kit present")
+def test_kit_and_ngspice_present():
+    # the benches below need both; a missing one fails here instead of being skipped
+    assert not kit_missing(), kit_missing()
+
+
 PROBES = """let hand_vdd = v(vdd)
 let hand_tail = v(xdut.tail)
 let hand_vdsat = @m.xdut.xm5.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
@@ -273,7 +277,6 @@ def run_ac_bench(tmp_path, condition, vicm=None):
     return saturation.from_files(tmp_path / condition.name / "run.out", netlist_path), found
 
 
-@needs_kit
 def test_tail_margin_matches_node_voltages(tmp_path, capsys, record_property):
     condition = conditions.typical()
     margins, found = run_ac_bench(tmp_path, condition)
@@ -296,7 +299,6 @@ def test_tail_margin_matches_node_voltages(tmp_path, capsys, record_property):
               f"sat_margin_mv = {worst.mv:.4g} at {worst.describe()}")
 
 
-@needs_kit
 def test_margin_at_slow_cold_low_supply(tmp_path, capsys, record_property):
     condition = next(one for one in conditions.binding() if (one.corner, one.vdd, one.temp) == ("ss", 3.0, -40))
     margins, _ = run_ac_bench(tmp_path, condition)
@@ -308,7 +310,6 @@ def test_margin_at_slow_cold_low_supply(tmp_path, capsys, record_property):
         print(f"\n{condition.name}: sat_margin_mv = {worst.mv:.4g} at {worst.describe()}")
 
 
-@needs_kit
 def test_tail_margin_fails_with_the_inputs_at_vcm(tmp_path, capsys):
     # design review finding 4: with the inputs at vcm = 1.5 V the tail loses its saturation margin at ss,
     # 3.0 V, -40 C, so the project's check fails there, and at the design's vicm it passes

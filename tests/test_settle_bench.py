@@ -14,7 +14,9 @@ GBW = 100e6
 INPUT_FARADS = 0.2e-12
 WINDOW = 12e-9
 
-pytestmark = pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not installed")
+
+def test_ngspice_is_installed():
+    assert shutil.which("ngspice"), "these benches need ngspice"
 
 
 def time_constant(gbw):

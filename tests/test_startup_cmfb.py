@@ -16,7 +16,9 @@ EXTRACTED = ROOT / "build/extracted/miller_opamp.spice"
 BENCHES = ("startup", "cmfb")
 WORKERS = 2
 
-pytestmark = pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not installed")
+
+def test_ngspice_is_installed():
+    assert shutil.which("ngspice"), "these benches need ngspice"
 
 
 def chosen():

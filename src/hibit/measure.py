@@ -12,6 +12,7 @@ from . import ROOT, design as design_file, netlist, runner
 
 WORK = ROOT / "build" / "measure"
 SETTLE = ("error_pct", "kick_mv", "settle_1pct_ns", "settle_01pct_ns", "vod_step_mv", "drift_pct")
+INTEGRATOR = ("error_pct", "kick_mv", "cm_error_mv", "vod_step_mv", "drift_pct")
 STAGES = ("gain_db", "stage1_gain_db", "stage2_gain_db", "vid_op", "cmfb_op", "idd_ma")
 HELD = ("idd_ma", "vod_op_mv", "vocm_error_mv")
 ROOT_LINE = re.compile(r"^(pole|zero)\(\d+\)\s*=\s*(\S+?),(\S+)\s*$", re.M)
@@ -57,6 +58,55 @@ def settle(condition, design_path=None, folder=WORK / "settle", netlist_path=Non
     return checked(found, SETTLE, f"settle at {condition.name}")
 
 
+def integrator(condition, design_path=None, folder=WORK / "integrator", netlist_path=None, deck=None):
+    """The integrator bench's printed figures, and the same figures from its raw waveforms under wave_*."""
+    folder = Path(folder) / condition.name
+    design, netlist_path = prepare(design_path, folder, netlist_path)
+    deck = deck or netlist.write(folder / "integrator.sp", netlist.render_bench("integrator", design))
+    found = runner.run(deck, folder / "run", netlist_path, condition)
+    figures = checked(found, INTEGRATOR, f"integrator at {condition.name}")
+    if "run.raw" not in found.raw:
+        raise MeasureError(f"integrator at {condition.name}: the deck wrote no run.raw")
+    waves = integrator_waves(found.raw["run.raw"][0], design["vcm"])
+    return figures | {f"wave_{name}": value for name, value in waves.items()}
+
+
+def integrator_waves(plot, vcm, timing=None):
+    """error_pct, kick_mv and cm_error_mv of the integrator bench, computed from its waveforms.
+
+    The integrating phase starts where ph1 crosses half the supply after its last rise; the initial value is
+    read there, the final one at the end of the run."""
+    timing = timing or netlist.TIMING
+    try:
+        time, outp, outn, ph1 = (np.abs(plot["time"]), plot["outp"], plot["outn"], plot["ph1"])
+    except KeyError as error:
+        raise MeasureError(f"integrator waveforms lack {error}") from None
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("integrator waveforms have no rising time axis")
+    period, window = timing["period_ns"] * 1e-9, timing["window_ns"] * 1e-9
+    half = (ph1.max() + ph1.min()) / 2
+    rising = np.flatnonzero((ph1[:-1] < half) & (ph1[1:] >= half))
+    if not rising.size:
+        raise MeasureError("ph1 never rises in the integrator waveforms")
+    index = rising[-1]
+    begin = time[index] + (half - ph1[index]) * (time[index + 1] - time[index]) / (ph1[index + 1] - ph1[index])
+    if time[-1] < begin + window:
+        raise MeasureError(f"the integrator run ends {1e9 * (time[-1] - begin):.1f} ns into the integrating phase")
+
+    vod = outp - outn
+    before, at_window, final = np.interp(begin, time, vod), np.interp(begin + window, time, vod), vod[-1]
+    swing = final - before
+    if swing == 0:
+        raise MeasureError("the integrator output did not move")
+    after = time >= begin
+    wrong = -np.sign(swing) * (vod[after] - before)
+    span = (time >= begin - period) & (time <= begin)
+    grid = np.linspace(begin - period, begin, 2001)
+    cm = np.interp(grid, time[span], ((outp + outn) / 2 - vcm)[span])
+    return {"error_pct": float(100 * abs(at_window - final) / abs(swing)), "kick_mv": float(1000 * max(wrong.max(), 0.0)),
+            "cm_error_mv": float(1000 * np.mean(cm)), "vod_step_mv": float(1000 * swing)}
+
+
 def poles(condition, design_path=None, folder=WORK / "poles", netlist_path=None):
     """Stage gains, and the poles and zeros of the open-loop differential gain in Hz.
 
@@ -69,12 +119,12 @@ def poles(condition, design_path=None, folder=WORK / "poles", netlist_path=None)
     folder = Path(folder) / condition.name
     design, netlist_path = prepare(design_path, folder, netlist_path)
     deck = netlist.write(folder / "poles.sp", netlist.render_bench("poles", design))
-    found = checked(runner.run(deck, folder / "ac", netlist_path, condition), STAGES, f"poles at {condition.name}")
-    try:
-        sweep = np.loadtxt(folder / "ac" / "response.txt", ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"poles at {condition.name}: no sweep ({error})") from None
-    frequency, gain = sweep[:, 0], sweep[:, 1] + 1j * sweep[:, 2]
+    run = runner.run(deck, folder / "ac", netlist_path, condition)
+    found = checked(run, STAGES, f"poles at {condition.name}")
+    sweep = run.raw.get("run.raw", [{}])[0]
+    if "gain" not in sweep or "frequency" not in sweep:
+        raise MeasureError(f"poles at {condition.name}: no sweep in run.raw")
+    frequency, gain = np.abs(sweep["frequency"]), sweep["gain"]
 
     # pz runs on an open-loop copy of the same deck
     hold = {"vid": f"{found['vid_op']:.10e}", "cmfb": f"{found['cmfb_op']:.10f}"}

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import ROOT, conditions, spec
 
-ROWS = ("dc_gain", "gbw", "phase_margin", "input_noise", "supply_current")
+ROWS = ("dc_gain", "gbw", "phase_margin", "input_noise", "supply_current", "settling")
 VALUES = ROOT / "build/signoff/miller_opamp/spec/values.csv"
 
 

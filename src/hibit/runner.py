@@ -7,16 +7,53 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+from spicelib import RawRead
+
 from . import conditions as conditions_module
 
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|Unable to open|^Too (few|many) parameters|failed!$|Undefined parameter", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+WRITE = re.compile(r"^\s*write\s+(\S+)", re.M | re.I)
 
 
 class RunError(RuntimeError):
     pass
+
+
+class Values(dict):
+    """The printed figures of a run, with the plots of each raw file that the deck wrote in raw."""
+
+    def __init__(self, found, raw=None):
+        super().__init__(found)
+        self.raw = raw or {}
+
+
+def read_raw(path):
+    """[{vector: array}] of each plot of an ngspice binary raw file, with spicelib's i(...) and v(...) taken off."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no raw file")
+    try:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+        plots = []
+        for plot in raw.plots:
+            found = {}
+            for name in plot.get_trace_names():
+                match = re.fullmatch(r"[iv]\((.*)\)", name)
+                found[(match[1] if match else name).lower()] = np.asarray(plot.get_wave(name))
+            if any(len(wave) != plot.nPoints for wave in found.values()):
+                raise RunError(f"{path}: a plot holds fewer points than its header gives")
+            plots.append(found)
+    except RunError:
+        raise
+    except Exception as error:
+        raise RunError(f"{path}: unreadable raw file ({type(error).__name__}: {error})") from None
+    if not plots or not all(plots):
+        raise RunError(f"{path}: no vectors")
+    return plots
 
 
 def values(text):
@@ -33,7 +70,8 @@ def values(text):
 def run(deck, folder, netlist, condition, seed=1, limit_steps=None):
     """Run a bench deck body (title line first) with the op-amp's netlist at one condition; return its values.
 
-    Any ngspice error, a failed measure or a missing output fails loudly."""
+    Any ngspice error, a failed measure, or a raw file that the deck writes and that is missing or truncated
+    fails loudly."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -52,7 +90,8 @@ def run(deck, folder, netlist, condition, seed=1, limit_steps=None):
     if done.returncode != 0 or ERRORS.search(output):
         line = ERRORS.search(output)
         raise RunError(f"ngspice failed at {condition.name}: {line[0].strip() if line else f'exit {done.returncode}'}; see {folder}/run.out")
-    return values(output)
+    raw = {name: read_raw(folder / name) for name in WRITE.findall(body)}
+    return Values(values(output), raw)
 
 
 def run_all(deck, folder, netlist, chosen, workers=2):

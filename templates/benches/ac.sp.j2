@@ -19,7 +19,7 @@ cdn dn inn 1
 {% include 'benches/parts/servo.sp.j2' %}
 
 .control
-op
+{% include 'benches/parts/op.sp.j2' %}
 let idd_ma = -1000*i(vdd)
 print idd_ma
 let vocm_error_mv = 1000*((v(outp)+v(outn))/2 - v(vcm))
@@ -36,5 +36,6 @@ meas ac phase_at_gbw find gain_phase when gain_mag=0
 let gbw_mhz = gbw_hz/1e6
 let pm_deg = 180 + phase_at_gbw
 print gbw_mhz pm_deg
+write run.raw gain
 .endc
 .end

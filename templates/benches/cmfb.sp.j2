@@ -29,9 +29,13 @@ cl2 outn 0 2p
 .nodeset v(xdut.vbn)=1.2 v(xdut.vbp)={vdd-1.3}
 .ic v(outp)={rail} v(outn)={rail} v(cmfb)={rail}
 
-* at the default tolerance the averaged common-mode error moves by about 1 mV with the time step,
-* so the tolerance is tightened
-.option reltol=1e-4
+* The extracted netlist with wire resistance holds some 1,100 nodes in dense meshes, so the run uses KLU and
+* the default tolerance, and lets the time step grow to 3 ns between clock edges. On that netlist at ss,
+* 3.0 V, -40 C this took the run from 202 s to 27 s. There and on the schematic at four conditions it moved
+* the common-mode errors by up to 0.93 mV (cm_error_held_mv at tt), against rows of 20 mV.
+* KLU loses the time step on nodes that hang on the meshes' largest resistors, so every node has 1 Tohm to
+* ground.
+.option reltol=1e-3 klu rshunt=1e12
 .csparam period={period} hold={hold} held={held} supply={vdd}
 
 .control
@@ -45,8 +49,9 @@ let band = 0.01
 
 * released from vss, then held at 1 V differential
 let stop = hold + held
-tran $&step $&stop
+tran $&step $&stop 0 3n
 rusage time
+write run.raw v(outp) v(outn)
 let cm = (v(outp)+v(outn))/2 - v(vcm)
 let from = hold - span
 meas tran cm_settled avg cm from=$&from to=$&hold
@@ -71,7 +76,7 @@ set settle_final_low = $&settle_final
 * released from vdd
 alterparam rail=$&supply
 reset
-tran $&step $&hold
+tran $&step $&hold 0 3n
 rusage time
 let cm = (v(outp)+v(outn))/2 - v(vcm)
 let q = integ(cm)

@@ -32,7 +32,7 @@ gclampn outn 0 value={cm_clamp*1e3*v(cmac)}
 {% include 'benches/parts/servo.sp.j2' %}
 
 .control
-op
+{% include 'benches/parts/op.sp.j2' %}
 let idd_ma = -1000*i(vdd)
 print idd_ma
 
@@ -42,15 +42,17 @@ alterparam probe_v=1
 alterparam probe_i=0
 reset
 ac dec 40 100k 10g
+set sweep1 = $curplot
 let a = (i(vprobep) - i(vproben))/2
 let b = (v(fp) - v(fn))/2
 alterparam probe_v=0
 alterparam probe_i=1
 reset
 ac dec 40 100k 10g
-let c = (ac2.i(vprobep) - ac2.i(vproben))/2
-let d = (ac2.v(fp) - ac2.v(fn))/2
-let loop = -1/(1 - 1/(2*(ac1.a*d - ac1.b*c) + ac1.b + c))
+set sweep2 = $curplot
+let c = ({$sweep2}.i(vprobep) - {$sweep2}.i(vproben))/2
+let d = ({$sweep2}.v(fp) - {$sweep2}.v(fn))/2
+let loop = -1/(1 - 1/(2*({$sweep1}.a*d - {$sweep1}.b*c) + {$sweep1}.b + c))
 let loop_mag = db(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac ugf_hz when loop_mag=0
@@ -58,6 +60,7 @@ meas ac phase_at_ugf find loop_phase when loop_mag=0
 let ugf_mhz = ugf_hz/1e6
 let pm_deg = 180 + phase_at_ugf
 print ugf_mhz pm_deg
+write run.raw loop
 
 * input common-mode return ratio: probes driven in phase, at 1 MHz
 alterparam probe_sign=1
@@ -65,15 +68,17 @@ alterparam probe_v=1
 alterparam probe_i=0
 reset
 ac lin 1 1meg 1meg
+set sweep3 = $curplot
 let a = (i(vprobep) + i(vproben))/2
 let b = (v(fp) + v(fn))/2
 alterparam probe_v=0
 alterparam probe_i=1
 reset
 ac lin 1 1meg 1meg
-let c = (ac4.i(vprobep) + ac4.i(vproben))/2
-let d = (ac4.v(fp) + ac4.v(fn))/2
-let cm_input_loop = -1/(1 - 1/(2*(ac3.a*d - ac3.b*c) + ac3.b + c))
+set sweep4 = $curplot
+let c = ({$sweep4}.i(vprobep) + {$sweep4}.i(vproben))/2
+let d = ({$sweep4}.v(fp) + {$sweep4}.v(fn))/2
+let cm_input_loop = -1/(1 - 1/(2*({$sweep3}.a*d - {$sweep3}.b*c) + {$sweep3}.b + c))
 let cm_input_loop_db = db(cm_input_loop)
 print cm_input_loop_db
 
@@ -84,11 +89,13 @@ alterparam cm_i=1
 alterparam cm_clamp=0
 reset
 ac dec 40 100k 10g
+set sweep5 = $curplot
 let z_working = v(cmfb)
 alterparam cm_clamp=1
 reset
 ac dec 40 100k 10g
-let cm_loop = ac6.v(cmfb)/ac5.z_working - 1
+set sweep6 = $curplot
+let cm_loop = {$sweep6}.v(cmfb)/{$sweep5}.z_working - 1
 let cm_loop_mag = db(cm_loop)
 let cm_loop_phase = 180/pi*cph(cm_loop)
 meas ac cm_ugf_hz when cm_loop_mag=0

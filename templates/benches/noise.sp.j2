@@ -19,18 +19,19 @@ cdn dn inn 1
 {% include 'benches/parts/servo.sp.j2' %}
 
 .control
-op
+{% include 'benches/parts/op.sp.j2' %}
 let idd_ma = -1000*i(vdd)
 print idd_ma
 noise v(outp,outn) vdrive dec 40 1k 500k 1
 print inoise_total
 let vn_uvrms = 1e6*inoise_total
 print vn_uvrms
-setplot noise1
+setplot previous
 * dec 40 from 1 kHz puts 100 kHz at index 80
 let psd_1k_nv_rthz = 1e9*inoise_spectrum[0]
 let psd_100k_nv_rthz = 1e9*inoise_spectrum[80]
 let psd_100k_at_hz = frequency[80]
 print psd_1k_nv_rthz psd_100k_nv_rthz psd_100k_at_hz
+write run.raw inoise_spectrum
 .endc
 .end

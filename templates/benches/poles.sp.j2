@@ -19,7 +19,7 @@ cdn dn inn 1
 {% include 'benches/parts/servo.sp.j2' %}
 
 .control
-op
+{% include 'benches/parts/op.sp.j2' %}
 let idd_ma = -1000*i(vdd)
 let vid_op = v(inp) - v(inn)
 let cmfb_op = v(cmfb)
@@ -36,7 +36,7 @@ meas ac gain_db find gain_mag at=10
 meas ac stage1_gain_db find stage1_mag at=10
 meas ac stage2_gain_db find stage2_mag at=10
 print gain_db stage1_gain_db stage2_gain_db
-wrdata response.txt gain
+write run.raw gain
 .endc
 {% else %}
 * open-loop copy at the closed-loop run's operating point, inputs and cmfb held by sources; the 1 F, 1e9 H

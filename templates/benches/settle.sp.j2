@@ -40,8 +40,10 @@ lfbn fbn inp 1e9
 .csparam tstep={tstep} tstop={tstop} window={window}
 
 .control
+{% include 'benches/parts/op.sp.j2' %}
 tran 10p $&tstop 0 20p
 rusage time
+write run.raw v(outp) v(outn)
 let vod = v(outp) - v(outn)
 let at_window = tstep + window
 let before_end = tstop - 50n

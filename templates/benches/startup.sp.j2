@@ -29,15 +29,20 @@ xdut {{ ports | join(' ') }} miller_opamp
 cl1 outp 0 2p
 cl2 outn 0 2p
 
-* at the default tolerance the averaged common-mode error moves by about 1 mV with the time step,
-* so the tolerance is tightened
-.option reltol=1e-4
-.tran {tstep} {ramp+settle} uic
+* The extracted netlist with wire resistance holds some 1,100 nodes in dense meshes, so the run uses KLU and
+* the default tolerance, and lets the time step grow to 10 ns on the ramp. On that netlist at ss, 3.0 V,
+* -40 C this took the run from 151 s to 17 s; there and on the schematic at four conditions it moved
+* cm_error_mv by under 0.2 mV and idd_ma by under 0.01 %.
+* KLU loses the time step on nodes that hang on the meshes' largest resistors, so every node has 1 Tohm to
+* ground.
+.option reltol=1e-3 klu rshunt=1e12
+.tran {tstep} {ramp+settle} 0 10n uic
 .csparam period={period}
 
 .control
 run
 rusage time
+write run.raw v(outp) v(outn) i(vdd)
 let cm = (v(outp)+v(outn))/2 - v(vcm)
 let vod = v(outp) - v(outn)
 

@@ -15,7 +15,6 @@ from pathlib import Path
 
 import numpy as np
 from scipy import interpolate
-from spicelib import RawRead
 
 from .. import ROOT, conditions, runner, spec
 
@@ -111,19 +110,6 @@ def run_deck(folder, text, outputs):
     return time.monotonic() - start
 
 
-def _read_raw(path):
-    """[{vector: array}] of each plot of an ngspice binary raw file, with spicelib's i(...) and v(...) taken off."""
-    raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
-    plots = []
-    for plot in raw.plots:
-        found = {}
-        for name in plot.get_trace_names():
-            match = re.fullmatch(r"[iv]\((.*)\)", name)
-            found[(match[1] if match else name).lower()] = np.asarray(plot.get_wave(name))
-        plots.append(found)
-    return plots
-
-
 def _pick(vectors, name, run):
     try:
         return vectors[name.lower()]
@@ -163,7 +149,7 @@ def sweep(kind, condition, folder, grid=GRID):
               "write sweep.raw", ".endc", ".end", ""]
     folder = Path(folder)
     seconds = run_deck(folder, "\n".join(lines), ["sweep.raw"])
-    vectors = _read_raw(folder / "sweep.raw")[0]
+    vectors = runner.read_raw(folder / "sweep.raw")[0]
 
     shape = (len(vds), len(vgs))
     for node, expected in (("g", np.tile(vgs, len(vds))), ("d", np.repeat(vds, len(vgs)))):
@@ -248,8 +234,8 @@ def noise(kind, condition, folder, table, grid=GRID):
     lines += [".endc", ".end", ""]
     folder = Path(folder)
     seconds = run_deck(folder, "\n".join(lines), ["op.raw", "noise.raw"])
-    operating = _read_raw(folder / "op.raw")[0]
-    spectra = _read_raw(folder / "noise.raw")
+    operating = runner.read_raw(folder / "op.raw")[0]
+    spectra = runner.read_raw(folder / "noise.raw")
     if len(spectra) != len(points):
         raise runner.RunError(f"run {folder.name} gave {len(spectra)} noise spectra for {len(points)} points")
 
@@ -288,7 +274,7 @@ def passives(condition, folder, grid=GRID):
               ".endc", ".end", ""]
     folder = Path(folder)
     seconds = run_deck(folder, "\n".join(lines), ["op.raw", "ac.raw"])
-    operating, ac = _read_raw(folder / "op.raw")[0], _read_raw(folder / "ac.raw")[0]
+    operating, ac = runner.read_raw(folder / "op.raw")[0], runner.read_raw(folder / "ac.raw")[0]
     current = np.array([_pick(operating, f"vr{index}", folder.name).real[0]
                         for index in range(len(resistors))])
     frequency = _pick(ac, "frequency", folder.name).real[0]

@@ -30,6 +30,15 @@ MIM_STEP_PF = 0.05  # unit of the capacitor arrays, a 5 um square of cap_mim_m3_
 COMPARATOR_PF = 0.1  # 16 flash comparators at about 6 fF each, wiring included
 LEAST_LOAD_PF = 0.5  # the integrator bench never loads a side with less
 
+
+def external_load(cs_pf, comparator_pf=COMPARATOR_PF):
+    """pF on each output of the first integrator: the second integrator's sampling capacitor (half the first's)
+    and the comparators' inputs, never less than the bench's least load."""
+    next_pf = cs_pf / 2
+    return {"next_pf": next_pf, "comparator_pf": comparator_pf, "least_pf": LEAST_LOAD_PF,
+            "pf": max(next_pf + comparator_pf, LEAST_LOAD_PF)}
+
+
 # symbols
 f_s, f_b, osr = sp.symbols("f_s f_B OSR", positive=True)
 k_b, temp = sp.symbols("k T", positive=True)
@@ -255,7 +264,7 @@ def budget(table=None, cs_pf=None, cf_pf=None, cin_pf=0.0, *, a1=A1, comparator_
 
     # feedback factor and load
     # the next integrator samples in one phase only, but the bench keeps its load in both, and so does this budget
-    external_load_pf = max(cs_pf / 2 + comparator_pf, LEAST_LOAD_PF)
+    external_load_pf = external_load(cs_pf, comparator_pf)["pf"]
     bench = {c_s: cs_pf, c_f: cf_pf, c_in: cin_pf, c_dac: 0.0, c_ext: external_load_pf}
     with_dac = bench | {c_dac: dac_pf}
     beta_integrating = value(BETA_INTEGRATING, bench)

@@ -1,5 +1,11 @@
+{%- if servo_steady is defined and servo_steady %}
+* cmfb held at dc where the switched-capacitor loop itself settles, with each sensing capacitor charged as
+* the refresh capacitors are (vbn - vcm), and open above 1 Hz
+eservo servo 0 value={(v(outp)+v(outn))/2 + v(xdut.vbn) - v(vcm)}
+{%- else %}
 * cmfb servo: output common mode to vcm at dc, open above 1 Hz
 eservo servo 0 value={1.5 + 1.2*tanh(200*((v(outp)+v(outn))/2 - v(vcm)))}
+{%- endif %}
 lservo servo cmfb 1e9
 
 * operating point: a 100 Gohm shunt on every node and a guess at the main nodes keep Newton from diverging
@@ -8,5 +14,10 @@ lservo servo cmfb 1e9
 * point with rb at hundreds of kilovolts and the reference near zero current, which idd_ma shows
 .option rshunt=1e11
 .nodeset v(outp)={vcm} v(outn)={vcm} v(inp)={vicm} v(inn)={vicm} v(cmfb)=1.2
-.nodeset v(xdut.vbn)=1.2 v(xdut.vbp)={vdd-1.3} v(xdut.tail)={vicm+1.2} v(xdut.x1)=1 v(xdut.x2)=1 v(xdut.vctl)=1.3
+* The guess decides whether Newton converges in about ten iterations or falls back on gmin stepping, which
+* takes over a thousand, some 4 s a solve on the extracted netlist with wire resistance. The tail guess
+* matters most: of the ac bench's 84 runs on that netlist, 53 fell back with the tail at vicm + 1.2 V and
+* 12 with it at vicm + 1.55 V, all of those at -40 C.
+.nodeset v(xdut.vbn)=1.2 v(xdut.vbp)={vdd-1.3} v(xdut.tail)={vicm+1.55} v(xdut.x1)=1 v(xdut.x2)=1 v(xdut.vctl)=1.3
 .nodeset v(xdut.z1)=1 v(xdut.z2)=1 v(xdut.rb)=0.2 v(xdut.st)=0.05
+.nodeset v(xdut.t1)=1.2 v(xdut.t2)=1.2 v(xdut.b1)={vcm} v(xdut.b2)={vcm} v(xdut.ph1b)=0 v(xdut.ph2b)={vdd}

@@ -34,4 +34,10 @@ rtail tail 0 1k
 rvctl vctl 0 1k
 rrb rb 0 1k
 rst st 0 1k
+rt1 t1 0 1k
+rt2 t2 0 1k
+rb1 b1 0 1k
+rb2 b2 0 1k
+rph1b ph1b 0 1k
+rph2b ph2b 0 1k
 .ends miller_opamp

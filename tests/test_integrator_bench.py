@@ -1,0 +1,161 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hibit import conditions, design as design_file, measure, netlist, runner
+
+CASES = Path(__file__).resolve().parent / "cases"
+SINGLE_POLE = CASES / "settle" / "single_pole.spice"
+OPAMP = Path(__file__).resolve().parents[1] / "build" / "netlist" / "miller_opamp.spice"
+# slow enough that the transmission gates' resistance and junctions move the time constant by under 10 %
+GBW = 25e6
+INPUT_FARADS = 0.2e-12
+HOLD_NS = 400
+
+
+def time_constant(gbw):
+    integrator = design_file.load()["integrator"]
+    cs, cf = integrator["cs_pf"] * 1e-12, integrator["cf_pf"] * 1e-12
+    beta = cf / (cf + cs + INPUT_FARADS)
+    return 1 / (2 * math.pi * beta * gbw)
+
+
+def expected_error_pct(gbw):
+    return 100 * math.exp(-netlist.TIMING["window_ns"] * 1e-9 / time_constant(gbw))
+
+
+def model_with_gbw(folder, gbw):
+    text = SINGLE_POLE.read_text().replace("params: gbw=100e6", f"params: gbw={gbw:g}")
+    assert text != SINGLE_POLE.read_text()
+    return netlist.write(folder / "single_pole.spice", text)
+
+
+def integrator_bench(folder, replace=None, **timing):
+    text = netlist.render_bench("integrator", design_file.load(), timing=netlist.TIMING | timing)
+    if replace:
+        assert replace[0] in text
+        text = text.replace(*replace)
+    return netlist.write(folder / "integrator.sp", text)
+
+
+def run_model(folder, gbw):
+    deck = integrator_bench(folder, hold_ns=HOLD_NS)
+    return measure.integrator(conditions.typical(), folder=folder, netlist_path=model_with_gbw(folder, gbw), deck=deck)
+
+
+def test_ngspice_is_installed():
+    assert shutil.which("ngspice"), "the integrator bench needs ngspice"
+
+
+def test_single_pole_error(tmp_path):
+    found = run_model(tmp_path, GBW)
+
+    assert found["error_pct"] == pytest.approx(expected_error_pct(GBW), rel=0.1)
+    assert found["vod_step_mv"] == pytest.approx(-500, rel=0.02)
+    assert found["kick_mv"] < 1
+    assert abs(found["cm_error_mv"]) < 0.1
+
+
+def test_halved_gbw_moves_the_error(tmp_path):
+    full = run_model(tmp_path / "full", GBW)
+    half = run_model(tmp_path / "half", GBW / 2)
+
+    ratio = expected_error_pct(GBW / 2) / expected_error_pct(GBW)
+    assert ratio > 1.5
+    assert half["error_pct"] / full["error_pct"] == pytest.approx(ratio, rel=0.1)
+
+
+def test_waveforms_agree_with_the_deck(tmp_path):
+    # the op-amp's schematic at tt: the deck's measures and the raw file read by spicelib are two reads of one run
+    assert OPAMP.is_file(), "make netlist first"
+    found = measure.integrator(conditions.typical(), folder=tmp_path, netlist_path=OPAMP)
+
+    assert found["error_pct"] > 0.1
+    for name in ("error_pct", "kick_mv", "vod_step_mv"):
+        assert found[f"wave_{name}"] == pytest.approx(found[name], rel=0.01)
+    assert found["wave_cm_error_mv"] == pytest.approx(found["cm_error_mv"], abs=0.1)
+
+
+def test_failed_measure_raises(tmp_path):
+    # a held phase that ends before the read-out time leaves the window's measure without a value
+    deck = integrator_bench(tmp_path, hold_ns=10)
+    with pytest.raises(runner.RunError):
+        measure.integrator(conditions.typical(), folder=tmp_path, netlist_path=SINGLE_POLE, deck=deck)
+
+
+def test_missing_final_value_raises(tmp_path):
+    deck = integrator_bench(tmp_path, replace=("print vod_step_mv error_pct kick_mv drift_pct cm_error_mv",
+                                               "print vod_step_mv kick_mv drift_pct cm_error_mv"))
+    with pytest.raises(measure.MeasureError, match="error_pct"):
+        measure.integrator(conditions.typical(), folder=tmp_path, netlist_path=SINGLE_POLE, deck=deck)
+
+
+def test_missing_raw_file_raises(tmp_path):
+    deck = integrator_bench(tmp_path, replace=("write run.raw", "* write run.raw"))
+    with pytest.raises(measure.MeasureError, match="wrote no run.raw"):
+        measure.integrator(conditions.typical(), folder=tmp_path, netlist_path=SINGLE_POLE, deck=deck)
+
+
+def test_truncated_raw_file_raises(tmp_path):
+    deck = integrator_bench(tmp_path)
+    measure.integrator(conditions.typical(), folder=tmp_path, netlist_path=SINGLE_POLE, deck=deck)
+    raw = tmp_path / conditions.typical().name / "run" / "run.raw"
+    whole = raw.read_bytes()
+    raw.write_bytes(whole[:len(whole) - 4000])
+    with pytest.raises(runner.RunError, match="unreadable raw file"):
+        runner.read_raw(raw)
+    raw.unlink()
+    with pytest.raises(runner.RunError, match="no raw file"):
+        runner.read_raw(raw)
+
+
+# waveforms of a made-up run: ph1 rises at 100 ns, the output settles with a 2 ns time constant
+
+def synthetic(kicks=(), tau=2e-9, final=-0.5, ph1_rise=100e-9):
+    time = np.linspace(0, 300e-9, 30001)
+    ph1 = np.clip((time - ph1_rise) / 0.5e-9 + 0.5, 0, 1) * 3.3
+    after = np.clip(time - ph1_rise, 0, None)
+    vod = final * (1 - np.exp(-after / tau))
+    for at, size in kicks:
+        vod += size * np.exp(-((time - at) / 0.5e-9) ** 2)
+    cm = 1.5 + 0.002
+    return {"time": time, "outp": cm + vod / 2, "outn": cm - vod / 2, "ph1": ph1}
+
+
+def test_waves_read_a_known_exponential():
+    found = measure.integrator_waves(synthetic(), 1.5)
+
+    assert found["error_pct"] == pytest.approx(100 * math.exp(-6), rel=0.01)
+    assert found["vod_step_mv"] == pytest.approx(-500, rel=1e-4)
+    assert found["cm_error_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert found["kick_mv"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("kicks", [((102e-9, 0.05), (106e-9, 0.12)), ((102e-9, 0.12), (106e-9, 0.05))])
+def test_waves_take_the_largest_wrong_way_kick(kicks):
+    # against a slowly falling output a rise is the wrong way
+    found = measure.integrator_waves(synthetic(kicks, tau=1e-6), 1.5)
+    assert found["kick_mv"] == pytest.approx(120, rel=0.05)
+
+
+def test_waves_read_the_last_ph1_rise():
+    early = synthetic()
+    early["ph1"] = np.where(early["time"] < 40e-9, 3.3, early["ph1"])
+    assert measure.integrator_waves(early, 1.5)["error_pct"] == pytest.approx(100 * math.exp(-6), rel=0.01)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda plot: plot.pop("outn"), "lack 'outn'"),
+    (lambda plot: plot.update(ph1=np.zeros_like(plot["time"])), "never rises"),
+    (lambda plot: plot.update({name: wave[:10500] for name, wave in plot.items()}), "ends 5.0 ns into"),
+    (lambda plot: plot.update(outp=plot["outn"].copy()), "did not move"),
+    (lambda plot: plot.update(time=plot["time"][::-1].copy()), "no rising time axis"),
+])
+def test_garbled_waves_fail(garble, message):
+    plot = synthetic()
+    garble(plot)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.integrator_waves(plot, 1.5)

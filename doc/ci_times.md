@@ -28,3 +28,21 @@ and the startup and cmfb transients at the 28 conditions, all on the extracted n
 comparison of the equations with ngspice (tt, the worst condition of each row and the two faulted designs) and
 the check of the committed start point take about 50 s together. An earlier run of commit 820213b took 20 min 1 s
 without the device tables.
+
+## With wire resistance
+
+After the extraction took wire resistance as well (`parasitics = "rc"`) and the integrator bench joined,
+`signoff run signoff/miller_opamp.toml` alone was run under `taskset -c 0,1` on 2026-12-23, on the working
+tree of the commit that made the change. It took 57 min 39 s of wall time (95 min of processor time):
+
+| check | seconds |
+|---|---|
+| drc, lvs, pex, lef | 15 |
+| spec (31 rows; ac, loop and noise at 84 conditions, startup, cmfb and integrator at 28) | 1913 |
+| faults (5 planted copies, each rebuilt, extracted with R and C and re-judged) | 1546 |
+
+The fifth fault, the tail-halved copy judged on the settling row, was then taken out of the configuration
+(see `signoff/pending`), which saves its 28 integrator runs on the extracted netlist, about 15 min of
+processor time. One integrator run on that netlist took 28 s to 33 s on one core. With the device tables
+(326 s) and the unit tests (about 100 s) the whole `.ci/run` is estimated at 55 to 60 minutes on 2 cores,
+against the budget of 60; a whole `.ci/run` of this commit on 2 cores was not run.
