@@ -288,9 +288,8 @@ Found at review
        (cm_error) and -21.44 mV (cm_error_held) at ff, 3.6 V, 85 C, the startup bench -60.12 mV at ss_lowrc,
        3.0 V, 85 C and the integrator bench -22.29 mV at ff, 3.6 V, 85 C, against 20 mV. On the schematic the
        cmfb and integrator benches read about -9 mV at ff, 3.6 V, 85 C.
-     - Not fixed. The rows fail and stand on ``signoff/pending`` with their figures; the cause in the layout
-       (a leakage path through the extracted resistance of the CMFB or the outputs is suspected, not shown)
-       has not been found.
+     - The cause is the drop on the supply wiring between mb1 and m13 (R15), and the error's size is set by
+       1/gm13 (R10); both are fixed in part, see those rows.
      - Sign-off rows ``cm_error``, ``cm_error_held``, ``startup_cm_error`` and ``integrator_cm_error``.
    * - R5
      - moderate
@@ -320,6 +319,148 @@ Found at review
        gates' on-resistance sits in series with Cs in the feedback path and their junctions add to the
        summing node.
      - Sign-off row ``settling``; ``tests/test_integrator_bench.py``.
+
+   * - R8
+     - serious
+     - The constant-gm reference held gm, not current: the supply current ran from 0.45 mA to 1.92 mA over the 28
+       conditions, so the cold, high-resistance corners slewed and settled at 5 % while the hot ones sat at the
+       2.0 mA row. The res_xhigh_po nulling resistor tracked 1/gm6 only while the reference was constant-gm.
+     - A VGS/R reference (mb5's gate-source voltage across rb) and triode nulling devices mz1, mz2 biased by a
+       replica of m6's density; the attempts are in the table below.
+     - Sign-off rows ``settling``, ``supply_current``, ``phase_margin``; ``tests/test_stages.py``.
+   * - R9
+     - serious
+     - With the VGS/R reference the start-up left the bias off for 11 us at sf, 3.0 V, -40 C (the current drifted
+       99 % in the last half microsecond of the startup bench): ms2 on vbn shut the start-up branch before the
+       new loop had charged vg.
+     - ms2's gate moved to vg, so the branch stays on until mb2 conducts; startup_settled within 0.002 % at the
+       28 conditions on the schematic.
+     - Sign-off rows ``startup_current``, ``startup_settled``; ``tests/test_startup_cmfb.py``.
+   * - R10
+     - serious
+     - The output common mode depends on m13's current balance through 1/gm13: with m13 at 8/2 um the error ran
+       from -16.6 to +8 mV and, with a 1 V differential held, to -28.6 mV on the schematic (sign-off row limit
+       20 mV). This is also the mechanism of R4: a small imbalance from wire resistance moves the level by
+       ΔI/gm13.
+     - m13 at 24/2 um with mb1 at 12/2 um, both at a low density, so gm13 is about three times larger for the
+       same current; the schematic reads -10.7 to +5.7 mV held.
+     - Sign-off rows ``cm_error``, ``cm_error_held``, ``integrator_cm_error``, ``startup_cm_error``.
+   * - R11
+     - serious
+     - With the inputs at vicm 1.2 V the tail m5 kept only 26 mV of VDS - VDSAT at ss_lowrc, 3.0 V, -40 C (limit
+       50 mV), since the flat reference gives the low-resistance corners more current; found by a sweep of the
+       ac bench at every corner with vicm at 0.6 and 1.2 V.
+     - The pmos unit of the mirrors from 16 to 20 um: 61 mV on the schematic there, 47.5 mV extracted (sign-off
+       run of the 20 um layout before mb1 moved), still under the row. 22 um was tried and put back: with it
+       the operating point of the extracted netlist failed Newton, gmin and source stepping at fs, 3.0 V, 85 C
+       and fell back on a transient operating point of over ten minutes, which CI can't hold.
+     - Sign-off row ``saturation_margin_icm``, on ``signoff/pending``.
+   * - R12
+     - moderate
+     - The saturation check judged mz1 and mz2, which sit at VDS = 0 by design, and failed every condition.
+     - A device with its drain or source on z1 or z2 is the nulling device and is not judged.
+     - ``tests/test_saturation.py``.
+   * - R13
+     - moderate
+     - ngspice's pz gives up at its iteration limit on the circuit with the triode nulling devices, so the poles
+       deck fails loudly and the equations' stage gains, poles and zero have no simulated figure to meet.
+     - Not fixed: the comparisons stand as listed misses; the ac and loop figures still compare.
+     - ``tests/test_equations_ngspice.py`` (listed misses).
+   * - R14
+     - moderate
+     - The design check accepts finger widths on the 5 nm grid, while the layout generator centres each finger
+       on its origin and can only draw 10 nm multiples (mza at 1.875 um stopped the layout).
+     - ``hibit.first_sizing`` draws the devices whose widths it computes in fingers on the 10 nm grid; the design
+       check itself is unchanged.
+     - Not covered by a test of its own.
+   * - R15
+     - serious
+     - The cause of R4. On the extracted netlist at ss_lowrc, 3.0 V, 85 C the operating point puts vss at the
+       source of mb1 (which makes vbn) 13.3 mV above the pin and at the sources of m13 6.2 mV above it, since
+       the supply tracks in the channels are 0.4 um of metal2 and the output stage's current runs in them. m13
+       then sinks more than its share at vbn, and the output level falls by about 7 mV; m3 and m4 see 14.7 to
+       20.4 mV. With the wire resistance of vss shorted in a copy of the netlist the cmfb bench moved from
+       -18.7 to -9.3 mV, of vdd from -18.7 to -14.0 mV; wider supply trunks (3 um) gave 1 mV.
+     - mb1 stands beside m13 in the sensing row, in one guard ring, so both sources see the same vss: the cmfb
+       bench there reads -10.7 mV extracted against -6.3 mV on the schematic (it read -18.7 against -6.0). The
+       supply tracks in the channels stay 0.4 um wide; widening them is open.
+     - Sign-off rows ``cm_error``, ``cm_error_held``, ``integrator_cm_error``.
+   * - R16
+     - serious
+     - The startup bench ran the block open loop with both inputs at vicm, so an input offset of about half a
+       millivolt from the extracted layout drove the outputs 2.4 V apart (fs, 3.0 V, -40 C), and
+       startup_cm_error read -61.5 mV of clipped outputs.
+     - Each output feeds back to the other side's input through 100 kohm with vcm - vicm in series, as the block
+       works in the modulator: -3.4 mV there.
+     - Sign-off rows ``startup_cm_error``, ``startup_settled``.
+   * - R17
+     - serious
+     - The operating-point guesses of the benches were those of the constant-gm reference (rb at 0.2 V); with
+       the VGS/R reference an ac run on the extracted netlist at fs, 3.0 V, 85 C failed Newton, gmin and source
+       stepping and ran a transient operating point for over ten minutes.
+     - The guesses of the nodes outside the reference's loop are the schematic's operating points; rb, vg, vz
+       and vzm are not guessed (guessing them failed the same way). Eight ac and loop runs at four conditions
+       and vicm 1.2 V took 7 to 15 s each on one core.
+     - ``doc/ci_times.md``; the ``operating_current`` rows.
+
+Attempts at the settling row, each judged by ``hibit.runner`` runs of the integrator, ac and loop benches on the
+schematic at the 28 conditions (2026-12-23), unless the row says extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - circuit and sizes
+     - worst settling
+     - supply current
+     - what stopped it
+   * - A0 (landed)
+     - constant-gm reference, rb 6 um; Rz res_xhigh_po 2.3 um; Cs 1 pF, Cf 2 pF
+     - 4.93 % (ss, 3.0 V, -40 C)
+     - 0.45 to 1.92 mA
+     - slew and a slow Rz-Cc doublet at the cold corners
+   * - A1
+     - constant-gm, rb 4.0 um, Rz 1.2 um; also with Cs 0.5 pF, Cf 1 pF
+     - 0.42 % (ss, 3.0 V, -40 C); 0.84 % with the smaller capacitors
+     - 0.97 to 4.20 mA
+     - the current spread: the hot corners pass 2.0 mA long before the cold ones settle; smaller capacitors
+       settle worse, since the pair's gate capacitance weighs more in the feedback factor
+   * - A2
+     - constant-gm, rb 6 um, Rz 0.6 um
+     - 2.63 % (ff_highrc, 3.0 V, -40 C)
+     - 0.45 to 1.92 mA
+     - without the zero's lift GBW reads 80.8 MHz and the phase margin 43.8 deg: the landed GBW rested on the
+       nulling zero
+   * - A3
+     - VGS/R reference (rb 27 um, mb5 8/4 um), Rz res_xhigh_po 0.8 um
+     - 0.074 % (ss, 3.0 V, -40 C)
+     - 1.10 to 1.76 mA
+     - GBW 117.5 MHz at ss, 3.0 V, 85 C and loop phase margin 48.2 deg at ss_lowrc, 3.6 V, 85 C; Rz of 1.1 um
+       gave 57 deg but 0.31 %, 1.4 um 0.70 %: with a flat current 1/gm6 rises with temperature and the resistor
+       falls
+   * - A4
+     - VGS/R; triode nulling devices at ratio 1.0 to 4.0; tail 10 units; m15 70 um
+     - 0.061 % (ss, 3.0 V, 85 C) at ratio 3.5
+     - 1.16 to 1.87 mA
+     - common-mode error to -28.6 mV held (R10) and the slow start (R9)
+   * - A5
+     - A4 with m13 24/2 um, mb1 12/2 um, replica 4 um, ratio 3.2, pmos unit 20 um
+     - 0.073 % (ss, 3.6 V, 85 C) on the schematic; extracted (sign-off run of the layout with pmos unit 16 um):
+       0.49 % (ff_highrc, 3.0 V, 85 C)
+     - 1.18 to 1.90 mA
+     - after extraction the loop phase margin fell from 59.1 to 49.7 deg (ff, 3.6 V, -40 C) and the
+       common-mode loop's from 47.9 to 38.1 deg; no single net's resistance or capacitance explains it (each
+       moved the margin by 0.3 to 2.9 deg when removed; all of them together by 8 deg)
+   * - A6 (this commit)
+     - A5 with ratio 3.8, sense capacitors cs1, cs2 at 6 um, mb1 beside m13 (R15), supply trunks 3 um
+     - extracted (sign-off run of ``doc/corner_report.md``): 0.155 % (ff_highrc, 3.6 V, 85 C), two of 28 over
+       0.1 %; 0.336 % on the schematic at ss, 3.0 V, 85 C
+     - 1.16 to 1.84 mA extracted
+     - the extracted loop phase margin is 53.8 deg at ff, 3.6 V, -40 C; on a copy of the extracted netlist ratio
+       4.5 gave 56.5 deg and 0.47 % at ff_highrc, 3.0 V, 85 C, ratio 3.2 gave 0.32 %. The extracted waveform
+       at ff_highrc, 85 C shows a slow common-mode transient (about 30 mV, 5 ns) leaking into the differential
+       output through the layout's asymmetry; the schematic, which is symmetric, settles there to 0.03 %.
+       The row is not shown out of reach: the symmetry of the x, z and supply wiring is the next lever.
 
 Settling error 12 ns into the integrating phase, in %, of the other team's bench and of this one: runs of
 ``hibit.runner`` on the schematic with the transmission gates and with ideal 50 ohm switches, and the sign-off

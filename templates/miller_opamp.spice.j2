@@ -1,4 +1,4 @@
-* miller_opamp: fully differential two-stage Miller op-amp with constant-gm bias and switched-capacitor CMFB
+* miller_opamp: fully differential two-stage Miller op-amp with a VGS/R reference and switched-capacitor CMFB
 * rendered from templates/miller_opamp.spice.j2 and {{ source }}
 {%- macro mos(name, d, g, s, b) %}
 {%- set dev = devices[name] %}
@@ -14,16 +14,18 @@ x{{ name }} {{ top }} {{ bottom }} sky130_fd_pr__cap_mim_m3_1 w={{ dev.w }} l={{
 {%- endmacro %}
 .subckt miller_opamp {{ ports | join(' ') }}
 
-* constant-gm reference
-{{- mos('mb1', 'vbn', 'vbn', 'vss', 'vss') }}
-{{- mos('mb2', 'vbp', 'vbn', 'rb', 'vss') }}
-{{- mos('mb3', 'vbn', 'vbp', 'vdd', 'vdd') }}
+* reference: the current through rb is the gate-source voltage of mb5 over rb
 {{- mos('mb4', 'vbp', 'vbp', 'vdd', 'vdd') }}
+{{- mos('mb2', 'vbp', 'vg', 'rb', 'vss') }}
 {{- res('rb', 'rb', 'vss') }}
+{{- mos('mb5', 'vg', 'rb', 'vss', 'vss') }}
+{{- mos('mb6', 'vg', 'vbp', 'vdd', 'vdd') }}
+{{- mos('mb3', 'vbn', 'vbp', 'vdd', 'vdd') }}
+{{- mos('mb1', 'vbn', 'vbn', 'vss', 'vss') }}
 
 * start-up
 {{- mos('ms1', 'st', 'vss', 'vdd', 'vdd') }}
-{{- mos('ms2', 'st', 'vbn', 'vss', 'vss') }}
+{{- mos('ms2', 'st', 'vg', 'vss', 'vss') }}
 {{- mos('ms3', 'vbp', 'st', 'vbn', 'vss') }}
 
 * first stage
@@ -43,10 +45,14 @@ x{{ name }} {{ top }} {{ bottom }} sky130_fd_pr__cap_mim_m3_1 w={{ dev.w }} l={{
 {{- mos('m8', 'outp', 'vbp', 'vdd', 'vdd') }}
 {{- mos('m9', 'outn', 'vbp', 'vdd', 'vdd') }}
 
-* miller compensation
-{{- res('rz1', 'x1', 'z1') }}
+* miller compensation: mz1 and mz2 work in triode with the overdrive of m6 at its current density, so their
+* resistance tracks 1/gm of m6; mza and mzb replicate the gate of m6 and stack the overdrive on it
+{{- mos('mbz', 'vz', 'vbp', 'vdd', 'vdd') }}
+{{- mos('mza', 'vz', 'vz', 'vzm', 'vss') }}
+{{- mos('mzb', 'vzm', 'vzm', 'vss', 'vss') }}
+{{- mos('mz1', 'x1', 'vz', 'z1', 'vss') }}
 {{- cap('cc1', 'z1', 'outp') }}
-{{- res('rz2', 'x2', 'z2') }}
+{{- mos('mz2', 'x2', 'vz', 'z2', 'vss') }}
 {{- cap('cc2', 'z2', 'outn') }}
 
 * common-mode control: vctl falls as cmfb rises

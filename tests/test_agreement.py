@@ -109,3 +109,10 @@ def test_a_larger_settling_error_falls_further_short_in_either_order(order):
     goals = start.targets()
     smaller, larger = sorted(order)
     assert start.shortfall(figures(error_pct=larger), goals) > start.shortfall(figures(error_pct=smaller), goals)
+
+
+def test_a_failed_bench_leaves_its_comparisons_disagreeing():
+    check = CHECKS[:1]
+    found = agreement.compare({"gain_db": 70.0}, {"failed": {"ac": "pz gave up"}}, check)
+    assert len(found) == 1 and not found[0].within
+    assert "pz gave up" in found[0].about

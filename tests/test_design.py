@@ -144,10 +144,12 @@ def test_device_not_in_template_fails():
         design.check(broken)
 
 
-def test_wrong_kind_for_the_template_fails():
+@pytest.mark.parametrize("name, like, drawn", [("rb", "m6", "res_xhigh_po"), ("mz1", "rb", "nfet or pfet")])
+def test_wrong_kind_for_the_template_fails(name, like, drawn):
     broken = copy.deepcopy(design.load())
-    broken["devices"]["rz1"] = dict(broken["devices"]["m6"])
-    with pytest.raises(design.DesignError, match="rz1 has kind 'nfet', the template draws it as res_xhigh_po"):
+    broken["devices"][name] = dict(broken["devices"][like])
+    kind = broken["devices"][like]["kind"]
+    with pytest.raises(design.DesignError, match=f"{name} has kind '{kind}', the template draws it as {drawn}"):
         design.check(broken)
 
 

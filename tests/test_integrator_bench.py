@@ -69,11 +69,16 @@ def test_halved_gbw_moves_the_error(tmp_path):
 
 
 def test_waveforms_agree_with_the_deck(tmp_path):
-    # the op-amp's schematic at tt: the deck's measures and the raw file read by spicelib are two reads of one run
-    assert OPAMP.is_file(), "make netlist first"
-    found = measure.integrator(conditions.typical(), folder=tmp_path, netlist_path=OPAMP)
+    """The deck's measures and the raw file read by spicelib are two reads of one run of the op-amp's schematic at tt.
 
-    assert found["error_pct"] > 0.1
+    At the 12 ns window the tt error is down to a few hundredths of a percent, a floor where it hardly moves with
+    the read time (0.035 % at 8 ns against 0.020 % at 12 ns), so a read at the wrong phase could still agree. The error is therefore read 4 ns into the
+    integrating phase, where it is a few percent and falls about fivefold in each nanosecond."""
+    assert OPAMP.is_file(), "make netlist first"
+    timing = netlist.TIMING | {"window_ns": 4}
+    found = measure.integrator(conditions.typical(), folder=tmp_path, netlist_path=OPAMP, timing=timing)
+
+    assert found["error_pct"] > 1
     for name in ("error_pct", "kick_mv", "vod_step_mv"):
         assert found[f"wave_{name}"] == pytest.approx(found[name], rel=0.01)
     assert found["wave_cm_error_mv"] == pytest.approx(found["cm_error_mv"], abs=0.1)

@@ -174,3 +174,16 @@ def test_twins_share_a_level_away_from_vbn(drawn):
         assert abs(mirror - a1 - b0) <= 10 and abs(mirror - a0 - b1) <= 10
     for net in ("b1", "b2"):
         assert abs(row.tracks[net] - row.tracks["vbn"]) >= 2 * 700
+
+
+def test_nulling_transistors_are_mirror_images(drawn):
+    _, plan = drawn
+    units = {u.name: u for row in plan["rows"] for u in row.units}
+    mirror = 2 * plan["axis"]
+    twin = {"x1": "x2", "z1": "z2"}
+    a = sorted((twin.get(p.net, p.net), p.side, mirror - p.x, p.y) for p in units["mz1"].pins())
+    b = sorted((p.net, p.side, p.x, p.y) for p in units["mz2"].pins())
+    assert len(a) == len(b)
+    for (net, side, x, y), (other, other_side, there, height) in zip(a, b):
+        assert (net, side, y) == (other, other_side, height) and abs(x - there) <= 10, net
+    assert {p.net for p in units["mz1"].pins() if p.side == "down"} == {"z1"}

@@ -139,6 +139,36 @@ def test_switches_and_dummies_never_count():
     assert saturation.least(margins).mv > 600
 
 
+def with_nulling_device(drain="x1", source="z1"):
+    """The extracted fixture with a nulling device x15 added between drain and source."""
+    line = f"X15 {drain} vz {source} vss sky130_fd_pr__nfet_g5v0d10v5 w=14.29 l=0.5 nf=2"
+    return EXTRACTED.read_text().replace(".ends miller_opamp", line + "\n.ends miller_opamp")
+
+
+@pytest.mark.parametrize("drain, source", [("x1", "z1"), ("z2", "x2"), ("x1__mz1", "z1__cc1"), ("z2__cc2", "x2__p1")])
+def test_nulling_device_in_triode_is_not_judged(drain, source):
+    netlist_text = with_nulling_device(drain, source)
+    device = saturation.devices(netlist_text)["x15"]
+    assert not device.in_signal_path()
+
+    margins = margins_of(rows_with() + [("x15", 0.0, 0.2337)], netlist_text)
+
+    assert "x15" not in {record.device.name for record in margins}
+    assert saturation.check(margins).mv > 600
+
+
+def test_signal_path_just_under_the_limit_fails_beside_a_nulling_device():
+    margins = margins_of(rows_with(x5=49.9) + [("x15", 0.0, 0.2337)], with_nulling_device())
+
+    with pytest.raises(saturation.SaturationError, match="under 50 mV at x5 "):
+        saturation.check(margins)
+
+
+def test_only_z1_and_z2_mark_a_nulling_device():
+    for drain, source in [("x1", "z"), ("x1", "z12"), ("x2", "vz"), ("x1__z1", "vss")]:
+        assert saturation.Device("x15", drain, "vz", source, "vss").in_signal_path(), (drain, source)
+
+
 def test_no_signal_path_device(tmp_path):
     bias_only = "\n".join(line for line in EXTRACTED.read_text().splitlines() if not re.match(r"X[0-8] ", line))
     path = tmp_path / "bias_only.spice"

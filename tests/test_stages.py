@@ -22,7 +22,7 @@ def broken(change):
 @pytest.mark.parametrize("change, words", [
     (lambda design: design["devices"].pop("m6"), "no device m6"),
     (lambda design: design["devices"]["m1"].update(kind="nfet"), "m1 is 'nfet'"),
-    (lambda design: design["devices"]["rz1"].update(l=-1.0), "rz1 has sizes"),
+    (lambda design: design["devices"]["mz1"].update(l=-1.0), "mz1 has sizes"),
     (lambda design: design["devices"]["m5"].update(w="128"), "m5 has sizes"),
     (lambda design: design.pop("integrator"), "no 'integrator'"),
 ])
@@ -33,8 +33,8 @@ def test_a_garbled_design_fails_in_one_line(tables, change, words):
 
 def test_the_supply_current_is_the_sum_of_the_branches(tables):
     point = stages.operating_point(design_file.load(), tables, conditions.typical())
-    branches = (point["mb3"].id + point["mb4"].id + point["m5"].id + 2 * point["m8"].id + point["m15"].id
-                + point["startup_a"])
+    branches = (point["mb3"].id + point["mb4"].id + point["mb6"].id + point["mbz"].id + point["m5"].id
+                + 2 * point["m8"].id + point["m15"].id + point["startup_a"])
     assert point["idd_a"] == pytest.approx(branches)
     # the pair shares the tail and the loads take it, so x sits at m6's gate voltage
     assert point["m1"].id == pytest.approx(point["m5"].id / 2)
@@ -44,9 +44,24 @@ def test_the_supply_current_is_the_sum_of_the_branches(tables):
 
 def test_the_reference_meets_its_own_equation(tables):
     found = stages.reference(design_file.load(), tables, 3.3)
-    # mb2's source sits at its current times rb, and both branches carry the same current
-    assert found["mb1"].vgs - found["mb2"].vgs == pytest.approx(found["mb4"].id * found["rb_ohm"], abs=1e-6)
-    assert found["mb2"].id == pytest.approx(found["mb4"].id, rel=1e-5)
+    # rb carries mb4's current and holds mb5's gate-source voltage; mb5 takes mb6's current
+    assert found["mb4"].id * found["rb_ohm"] == pytest.approx(found["vrb"], rel=1e-6)
+    assert found["mb5"].vgs == pytest.approx(found["vrb"])
+    assert found["mb5"].id == pytest.approx(found["mb6"].id, rel=1e-5)
+    assert found["mb2"].id == pytest.approx(found["mb4"].id, rel=1e-6)
+    # mb6 is half of mb4, so it carries about half the reference current
+    assert 0.4 < found["mb6"].id / found["mb4"].id < 0.6
+
+
+def test_the_nulling_resistance_follows_one_over_gm6(tables):
+    """The replica stack gives mz1 the overdrive of m6's density, so Rz gm6 sits near the design ratio
+    (W/L of m6 over W/L of mz1); square-law only, so a wide window."""
+    design = design_file.load()
+    point = stages.operating_point(design, tables, conditions.typical())
+    parts = design["devices"]
+    ratio = (parts["m6"]["w"] / parts["m6"]["l"]) / (parts["mz1"]["w"] / parts["mz1"]["l"])
+    assert 0.6 * ratio < point["rz_ohm"] * point["m6"].get("gm") < 1.6 * ratio
+    assert point["mza"].id == pytest.approx(point["mbz"].id)
 
 
 def fake(margins):

@@ -76,11 +76,11 @@ def test_noise_range(tables, kind):
 
 
 def test_passive_ranges(tables):
-    assert tables.resistor(2.85, 1.0) > 0 and tables.resistor(2.85, 16.0) > 0
+    assert tables.resistor(2.85, 1.0) > 0 and tables.resistor(2.85, 32.0) > 0
     with pytest.raises(devices.TableError, match="w = 2 um is not one of"):
         tables.resistor(2.0, 4.0)
-    with pytest.raises(devices.TableError, match="l = 17 um is outside"):
-        tables.resistor(2.85, 17.0)
+    with pytest.raises(devices.TableError, match="l = 33 um is outside"):
+        tables.resistor(2.85, 33.0)
     assert tables.mim(5.0, 30.0) > 0
     with pytest.raises(devices.TableError, match="w = 4 um is outside"):
         tables.mim(4.0, 10.0)

@@ -1,7 +1,7 @@
 """First sizing of the op-amp from hand equations; writes designs/miller_opamp.json.
 
-The choices below (currents as multiples of the reference current, lengths, the Miller capacitor and the nulling
-resistor) were set by iterating with ngspice over the 28 conditions of the specification. The equations turn them
+The choices below (currents as multiples of the reference current, lengths, the Miller capacitor and the ratio of
+the nulling devices) were set by iterating with ngspice over the 28 conditions of the specification. The equations turn them
 into device sizes and print the figures that they predict at tt, 3.3 V, 27 C and at ss, 3.0 V, -40 C. The full
 equations module with gm/ID tables replaces this script.
 """
@@ -23,29 +23,42 @@ MIM_AREA = 2.0e-15  # F/um2
 MIM_EDGE = 0.38e-15  # F/um, fringe along the perimeter (fitted to ngspice at tt)
 KN_TT = 160e-6  # A/V2, mu Cox of nfet_g5v0d10v5 at tt, 27 C (fitted to the reference current in ngspice)
 COX = 3.0e-15  # F/um2 of the thick gate oxide
+VTN_TT = 0.96  # V, VT of nfet_g5v0d10v5 (mb5, l = 4) at tt, 27 C (fitted to the reference current in ngspice)
+VTN_TC = -1.5e-3  # V/K, its temperature coefficient (hand value)
 VTP_TT = 1.05  # V, |VT| of pfet_g5v0d10v5 at tt, 27 C; the pair sits about 0.15 V above it
 
 # choices
 CHOICES = {
-    "reference_ua": 20.0,  # tt, 27 C
-    "multiplier": 4,  # mb2 / mb1
-    "unit_nmos_w": 4.0,  # um of nmos for one reference current, l = 2
-    "unit_pmos_w": 16.0,  # um of pmos for one reference current, l = 2
-    "tail_units": 8,
+    # the reference current is the gate-source voltage of mb5 over rb; rb is the length that puts the
+    # largest supply current of the 28 conditions (ss_lowrc, 3.6 V, -40 C on the schematic) near 1.87 mA
+    "rb_l": 27.0,
+    "reference_ua": 30.0,  # what the design equations' start point (hibit.equations.start) asks at tt, 27 C
+    "sensor_w": 8.0, "sensor_l": 4, "sensor_fingers": 2,  # mb5
+    "follower_w": 16.0, "follower_fingers": 4,  # mb2, l = 2
+    "vbn_diode_w": 12.0, "vbn_diode_fingers": 3,  # mb1, l = 2: low density, so that m13 works near weak inversion
+    "unit_nmos_w": 4.0,  # um of nmos for one reference current, l = 2 (m13 is counted in units of mb1)
+    "unit_pmos_w": 20.0,  # um of pmos for one reference current, l = 2; the tail m5 keeps 50 mV of margin at vicm 1.2 V
+    "tail_units": 10,
     "load_units": 4,  # m3, m4 each
     "load_l": 2.5,
     "second_units": 16,  # m8, m9 each
-    "steer_units": 4,  # m15; m13 takes half back at balance, and m12 keeps half
-    "sink_units": 2,  # m13 and m12 each, which sets the pole at vctl of the common-mode loop
-    # m15 is trimmed 2.5 % short, which centres the offset of the switched-capacitor loop over the conditions
-    "steer_trim": 0.975,
+    "steer_units": 4.5,  # m15: m13 takes two units at balance and m12 the rest
+    "sink_units": 2,  # m13 (at the density of mb1) and m12 each, which sets the pole at vctl of the common-mode loop
+    # m15 is trimmed 2.8 % short, which centres the offset of the switched-capacitor loop over the conditions
+    "steer_trim": 0.9722,
     "pair_gm_over_id": 12.0,  # 1/V at tt, from ngspice
     "second_gm_over_id": 10.0,
     "pair_finger_w": 10.0, "pair_fingers": 24, "pair_l": 1.0,
     "second_finger_w": 10.0, "second_fingers": 6, "second_l": 0.6,
     "miller_side_um": 24.0,
-    "nulling_w": 2.85, "nulling_l": 2.3,
-    "sense_side_um": 10.0,
+    # the nulling devices mz1, mz2 (l = 0.5) run in triode at the overdrive of m6's density, so that
+    # Rz = ratio / gm6 over process and temperature; ratio = (W/L of m6) / (W/L of mz)
+    "nulling_ratio": 3.8, "nulling_l": 0.5,
+    "replica_w": 4.0,  # mza and mzb, at m6's length; mbz feeds them at m6's current density
+    # cs1, cs2 sense the outputs; at 6 um they divide the loop gain of the common-mode loop against the gate of
+    # m13, which puts its crossover below the pole at vctl (with 10 um the extracted loop read 38 deg)
+    "sense_side_um": 6.0,
+    "refresh_side_um": 10.0,  # cr1, cr2
     "load_pf": 2.0,
     "vicm": 0.9, "vcm": 1.5,
     "integrator_cs_pf": 1.0, "integrator_cf_pf": 2.0,
@@ -64,26 +77,19 @@ def mim_farads(side, corner=1.0):
     return corner * (MIM_AREA * side * side + MIM_EDGE * 4 * side)
 
 
-def reference_current(ohms, kn, multiplier, width, length):
-    """Beta multiplier in strong inversion: I = 2 / (kn W/L R^2) (1 - 1/sqrt(K))^2."""
-    return 2.0 / (kn * width / length * ohms ** 2) * (1 - 1 / math.sqrt(multiplier)) ** 2
+def reference_current(ohms, kn, vtn, width, length, share):
+    """VGS/R reference: I R = VT + sqrt(2 share I / (kn W/L)), with mb5 carrying share x I; the root of that
+    quadratic in sqrt(I)."""
+    a = ohms
+    b = -math.sqrt(2 * share / (kn * width / length))
+    root = (-b + math.sqrt(b * b + 4 * a * vtn)) / (2 * a)
+    return root * root
 
 
-def bias_resistor_length(choices):
-    """Length of rb (w = 1.41 um) that gives the chosen reference current at tt, 27 C."""
-    target = choices["reference_ua"] * 1e-6
-    width, length = choices["unit_nmos_w"], 2.0
-    ohms = math.sqrt(2.0 / (KN_TT * width / length * target) * (1 - 1 / math.sqrt(choices["multiplier"])) ** 2)
-    low, high = 1.0, 40.0
-    for _ in range(60):
-        middle = (low + high) / 2
-        low, high = (middle, high) if xhigh_ohms(1.41, middle) < ohms else (low, middle)
-    return round(middle * 2) / 2
-
-
-def predict(choices, rb_length, kelvin, vdd, r_corner, c_corner, kn):
+def predict(choices, rb_length, kelvin, vdd, r_corner, c_corner, kn, vtn):
     ohms = xhigh_ohms(1.41, rb_length, kelvin, r_corner)
-    reference = reference_current(ohms, kn, choices["multiplier"], choices["unit_nmos_w"], 2.0)
+    share = choices["follower_w"] / choices["unit_pmos_w"] / 2
+    reference = reference_current(ohms, kn, vtn, choices["sensor_w"], choices["sensor_l"], share)
     thermal = kelvin / 300.15
     tail = choices["tail_units"] * reference
     second = choices["second_units"] * reference
@@ -91,7 +97,7 @@ def predict(choices, rb_length, kelvin, vdd, r_corner, c_corner, kn):
     gm6 = second * choices["second_gm_over_id"] / thermal
     miller = mim_farads(choices["miller_side_um"], c_corner)
     load = choices["load_pf"] * 1e-12 + miller + 2 * mim_farads(choices["sense_side_um"], c_corner)
-    nulling = xhigh_ohms(choices["nulling_w"], choices["nulling_l"], kelvin, r_corner)
+    nulling = choices["nulling_ratio"] / gm6
     second_pole = gm6 / (2 * math.pi * load)
     zero = 1 / (2 * math.pi * miller * (nulling - 1 / gm6))
     gate = 2 / 3 * choices["second_finger_w"] * choices["second_fingers"] * choices["second_l"] * COX
@@ -106,12 +112,31 @@ def predict(choices, rb_length, kelvin, vdd, r_corner, c_corner, kn):
         low, high = (middle, high) if gain(middle) > 1 else (low, middle)
     gbw = middle
     margin = 90 - sum(math.degrees(math.atan(gbw / pole)) for pole in (second_pole, third_pole)) + math.degrees(math.atan(gbw / zero))
-    idd = reference * (2 + choices["tail_units"] + 2 * choices["second_units"] + choices["steer_units"]) + 2e-6
+    units = 2 + share + replica_units(choices) + choices["tail_units"] + 2 * choices["second_units"] + choices["steer_units"]
+    idd = reference * units + 2e-6
     thermal_noise = 2 * 4 * BOLTZMANN * kelvin * (2 / 3) / gm1 * (1 + choices["load_units"] / choices["tail_units"])
     headroom = vdd - choices["vicm"] - VTP_TT - 0.15
     return {"reference_ua": reference * 1e6, "gbw_mhz": gbw / 1e6, "second_pole_mhz": second_pole / 1e6,
             "zero_mhz": zero / 1e6, "third_pole_mhz": third_pole / 1e6, "pm_deg": margin, "idd_ma": idd * 1e3,
             "thermal_uvrms": math.sqrt(thermal_noise * 500e3) * 1e6, "tail_vsd_v": headroom}
+
+
+def replica_units(choices):
+    """Reference currents of mbz: the replica stack's width at the second stage's current density."""
+    density = choices["second_units"] / (choices["second_finger_w"] * choices["second_fingers"])
+    return choices["replica_w"] * density
+
+
+def snap(um):
+    """A width on the 5 nm grid."""
+    return round(round(um / 0.005) * 0.005, 3)
+
+
+def fingered(kind, um, length, widest=10.0):
+    """A device of about um width in the fewest fingers of at most widest um, each on the 10 nm grid that the
+    layout generator draws (it centres each finger on its origin)."""
+    fingers = math.ceil(um / widest - 1e-9)
+    return {"kind": kind, "w": round(fingers * round(um / fingers, 2), 3), "l": length, "nf": fingers}
 
 
 def devices(choices):
@@ -121,11 +146,14 @@ def devices(choices):
         return {"kind": kind, "w": width, "l": length, "nf": fingers}
 
     found = {
-        "mb1": mos("nfet", unit_n, 2), "mb2": mos("nfet", choices["multiplier"] * unit_n, 2, choices["multiplier"]),
-        "mb3": mos("pfet", unit_p, 2, 2), "mb4": mos("pfet", unit_p, 2, 2),
-        "rb": {"kind": "res_xhigh_po", "w": 1.41, "l": bias_resistor_length(choices)},
+        "mb1": mos("nfet", choices["vbn_diode_w"], 2, choices["vbn_diode_fingers"]),
+        "mb2": mos("nfet", choices["follower_w"], 2, choices["follower_fingers"]),
+        "mb3": fingered("pfet", unit_p, 2), "mb4": fingered("pfet", unit_p, 2),
+        "mb5": mos("nfet", choices["sensor_w"], choices["sensor_l"], choices["sensor_fingers"]),
+        "mb6": fingered("pfet", unit_p / 2, 2),
+        "rb": {"kind": "res_xhigh_po", "w": 1.41, "l": choices["rb_l"]},
         "ms1": mos("pfet", 0.5, 20), "ms2": mos("nfet", 2, 1), "ms3": mos("nfet", 1, 1),
-        "m5": mos("pfet", choices["tail_units"] * unit_p, 2, choices["tail_units"] * 2),
+        "m5": fingered("pfet", choices["tail_units"] * unit_p, 2),
     }
     pair = mos("pfet", choices["pair_finger_w"] * choices["pair_fingers"], choices["pair_l"], choices["pair_fingers"])
     found |= {"m1": pair, "m2": dict(pair)}
@@ -134,16 +162,26 @@ def devices(choices):
     load_unit = unit_n * choices["load_l"] / 2
     load = mos("nfet", choices["load_units"] * load_unit, choices["load_l"], choices["load_units"])
     second = mos("nfet", choices["second_finger_w"] * choices["second_fingers"], choices["second_l"], choices["second_fingers"])
-    source = mos("pfet", choices["second_units"] * unit_p, 2, 2 * choices["second_units"])
+    # m8 and m9 each stand in two rows, so an even number of fingers
+    source = fingered("pfet", choices["second_units"] * unit_p, 2)
+    if source["nf"] % 2:
+        source = {**source, "nf": source["nf"] + 1, "w": round((source["nf"] + 1) * round(source["w"] / (source["nf"] + 1), 2), 3)}
     found |= {"m3": load, "m4": dict(load), "m6": second, "m7": dict(second), "m8": source, "m9": dict(source)}
-    nulling = {"kind": "res_xhigh_po", "w": choices["nulling_w"], "l": choices["nulling_l"]}
+    # the replica stack mza over mzb runs at m6's current density and length
+    replica_w = choices["replica_w"]
+    found |= {"mbz": fingered("pfet", replica_units(choices) * unit_p, 2),
+              "mza": mos("nfet", replica_w, choices["second_l"]), "mzb": mos("nfet", replica_w, choices["second_l"])}
+    second_ratio = choices["second_finger_w"] * choices["second_fingers"] / choices["second_l"]
+    # two fingers, each on the 5 nm grid and inside the gm/ID tables' widths
+    nulling = mos("nfet", 2 * snap(second_ratio / choices["nulling_ratio"] * choices["nulling_l"] / 2), choices["nulling_l"], 2)
     miller = {"kind": "cap_mim_m3_1", "w": choices["miller_side_um"], "l": choices["miller_side_um"]}
-    found |= {"rz1": nulling, "rz2": dict(nulling), "cc1": miller, "cc2": dict(miller)}
-    found |= {"m15": mos("pfet", round(choices["steer_units"] * unit_p * choices["steer_trim"], 2), 2, 2 * choices["steer_units"]),
-              "m13": mos("nfet", choices["sink_units"] * unit_n, 2, choices["sink_units"]),
+    found |= {"mz1": nulling, "mz2": dict(nulling), "cc1": miller, "cc2": dict(miller)}
+    found |= {"m15": fingered("pfet", choices["steer_units"] * unit_p * choices["steer_trim"], 2),
+              "m13": mos("nfet", choices["sink_units"] * choices["vbn_diode_w"], 2, choices["sink_units"] * choices["vbn_diode_fingers"]),
               "m12": mos("nfet", choices["sink_units"] * load_unit, choices["load_l"], choices["sink_units"])}
     sense = {"kind": "cap_mim_m3_1", "w": choices["sense_side_um"], "l": choices["sense_side_um"]}
-    found |= {name: dict(sense) for name in ("cs1", "cs2", "cr1", "cr2")}
+    refresh = {"kind": "cap_mim_m3_1", "w": choices["refresh_side_um"], "l": choices["refresh_side_um"]}
+    found |= {"cs1": sense, "cs2": dict(sense), "cr1": refresh, "cr2": dict(refresh)}
     switch_n, switch_p = mos("nfet", 1, 0.5), mos("pfet", 2, 0.5)
     for name in ("sv1n", "sv2n", "so1n", "so2n", "mi1n", "mi2n"):
         found[name] = dict(switch_n)
@@ -165,9 +203,10 @@ def main(argv=None):
     }
     design_file.check(design)
     rb_length = design["devices"]["rb"]["l"]
-    for name, kelvin, vdd, r_corner, c_corner, kn in (("tt, 3.3 V, 27 C", 300.15, 3.3, 1.0, 1.0, KN_TT),
-                                                      ("ss, 3.0 V, -40 C", 233.15, 3.0, 1.15, 1.115, KN_TT * 0.9 * (233.15 / 300.15) ** -1.5)):
-        figures = predict(choices, rb_length, kelvin, vdd, r_corner, c_corner, kn)
+    for name, kelvin, vdd, r_corner, c_corner, kn, vtn in (
+            ("tt, 3.3 V, 27 C", 300.15, 3.3, 1.0, 1.0, KN_TT, VTN_TT),
+            ("ss, 3.0 V, -40 C", 233.15, 3.0, 1.15, 1.115, KN_TT * 0.9 * (233.15 / 300.15) ** -1.5, VTN_TT + 0.05 + VTN_TC * (233.15 - 300.15))):
+        figures = predict(choices, rb_length, kelvin, vdd, r_corner, c_corner, kn, vtn)
         print(f"{name}: " + ", ".join(f"{key} {value:.3g}" for key, value in figures.items()))
     path = Path(argv[0]) if argv else design_file.PATH
     path.write_text(json.dumps(design, indent=1) + "\n")

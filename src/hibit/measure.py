@@ -58,16 +58,19 @@ def settle(condition, design_path=None, folder=WORK / "settle", netlist_path=Non
     return checked(found, SETTLE, f"settle at {condition.name}")
 
 
-def integrator(condition, design_path=None, folder=WORK / "integrator", netlist_path=None, deck=None):
-    """The integrator bench's printed figures, and the same figures from its raw waveforms under wave_*."""
+def integrator(condition, design_path=None, folder=WORK / "integrator", netlist_path=None, deck=None, timing=None):
+    """The integrator bench's printed figures, and the same figures from its raw waveforms under wave_*.
+
+    A deck passed in must have been rendered with the same timing, because the waveforms are read with it."""
     folder = Path(folder) / condition.name
+    timing = timing or netlist.TIMING
     design, netlist_path = prepare(design_path, folder, netlist_path)
-    deck = deck or netlist.write(folder / "integrator.sp", netlist.render_bench("integrator", design))
+    deck = deck or netlist.write(folder / "integrator.sp", netlist.render_bench("integrator", design, timing=timing))
     found = runner.run(deck, folder / "run", netlist_path, condition)
     figures = checked(found, INTEGRATOR, f"integrator at {condition.name}")
     if "run.raw" not in found.raw:
         raise MeasureError(f"integrator at {condition.name}: the deck wrote no run.raw")
-    waves = integrator_waves(found.raw["run.raw"][0], design["vcm"])
+    waves = integrator_waves(found.raw["run.raw"][0], design["vcm"], timing)
     return figures | {f"wave_{name}": value for name, value in waves.items()}
 
 

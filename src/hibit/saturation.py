@@ -11,6 +11,7 @@ CELL = "miller_opamp"
 MOSFETS = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"}
 INNER = tuple(f"m{name}" for name in MOSFETS)
 SIGNAL_NETS = {"tail", "x1", "x2", "outp", "outn"}
+NULLING_NETS = {"z1", "z2"}
 CLOCKS = {"ph1", "ph2", "ph1b", "ph2b"}
 LIMIT_MV = 50.0
 
@@ -34,6 +35,11 @@ class Device:
     def in_signal_path(self):
         drain, gate, source, bulk = (net.split("__")[0] for net in self.nets)
         if {drain, gate, source, bulk} == {"vdd"} or gate in CLOCKS:
+            return False
+
+        # mz1 and mz2 are the nulling resistors in series with cc1 and cc2. They work in triode at a vds of about
+        # zero by design, so they are left out although their other end is on x1 or x2.
+        if drain in NULLING_NETS or source in NULLING_NETS:
             return False
         return drain in SIGNAL_NETS or source in SIGNAL_NETS
 

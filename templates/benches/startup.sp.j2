@@ -13,6 +13,13 @@ vcm vcm 0 pwl(0 0 {ramp} {vcm})
 vicm icm 0 pwl(0 0 {ramp} {vicm})
 rinp icm inp 10k
 rinn icm inn 10k
+* The block works in feedback in the modulator, so each output feeds back to the other side's input through
+* 100 kohm, with vcm - vicm taken off in series. Open loop, an input offset of half a millivolt from the
+* extracted layout drove the outputs 2.4 V apart and the common-mode rows read the clipped outputs.
+efbp fbp 0 value={v(outp) - v(vcm) + v(icm)}
+rfbp fbp inn 100k
+efbn fbn 0 value={v(outn) - v(vcm) + v(icm)}
+rfbn fbn inp 100k
 
 * ph1 follows the supply while it ramps and the clocks start when it is up, so the slow ramp costs few
 * time steps; a slow ramp is the hard case for the start-up branch. The clocks are non-overlapping, each

@@ -1,4 +1,4 @@
-"""Miller compensation with a nulling resistor: open-loop response, poles, zero, GBW and phase margin.
+"""Miller compensation with a nulling resistance (the triode device mz1, see stages.nulling): open-loop response, poles, zero, GBW and phase margin.
 
 The half circuit has three nodes, the first-stage output x, the node z between Rz and Cc, and the output o. Its
 nodal equations are solved with sympy once, and the transfer functions are evaluated with numpy.
@@ -75,7 +75,7 @@ def elements(point, design, tables, load_f=2e-12):
         "c1": (m1.get("cdd") - m1.get("cgd")) + m3.get("cdd") + (m6.get("cgg") - m6.get("cgd")),
         "c2": load_f + sense + (m6.get("cdd") - m6.get("cgd")) + m8.get("cdd"),
         "cc": tables.mim(parts["cc1"]["w"], parts["cc1"]["l"]),
-        "rz": tables.resistor(parts["rz1"]["w"], parts["rz1"]["l"]),
+        "rz": point["rz_ohm"],
         "cgd1": m1.get("cgd"), "cgd6": m6.get("cgd"), "cdg1": m1.get("cdg"), "cdg6": m6.get("cdg"),
         "cin": m1.get("cgg"),
     }

@@ -54,7 +54,7 @@ class Grid:
     noise_current: float = 1e-9
     noise_points: int = 14
     resistor_w: tuple = (0.35, 0.69, 1.41, 2.85, 5.73)
-    resistor_l: tuple = (1.0, 2.0, 4.0, 8.0, 16.0)
+    resistor_l: tuple = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0)  # rb of the VGS/R reference is 27 um long
     resistor_v: float = 0.1
     mim: tuple = ((5.0, 5.0), (10.0, 10.0), (20.0, 20.0), (30.0, 30.0), (10.0, 30.0))
 

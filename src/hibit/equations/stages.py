@@ -1,6 +1,6 @@
 """Operating point and DC gain of the two stages, from the gm/ID tables.
 
-The constant-gm reference is solved first (mb1 to mb4 and rb), then every mirror is read at its own drain voltage,
+The VGS/R reference is solved first (mb1 to mb6 and rb), then every mirror is read at its own drain voltage,
 so channel-length modulation of the mirrors is in the currents. The common-mode loop is taken as settled, with
 both outputs at vcm and the inputs at vicm.
 """
@@ -14,9 +14,12 @@ from scipy import optimize
 from . import devices
 
 SIGNAL_PATH = ("m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "m9")
-NEEDED = {"mb1": "nfet", "mb2": "nfet", "mb3": "pfet", "mb4": "pfet", "rb": "res_xhigh_po", "ms1": "pfet",
-          "m1": "pfet", "m3": "nfet", "m5": "pfet", "m6": "nfet", "m8": "pfet", "m15": "pfet",
-          "rz1": "res_xhigh_po", "cc1": "cap_mim_m3_1", "cs1": "cap_mim_m3_1"}
+NEEDED = {"mb1": "nfet", "mb2": "nfet", "mb3": "pfet", "mb4": "pfet", "mb5": "nfet", "mb6": "pfet",
+          "rb": "res_xhigh_po", "ms1": "pfet", "m1": "pfet", "m3": "nfet", "m5": "pfet", "m6": "nfet", "m8": "pfet",
+          "m15": "pfet", "mbz": "pfet", "mza": "nfet", "mzb": "nfet", "mz1": "nfet", "cc1": "cap_mim_m3_1",
+          "cs1": "cap_mim_m3_1"}
+# the gm/ID tables hold fingers of 4 um and wider; a narrower finger is read at 4 um with its current scaled
+# by width (the replica stack mza, mzb is 1.875 um wide), which leaves out the narrow-width effect
 
 
 class StageError(ValueError):
@@ -50,31 +53,50 @@ def finger(device):
     return device["w"] / device["nf"], device["l"], device["nf"]
 
 
+def _finger(device, tables):
+    """(table width, length, fingers, width scale) of one finger."""
+    w, l, nf = finger(device)
+    least = min(tables.mos(device["kind"]).axes["w"])
+    return (least, l, nf, w / least) if w < least else (w, l, nf, 1.0)
+
+
 def bias_of(name, design, tables, vgs, vds, vsb=0.0):
     device = design["devices"][name]
-    w, l, nf = finger(device)
+    w, l, nf, scale = _finger(device, tables)
     mos = tables.mos(device["kind"])
-    current = mos.lookup("id", w=w, l=l, vgs=vgs, vds=vds, vsb=vsb) * nf
-    return Bias(name, device["kind"], w, l, nf, current, vgs, vds, vsb, mos)
+    current = mos.lookup("id", w=w, l=l, vgs=vgs, vds=vds, vsb=vsb) * nf * scale
+    return Bias(name, device["kind"], w, l, nf * scale, current, vgs, vds, vsb, mos)
 
 
 def carrying(name, design, tables, current, vds, vsb=0.0):
     """The device biased to carry a given current at a given drain voltage."""
     device = design["devices"][name]
-    w, l, nf = finger(device)
+    w, l, nf, scale = _finger(device, tables)
     mos = tables.mos(device["kind"])
-    vgs = mos.vgs_for(current / nf, w=w, l=l, vds=vds, vsb=vsb)
-    return Bias(name, device["kind"], w, l, nf, current, vgs, vds, vsb, mos)
+    vgs = mos.vgs_for(current / (nf * scale), w=w, l=l, vds=vds, vsb=vsb)
+    return Bias(name, device["kind"], w, l, nf * scale, current, vgs, vds, vsb, mos)
+
+
+def diode(name, design, tables, current, vsb=0.0):
+    """A diode-connected device carrying a current: its drain voltage is its gate voltage."""
+    vds = 1.0
+    for _ in range(40):
+        found = carrying(name, design, tables, current, vds, vsb)
+        if abs(found.vgs - vds) < 1e-6:
+            return found
+        vds = found.vgs
+    raise StageError(f"the diode {name} did not converge")
 
 
 _REFERENCES = {}
 
 
 def reference(design, tables, vdd):
-    """Solve the beta multiplier: mb1 diode, mb2 with rb at its source, mb3 and mb4 the pmos mirror.
+    """Solve the VGS/R reference: mb4 the pmos diode, mb2 a follower with rb at its source, mb5 senses the
+    voltage on rb at its gate and is fed by mb6, mb3 and mb1 make vbn.
 
     The answer depends only on the reference's own devices, so it is kept for each table and supply."""
-    parts = tuple(tuple(sorted(design["devices"][name].items())) for name in ("mb1", "mb2", "mb3", "mb4", "rb"))
+    parts = tuple(tuple(sorted(design["devices"][name].items())) for name in ("mb1", "mb2", "mb3", "mb4", "mb5", "mb6", "rb"))
     key = (id(tables), vdd, parts)
     if key not in _REFERENCES:
         _REFERENCES[key] = _reference(design, tables, vdd)
@@ -84,36 +106,74 @@ def reference(design, tables, vdd):
 def _reference(design, tables, vdd):
     ohms = tables.resistor(design["devices"]["rb"]["w"], design["devices"]["rb"]["l"])
 
-    def branches(vbn):
-        mb1 = bias_of("mb1", design, tables, vbn, vbn)
-        mb3 = carrying("mb3", design, tables, mb1.id, vdd - vbn)
-        # mb4 is the diode with mb3's gate voltage
-        mb4 = bias_of("mb4", design, tables, mb3.vgs, mb3.vgs)
-        drop = mb4.id * ohms
-        mb2 = bias_of("mb2", design, tables, vbn - drop, vdd - mb4.vgs - drop, drop)
-        return mb1, mb2, mb3, mb4
+    def branches(v):
+        """Every branch when rb carries v / rb; v is also mb5's gate-source voltage."""
+        current = v / ohms
+        mb4 = diode("mb4", design, tables, current)
+        mb2 = carrying("mb2", design, tables, current, vdd - mb4.vgs - v, v)
+        vg = v + mb2.vgs
+        mb6 = bias_of("mb6", design, tables, mb4.vgs, vdd - vg)
+        mb5 = bias_of("mb5", design, tables, v, vg)
+        return mb2, mb4, mb5, mb6, vg
 
-    def mismatch(vbn):
-        _, mb2, _, mb4 = branches(vbn)
-        return math.log(mb2.id / mb4.id)
+    def mismatch(v):
+        _, _, mb5, mb6, _ = branches(v)
+        return math.log(mb5.id / mb6.id)
 
-    # the zero-current state is a second solution, so the working one is the first fall through zero when vbn
-    # rises from below the threshold
-    previous, vbn = None, None
-    for step in range(200):
+    # the zero-current state is a second solution, so the working one is the first rise through zero when the
+    # voltage on rb grows from below mb5's threshold
+    previous, v = None, None
+    for step in range(120):
         trial = 0.3 + 0.02 * step
         try:
             value = mismatch(trial)
         except devices.TableError as error:
             raise StageError(f"the reference leaves the tables before it finds its operating point ({error})") from None
-        if previous is not None and previous[1] > 0 >= value:
-            vbn = optimize.brentq(mismatch, previous[0], trial, xtol=1e-7)
+        if previous is not None and previous[1] < 0 <= value:
+            v = optimize.brentq(mismatch, previous[0], trial, xtol=1e-7)
             break
         previous = (trial, value)
-    if vbn is None:
-        raise StageError("the reference has no operating point between 0.3 V and 4.3 V")
-    mb1, mb2, mb3, mb4 = branches(vbn)
-    return {"mb1": mb1, "mb2": mb2, "mb3": mb3, "mb4": mb4, "rb_ohm": ohms, "vbn": vbn, "vbp": vdd - mb4.vgs}
+    if v is None:
+        raise StageError("the reference has no operating point between 0.3 V and 2.7 V on rb")
+    mb2, mb4, mb5, mb6, vg = branches(v)
+    # mb3 mirrors mb4 into the diode mb1, whose voltage is vbn
+    vbn = 1.0
+    for _ in range(40):
+        mb3 = bias_of("mb3", design, tables, mb4.vgs, vdd - vbn)
+        mb1 = diode("mb1", design, tables, mb3.id)
+        moved, vbn = mb1.vgs - vbn, mb1.vgs
+        if abs(moved) < 1e-6:
+            break
+    else:
+        raise StageError("vbn did not converge")
+    return {"mb1": mb1, "mb2": mb2, "mb3": mb3, "mb4": mb4, "mb5": mb5, "mb6": mb6, "rb_ohm": ohms, "vbn": vbn,
+            "vbp": vdd - mb4.vgs, "vg": vg, "vrb": v}
+
+
+def nulling(design, tables, point):
+    """The replica stack and the nulling device: mbz feeds mzb (a diode at m6's gate voltage) under mza (a diode
+    with its source there); mz1 then sits between x and z with mza's gate-source voltage, and its resistance is
+    the inverse of its conductance at zero drain voltage, from a parabola through the table's two least drain
+    voltages."""
+    vdd, vsg = point["vdd"], point["mb4"].vgs
+    vz = 2 * point["x"]
+    for _ in range(40):
+        mbz = bias_of("mbz", design, tables, vsg, vdd - vz)
+        mzb = diode("mzb", design, tables, mbz.id)
+        mza = diode("mza", design, tables, mbz.id, mzb.vgs)
+        moved, vz = mzb.vgs + mza.vgs - vz, mzb.vgs + mza.vgs
+        if abs(moved) < 1e-6:
+            break
+    else:
+        raise StageError("the replica stack did not converge")
+    # id = g0 vds - a vds^2 through the table's two least drain voltages gives the conductance at vds = 0
+    first, second = (float(value) for value in sorted(tables.mos("nfet").axes["vds"])[:2])
+    mz1 = bias_of("mz1", design, tables, vz - point["x"], first, point["x"])
+    further = bias_of("mz1", design, tables, vz - point["x"], second, point["x"]).id
+    conductance = (mz1.id * second ** 2 - further * first ** 2) / (first * second ** 2 - second * first ** 2)
+    if not conductance > 0:
+        raise StageError(f"the nulling device mz1 does not conduct (overdrive {vz - 2 * point['x']:.3f} V)")
+    return {"mbz": mbz, "mza": mza, "mzb": mzb, "mz1": mz1, "vz": vz, "rz_ohm": 1 / conductance}
 
 
 def startup_current(design, tables, vdd):
@@ -182,8 +242,10 @@ def operating_point(design, tables, condition, vicm=None):
                   "m4": dataclasses.replace(m3, name="m4"), "m5": m5, "m6": m6,
                   "m7": dataclasses.replace(m6, name="m7"), "m8": m8, "m9": dataclasses.replace(m8, name="m9"),
                   "m15": m15, "tail": tail, "x": x, "vctl": vctl, "vicm": vicm, "vdd": vdd})
+    found.update(nulling(design, tables, found))
     found["startup_a"] = startup_current(design, tables, vdd)
-    found["idd_a"] = (found["mb3"].id + found["mb4"].id + m5.id + 2 * m8.id + m15.id + found["startup_a"])
+    found["idd_a"] = (found["mb3"].id + found["mb4"].id + found["mb6"].id + found["mbz"].id + m5.id + 2 * m8.id
+                      + m15.id + found["startup_a"])
     return found
 
 

@@ -4,8 +4,8 @@
 
 The integrator's capacitors come from the modulator's budget, the bias resistor from the reference current asked
 at tt, 27 C, and the input pair from its gm/ID at that condition, a weakly inverted pair first. For each gm/ID of
-the ladder a coordinate search over the tail and second-stage currents, the Miller capacitor and the nulling
-resistor lowers the margin-weighted shortfall of the binding rows, then the worst supply current. Candidates are
+the ladder a coordinate search over the tail and second-stage currents, the Miller capacitor and the ratio of
+the nulling devices (Rz = ratio / gm6) lowers the margin-weighted shortfall of the binding rows, then the worst supply current. Candidates are
 judged at a screening set of conditions, the worst for each row so far, and the best is judged at all of them;
 a condition that turns out worse joins the set and the search repeats.
 """
@@ -35,7 +35,7 @@ LADDERS = {
     "tail_units": (4, 6, 8, 10, 12, 14, 16, 20),
     "second_units": (8, 10, 12, 16, 20, 24, 28, 32),
     "miller_side_um": (14.0, 16.0, 18.0, 20.0, 22.0, 24.0, 26.0, 28.0),
-    "nulling_l": (0.8, 1.0, 1.2, 1.5, 1.8, 2.3, 2.8, 3.5),
+    "nulling_ratio": (1.8, 2.2, 2.6, 3.0, 3.4, 3.8, 4.2, 4.6),
 }
 ROUNDS = 3
 SWEEPS = 6
@@ -108,7 +108,7 @@ def bias_resistor(choices, tables, condition):
         design["devices"]["rb"]["l"] = length
         return stages.reference(design, tables, condition.vdd)["mb4"].id
 
-    low, high = 1.0, 16.0
+    low, high = 10.0, 32.0
     target = choices["reference_ua"] * 1e-6
     if not current(high) < target < current(low):
         raise StartError(f"no rb between {low} and {high} um gives {choices['reference_ua']} uA")
@@ -259,7 +259,13 @@ def generate(args, table, goals, all_conditions, typical, tables, judge, started
 
     attempts, chosen = [], None
     for gm_id in PAIR_GM_ID:
-        design, found, results, score = search(choices, judge, all_conditions, typical, tables, gm_id, rb_length)
+        try:
+            design, found, results, score = search(choices, judge, all_conditions, typical, tables, gm_id, rb_length)
+        except StartError as error:
+            # a pair this weakly inverted at tt leaves the tables at a hot corner; the ladder goes on
+            print(f"  gm/ID {gm_id:g}: {error}")
+            attempts.append({"pair_gm_id": gm_id, "failed": str(error)})
+            continue
         rows = summary(results, goals)
         attempts.append({"pair_gm_id": gm_id, "shortfall": round(float(score[0]), 5),
                          "worst_idd_ma": round(float(score[1]), 4),
@@ -270,6 +276,8 @@ def generate(args, table, goals, all_conditions, typical, tables, judge, started
         if score[0] == 0 and gm_id >= WEAK_INVERSION:
             break
 
+    if chosen is None:
+        raise StartError("no pair gm/ID of the ladder gives a start point that solves at every condition")
     design, found, rows, score, gm_id = chosen
     unmet = [row for row, item in rows.items() if not item["meets_margin"]]
     start = {

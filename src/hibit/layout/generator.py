@@ -18,6 +18,11 @@ the first-stage nets x1, x2, z1 and z2 stay in one channel each. Port slot i is 
 track of the net design["ports"][i], run out to the left edge, and it is labelled with the i-th name of the
 .subckt line: a swapped .subckt line puts a name on another port's metal, which LVS then refuses.
 
+The nulling transistors mz1 and mz2 stand on either side of pair_a, mz2 drawn as the mirror image of mz1. Their
+sources (z1, z2) drop to the channel under pair_a and their drains rise to the channel between the pair rows,
+which their common gate net vz reaches on a trunk from the bias row. The reference nets vg, vzm and rb stay in
+the bias row's channel.
+
 The switched-capacitor sensing fills the two bottom rows, its right half drawn as the flipped image of its left
 half. The switches send their sources and drains down into the capacitors' channel and only their gates up, so
 the clocks run in the channel above and never beside cmfb, t1 or t2. In the capacitors' channel each pair of
@@ -43,17 +48,17 @@ TCL = ROOT / "build" / "layout" / "miller_opamp.tcl"
 # res (p+ ring), nmos (thick-oxide p+ ring), pmos (n-well with a thick-oxide n+ ring). The entries "pair" build
 # the input pair's rows from m1, m2 and the dummies.
 FLOORPLAN = [
-    [("sensing_a", "cap", ["cs1", "cr1"]), ("sense", "nmos", ["m13"]), ("sensing_b", "cap", ["cr2", "cs2"])],
+    [("sensing_a", "cap", ["cs1", "cr1"]), ("sense", "nmos", ["mb1", "m13"]), ("sensing_b", "cap", ["cr2", "cs2"])],
     [("transmission_a", "pmos", ["mi1p", "sv1p", "so1p"]), ("switches_a", "nmos", ["mi1n", "sv1n", "so1n", "sb1", "sc1"]),
      ("switches_b", "nmos", ["sc2", "sb2", "so2n", "sv2n", "mi2n"]), ("transmission_b", "pmos", ["so2p", "sv2p", "mi2p"])],
     [("pmos_out_a", "pmos", [("m8", 0), ("m9", 0)])],
     [("pmos_out_b", "pmos", [("m9", 1), ("m8", 1)])],
     [("miller_a", "cap", ["cc1"]), ("tail_source", "pmos", ["m5"]), ("miller_b", "cap", ["cc2"])],
-    [("stage_a", "nmos", ["m6"]), ("nulling_a", "res", ["rz1"]), ("pair_a", "pmos", "pair"),
-     ("nulling_b", "res", ["rz2"]), ("stage_b", "nmos", ["m7"])],
+    [("stage_a", "nmos", ["m6"]), ("nulling_a", "nmos", ["mz1"]), ("pair_a", "pmos", "pair"),
+     ("nulling_b", "nmos", ["mz2"]), ("stage_b", "nmos", ["m7"])],
     [("load_a", "nmos", ["m3"]), ("pair_b", "pmos", "pair"), ("load_b", "nmos", ["m4"])],
-    [("pmos_bias", "pmos", ["mb3", "mb4", "m15", "ms1"]), ("nmos_bias", "nmos", ["m12", "mb1", "mb2", "ms2", "ms3"]),
-     ("bias_resistor", "res", ["rb"])],
+    [("pmos_bias", "pmos", ["mbz", "mb3", "mb4", "mb6", "m15", "ms1"]),
+     ("nmos_bias", "nmos", ["m12", "mb2", "mb5", "ms2", "ms3", "mza", "mzb"]), ("bias_resistor", "res", ["rb"])],
 ]
 # Terminals that leave downward into the channel below their row, as (group, device): roles; (group, None)
 # takes the ring ties to the bottom corners. This keeps x1 and x2 in the one channel between the pair rows and
@@ -65,7 +70,7 @@ DOWN = {
     ("pair_b", "m1"): ("drain",), ("pair_b", "m2"): ("drain",),
     ("load_a", "m3"): ("drain",), ("load_b", "m4"): ("drain",),
     ("stage_a", "m6"): ("drain", "source"), ("stage_b", "m7"): ("drain", "source"),
-    ("nulling_a", "rz1"): ("bottom",), ("nulling_b", "rz2"): ("bottom",),
+    ("nulling_a", "mz1"): ("source",), ("nulling_b", "mz2"): ("source",),
     ("stage_a", None): ("ring",), ("stage_b", None): ("ring",),
     ("nulling_a", None): ("ring",), ("nulling_b", None): ("ring",),
     **{(group, name): ("drain", "source") for group, names in [
@@ -82,7 +87,7 @@ PAIR = ("m1", "m2")
 PAIR_UNITS = 4  # units of each input device: ABBA in pair_a, BAAB in pair_b
 DUMMY = re.compile(r"md\d+$")
 # drawn flipped left to right, as mirror images of their twins in the other half
-MIRRORED = {"cs2", "cr2", "sc2", "sb2", "so2n", "sv2n", "mi2n", "so2p", "sv2p", "mi2p"}
+MIRRORED = {"cs2", "cr2", "sc2", "sb2", "so2n", "sv2n", "mi2n", "so2p", "sv2p", "mi2p", "mz2"}
 # bottom-up track order of the capacitors' channel, twins sharing a level
 SENSE_ORDER = ["cmfb", "vss", "vctl", "t1", "b1", "vcm", "vbn", "outp", "outn"]
 # nets of the two halves of the differential circuit, whose wiring is kept alike
@@ -102,7 +107,7 @@ RING = {  # ring diffusion width and the kit guard_ring parameters
 OUTSIDE = {"nmos": 300, "res": 300, "pmos": 330, "cap": 0}  # beyond the ring's diffusion: implant or n-well
 CHANNEL_MIN = 2500  # least distance between two rows' outer edges
 GROUP_GAP = 2500  # between the outer edges of two groups in a row
-SUPPLY_TRUNK = 1000  # width of the trunks of the nets that rings tie; others are TRACK wide
+SUPPLY_TRUNK = 3000  # width of the trunks of the nets that rings tie; others are TRACK wide
 TRUNK_SPACE = 400
 SLOT_LENGTH = 1000  # the labelled part of a slot's metal2
 STRAP_CLEAR = 540  # from a metal2 strap's centre line to another net's via stack: half a pad and the spacing
@@ -132,15 +137,16 @@ class Unit:
             x = self.cell.first_gate if p.role == "gate" and self.gate_left else p.x
             pins.append(Pin(p.net, x + self.x, (p.down_y if down else p.y) + self.y, p.layer, p.role,
                             None if p.via_y is None else p.via_y + self.y, side="down" if down else "up"))
-        return strapped(pins)
+        return strapped(pins, self.flip)
 
     def footprint(self):
         return self.cell.footprint.moved(self.x, self.y)
 
 
-def strapped(pins):
+def strapped(pins, flip=False):
     """Diffusion columns of one net that leave on one side share a metal2 strap and one stub, the middle one,
-    unless another net's via stack stands along the strap."""
+    unless another net's via stack stands along the strap. Of an even count, the one left of the middle keeps
+    the stub, or right of it in a flipped unit, so that twins keep mirrored stubs."""
     columns = defaultdict(list)
     for pin in pins:
         if pin.role in ("drain", "source"):
@@ -154,7 +160,7 @@ def strapped(pins):
                for p in pins):
             continue
         group.sort(key=lambda p: p.x)
-        keep = group[(len(group) - 1) // 2]
+        keep = group[len(group) // 2 if flip else (len(group) - 1) // 2]
         keep.joined = tuple(p.x for p in group if p is not keep)
         merged += [p for p in group if p is not keep]
     return [p for p in pins if not any(p is m for m in merged)]

@@ -18,6 +18,10 @@ lservo servo cmfb 1e9
 * takes over a thousand, some 4 s a solve on the extracted netlist with wire resistance. The tail guess
 * matters most: of the ac bench's 84 runs on that netlist, 53 fell back with the tail at vicm + 1.2 V and
 * 12 with it at vicm + 1.55 V, all of those at -40 C.
-.nodeset v(xdut.vbn)=1.2 v(xdut.vbp)={vdd-1.3} v(xdut.tail)={vicm+1.55} v(xdut.x1)=1 v(xdut.x2)=1 v(xdut.vctl)=1.3
-.nodeset v(xdut.z1)=1 v(xdut.z2)=1 v(xdut.rb)=0.2 v(xdut.st)=0.05
-.nodeset v(xdut.t1)=1.2 v(xdut.t2)=1.2 v(xdut.b1)={vcm} v(xdut.b2)={vcm} v(xdut.ph1b)=0 v(xdut.ph2b)={vdd}
+* With the VGS/R reference the guesses are the schematic's operating points (ss, 3.0 V, -40 C; ff, 3.6 V,
+* 85 C; fs, 3.0 V, 85 C) of the nodes outside the reference's own loop. Guessing rb, vg, vz or vzm as well
+* made Newton, gmin and source stepping fail on the extracted netlist at fs, 3.0 V, 85 C, and the run fell
+* back on a transient operating point of over ten minutes.
+.nodeset v(xdut.vbn)=1.1 v(xdut.vbp)={vdd-1.35} v(xdut.tail)={vicm+1.35} v(xdut.x1)=1.05 v(xdut.x2)=1.05 v(xdut.vctl)=1.45
+.nodeset v(xdut.z1)=1.05 v(xdut.z2)=1.05
+.nodeset v(xdut.t1)=1.1 v(xdut.t2)=1.1 v(xdut.b1)={vcm} v(xdut.b2)={vcm} v(xdut.ph1b)=0 v(xdut.ph2b)={vdd}

@@ -2,8 +2,8 @@
 
 This tool sizes, lays out and signs off the loop-filter op-amp of a second-order switched-capacitor delta-sigma
 modulator that samples at 32 MHz with a 500 kHz signal band and a 3.3 V supply. The op-amp is a fully differential
-two-stage Miller amplifier on SKY130 thick-oxide devices, with a constant-gm reference and a switched-capacitor
-common-mode feedback. Every device is drawn and simulated from the sky130A PDK under `PDK_ROOT`.
+two-stage Miller amplifier on SKY130 thick-oxide devices, with a VGS/R reference, nulling transistors whose
+resistance tracks 1/gm of the second stage, and a switched-capacitor common-mode feedback. Every device is drawn and simulated from the sky130A PDK under `PDK_ROOT`.
 
 ## Commands
 
@@ -57,6 +57,25 @@ the integrating phase for 100 ns.
 The runner reads the deck's raw file with spicelib, and `hibit.measure.integrator` computes the same figures
 from the waveforms beside the deck's own measures.
 
+## The circuit
+
+- Reference: mb5's gate-source voltage stands across rb (res_xhigh_po), so the reference current is VGS/R.
+  Both fall as the temperature rises, so the current stays nearly flat: in the sign-off run of
+  `doc/corner_report.md` the supply current runs from 1.16 mA (ff_highrc, 3.0 V, 85 C) to 1.84 mA (ss_lowrc,
+  3.6 V, -40 C), where the earlier constant-gm reference ran from 0.45 mA to 1.92 mA. What is left of the spread
+  is the resistor corner and the supply.
+- Nulling resistance: mz1 and mz2 work in triode between x and the Miller capacitor. mbz feeds the replica stack
+  mza over mzb at the current density and length of m6, so the gate of mz1 sits one overdrive of m6 above its
+  source, and Rz = (W/L of m6) / (W/L of mz1) / gm6 in square law, over process and temperature
+  (`nulling_ratio` = 3.2 in `hibit.first_sizing`). A resistor of res_xhigh_po could not serve: with the flat
+  current 1/gm6 rises with temperature while the resistor falls, and no length met both the phase margin at the hot,
+  low-resistance corners and settling at the hot, high-resistance ones.
+- Start-up: ms3 pulls vbp down until vg, the gate of mb2, rises and turns ms2 on.
+- mb1, which makes vbn for the CMFB's refresh capacitors, stands in one guard ring with m13, so that the two see
+  the same vss; the output common mode follows their difference (design review R15).
+- In that sign-off run settling reads 0.155 % at its worst (ff_highrc, 3.6 V, 85 C; two conditions over 0.1 %)
+  and the loop phase margin 53.8 deg (ff, 3.6 V, -40 C); both stand on `signoff/pending`.
+
 ## Design equations
 
 The equations read device tables that ngspice sweeps from the kit, so the equations and the simulator share one
@@ -67,7 +86,7 @@ gm/ID. A lookup outside a table's range raises an error and never extrapolates.
 
 | module | gives |
 |---|---|
-| `stages` | the reference current (solved from the beta multiplier and rb), every mirrored current at its own drain voltage, node voltages, stage gains, the supply current and the least VDS - VDSAT of the signal path |
+| `stages` | the reference current (solved from the VGS/R loop of mb2, mb5 and rb), the nulling resistance of the triode devices mz1, mz2 at their replica bias, every mirrored current at its own drain voltage, node voltages, stage gains, the supply current and the least VDS - VDSAT of the signal path |
 | `compensation` | the open-loop response and the loop gain from the nodal equations of the half circuit (solved once in sympy), its poles and zeros, GBW and phase margin, beside the textbook approximations |
 | `noise` | the input-referred density of the pair and its loads, with the second stage referred through the first, integrated from 1 kHz to 500 kHz |
 | `settling` | the integrating phase after a 1 V differential step: the kick, the slew of the pair and of m6 from their large-signal curves, and the linear settling with the Rz-Cc doublet, as a stiff ODE of the half circuit |

@@ -44,5 +44,21 @@ tree of the commit that made the change. It took 57 min 39 s of wall time (95 mi
 The fifth fault, the tail-halved copy judged on the settling row, was then taken out of the configuration
 (see `signoff/pending`), which saves its 28 integrator runs on the extracted netlist, about 15 min of
 processor time. One integrator run on that netlist took 28 s to 33 s on one core. With the device tables
-(326 s) and the unit tests (about 100 s) the whole `.ci/run` is estimated at 55 to 60 minutes on 2 cores,
-against the budget of 60; a whole `.ci/run` of this commit on 2 cores was not run.
+(326 s) and the unit tests (about 100 s) the whole `.ci/run` was estimated at 55 to 60 minutes on 2 cores.
+A whole `.ci/run` of commit 956f5c2 on a fresh clone (empty HOME, CI=true, `taskset -c 0,1`) then took
+48 min 32 s of wall time and ended in SIGNOFF OPEN, exit 0:
+
+| step | seconds |
+|---|---|
+| device tables | 336 |
+| unit tests (319 tests) | 102 |
+| `signoff run signoff/miller_opamp.toml` | 2445 |
+| of which spec (31 rows, 26 passed) | 2118 |
+| of which faults (4 planted copies, 3 passed) | 325 |
+
+## With the VGS/R reference
+
+The sign-off run of `doc/corner_report.md` (working tree of the commit that changed the reference, under
+`taskset -c 0-5` while other runs shared the machine) took 1308 s for the spec check. Eight ac and loop runs on its
+extracted netlist at vicm 1.2 V took 7 to 15 s each on one core. The whole `.ci/run` of this commit on 2 cores
+was started on a fresh clone after the commit; its time is in the closing note of the session, not here.
