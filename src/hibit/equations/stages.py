@@ -19,7 +19,7 @@ NEEDED = {"mb1": "nfet", "mb2": "nfet", "mb3": "pfet", "mb4": "pfet", "mb5": "nf
           "m15": "pfet", "mbz": "pfet", "mza": "nfet", "mzb": "nfet", "mz1": "nfet", "cc1": "cap_mim_m3_1",
           "cs1": "cap_mim_m3_1"}
 # the gm/ID tables hold fingers of 4 um and wider; a narrower finger is read at 4 um with its current scaled
-# by width (the replica stack mza, mzb is 1.875 um wide), which leaves out the narrow-width effect
+# by width, which leaves out the narrow-width effect
 
 
 class StageError(ValueError):

@@ -61,4 +61,7 @@ A whole `.ci/run` of commit 956f5c2 on a fresh clone (empty HOME, CI=true, `task
 The sign-off run of `doc/corner_report.md` (working tree of the commit that changed the reference, under
 `taskset -c 0-5` while other runs shared the machine) took 1308 s for the spec check. Eight ac and loop runs on its
 extracted netlist at vicm 1.2 V took 7 to 15 s each on one core. The whole `.ci/run` of this commit on 2 cores
-was started on a fresh clone after the commit; its time is in the closing note of the session, not here.
+was started on a fresh clone after the commit; 50 minutes in it was still in the spec check, with startup, cmfb
+and the four planted faults to come, so it runs past the budget of 60 minutes. In the sign-off run above, the
+planted tail-halved copy's ac runs took 47 to 340 s each on one core: Newton, gmin and source stepping failed and
+ngspice fell back on a transient operating point.
