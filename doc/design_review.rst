@@ -401,7 +401,28 @@ Found at review
      - The guesses of the nodes outside the reference's loop are the schematic's operating points; rb, vg, vz
        and vzm are not guessed (guessing them failed the same way). Eight ac and loop runs at four conditions
        and vicm 1.2 V took 7 to 15 s each on one core.
-     - ``doc/ci_times.md``; the ``operating_current`` rows.
+     - ``doc/ci_times.md``; the ``operating_current`` rows. These guesses were replaced by the guides of R18.
+   * - R18
+     - serious
+     - CI of the commit that brought the VGS/R reference failed: sign-off's tail_halved copy had no gbw value at
+       tt, 3.0 V, 85 C after 30 minutes. With the schematic's operating points as guesses at the block's inner
+       nodes, that copy (vctl 0.22 V below its guess) failed Newton, gmin and source stepping at most conditions
+       of the extracted netlist and fell back on ngspice's transient operating point, which lands on a false
+       point (the output common mode 0.5 to 0.7 V off), since the servo's 1 GH inductor does not move in its
+       10 us. Dropping one guess or another (vctl alone; tail alone; tail, x and z) failed the same way or made
+       the clean runs twice as slow; with every inner node guessed and source stepping tried before gmin
+       stepping, 17 of the copy's 28 ac runs still needed the transient operating point or a second solve.
+     - The inner nodes get no guess (gmin stepping finds the point, about 10 s on one core). op.sp.j2 then moves
+       the guesses of the bench's own nodes (outputs, inputs, cmfb) to the point it found and solves again, so
+       that the later solves of the same circuit (each analysis makes its own, the loop bench six) take a few
+       Newton iterations; where that solve lands elsewhere, the first guesses come back. Pinning the inner
+       nodes as well, through guide nodes linked by 1 ohm, made the solve from the answer fail on the copy at
+       tt, 3.0 V, 85 C (Newton, gmin, source stepping, then a false transient point), while the bench's nodes
+       alone took 8 s there. Runs of ``hibit.runner`` at six conditions, five at a time: clean ac 7 to 12 s,
+       loop 12 to 15 s, noise 8 to 11 s, integrator 42 to 47 s; the copy's ac 8 to 68 s, every one at its
+       true point (vocm_error -0.95 to -1.71 mV).
+     - ``doc/ci_times.md``; the ``servo_operating_point`` and ``operating_current`` rows, which fail a false
+       point.
 
 Attempts at the settling row, each judged by ``hibit.runner`` runs of the integrator, ac and loop benches on the
 schematic at the 28 conditions (2026-12-23), unless the row says extracted:
@@ -461,6 +482,34 @@ schematic at the 28 conditions (2026-12-23), unless the row says extracted:
        at ff_highrc, 85 C shows a slow common-mode transient (about 30 mV, 5 ns) leaking into the differential
        output through the layout's asymmetry; the schematic, which is symmetric, settles there to 0.03 %.
        The row is not shown out of reach: the symmetry of the x, z and supply wiring is the next lever.
+       (Found at A7: the 0.03 % was not reproduced; see there.)
+   * - A7
+     - A6 with the Miller capacitors cc1, cc2 at 24.5, 25 and 26 um a side, and the nulling ratio at 3.5 and
+       4.1 (mz1, mz2 fingers 7.14 and 6.10 um), each as an edit of the extracted netlist of A6 (the wiring
+       stays A6's); on the schematic, cc at 22 and 26 um and the ratio at 3.2 and 4.5
+     - extracted, loop phase margin at ff, 3.6 V, -40 C and integrator error at ss, 3.0 V, 85 C and ff_highrc,
+       3.6 V, 85 C: cc 24 (A6) 53.8 deg, 0.052 %, 0.155 %; cc 24.5 55.4 deg, 0.187 %, 0.083 %; cc 25 56.8 deg,
+       0.350 %, 0.016 %; cc 26 59.6 deg, not run, 0.296 %; cc 25 with ratio 3.5 55.1 deg, 0.146 %, 0.123 %; ratio 3.5
+       52.2 deg, 0.095 %, 0.237 %; cc 25 with ratio 4.1 58.2 deg, 0.567 %, 0.176 %. With cc 25 at all 28
+       conditions: 0.350 % (ss, 3.0 V, 85 C), three over 0.1 %
+     - A6's
+     - no point of the two knobs meets the phase margin at the cold fast corner and settling at the hot slow
+       one together. At ss, 3.0 V, 85 C the error 12 ns in is the tail of a monotonic approach (0.96 % at 8 ns,
+       0.22 % at 10 ns with cc 24; 2.15 % and 0.82 % with cc 25), at ff_highrc, 85 C an overshoot (-0.28 % at
+       8 to 10 ns with cc 24), so the capacitance that damps the one slows the other; a 4 % change of Cc
+       moves the worst condition across the corners. Over the six conditions run on the schematic the loop's unity-gain frequency runs from 156 MHz
+       (ff_highrc, 3.0 V, 85 C) to 285 MHz (ff, 3.6 V, -40 C) and its phase margin from 64 to 76 deg. On the schematic (``hibit.runner``, this design) settling fails at five of 28 conditions, worst
+       0.336 % at ss, 3.0 V, 85 C, where the phase margin is 75 deg and cc 22 gives 0.039 % (but 57.3 deg at
+       ff, 3.6 V, -40 C), so A6's 0.074 % and 0.03 % figures do not hold for this design. Removing from the
+       extracted netlist the five wiring couplings that differ most between the halves (outn-vctl 8.0 fF against
+       0.2, outp-vcm 8.6 against 0.4, inp-vbn, inn-x1, outn-tail) moved ff_highrc, 3.6 V, 85 C only from 0.155 %
+       to 0.135 %. Removing x1's and x2's wiring capacitance (55 fF each, 15 fF of it to inp and 15 fF to tail) lifts the extracted margin at ff, 3.6 V, -40 C from 53.8 to 57.1 deg; z1's and z2's
+       lowers it to 52.1; the outputs' 0.4 deg. On the schematic (the ac bench's operating point, five conditions) gm6/gm1 stays at 1.9 to 2.1,
+       while Rz gm6 of mz1 reads 3.12 at ff, 3.6 V, -40 C, 3.17 at ff, 3.0 V, 85 C and ff_highrc, 3.0 V, 85 C,
+       3.43 at ss, 3.0 V, 85 C and 3.56 at ss, 3.0 V, -40 C against the design's 3.8: lowest at the three ff
+       conditions, where the two with nominal capacitors have the least margin (65.7 deg on the ac bench). The next lever is the spread of gm over the conditions (a
+       reference current that rises where mobility falls, such as a sum of the VGS/R and a constant-gm
+       current) and x's wiring capacitance; the row stays open.
 
 Settling error 12 ns into the integrating phase, in %, of the other team's bench and of this one: runs of
 ``hibit.runner`` on the schematic with the transmission gates and with ideal 50 ohm switches, and the sign-off

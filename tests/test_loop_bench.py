@@ -46,8 +46,6 @@ def differential_figures(model, folder):
     not what this test checks."""
     title, _, body = netlist.render_bench("loop", design_file.load()).partition("\n")
 
-    # a model has none of the op-amp's inner nodes, and ngspice stops on a .nodeset of a node that is not there
-    body = re.sub(r"(?im)^\.nodeset\b.*\bxdut\..*\n", "", body)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(runner.SPICEINIT)
     (folder / "run.sp").write_text("\n".join([title, f'.include "{model}"', body]))

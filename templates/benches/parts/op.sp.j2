@@ -17,3 +17,28 @@ if op_false
   end
 end
 echo "op_tries = $op_tries"
+* move the guesses of the bench's nodes (servo.sp.j2) to this point and solve again from it; every later
+* analysis starts there too. Where that solve lands elsewhere, the first guesses come back and the point is
+* solved as at first; pinned is 1 where the moved guesses stay. Pinning the block's inner nodes as well, through
+* guide nodes, made the solve from the answer fail on the extracted tail_halved copy at tt, 3.0 V, 85 C (design
+* review R18).
+{%- from 'benches/parts/guesses.j2' import pinned %}
+{% for node in pinned -%}
+let guess = v({{ node }})
+alterparam guess_{{ node }}=$&guess
+{% endfor -%}
+let idd_first = -i(vdd)
+set first = $curplot
+reset
+op
+set pinned = 1
+let op_false = abs((v(outp)+v(outn))/2 - v(vcm)) gt 0.05 or abs(-i(vdd) - {$first}.idd_first) gt 1u
+if op_false
+  set pinned = 0
+  {% for node, first in pinned.items() -%}
+  alterparam guess_{{ node }}={{ first }}
+  {% endfor -%}
+  reset
+  op
+end
+echo "pinned = $pinned"
