@@ -353,7 +353,12 @@ Found at review
      - The pmos unit of the mirrors from 16 to 20 um: 61 mV on the schematic there, 47.5 mV extracted (sign-off
        run of the 20 um layout before mb1 moved), still under the row. 22 um was tried and put back: with it
        the operating point of the extracted netlist failed Newton, gmin and source stepping at fs, 3.0 V, 85 C
-       and fell back on a transient operating point of over ten minutes, which CI can't hold.
+       and fell back on a transient operating point of over ten minutes, which CI can't hold. With the
+       operating point of R18, 22 um was run through sign-off again (2026-12-24, working tree of f2c1c75 with
+       only the unit changed, layout 28198 um2, DRC and LVS clean): the margin there read 61.1 mV, but
+       settling rose to 0.174 % (ff_highrc, 3.6 V, 85 C) and the phase margin fell to 53.77 deg with a third
+       condition under 55 deg (ff, 3.6 V, 85 C, 54.94 deg), so the unit stays at 20 um. That run also showed
+       the fault of R18's last paragraph.
      - Sign-off row ``saturation_margin_icm``, on ``signoff/pending``.
    * - R12
      - moderate
@@ -421,6 +426,13 @@ Found at review
        alone took 8 s there. Runs of ``hibit.runner`` at six conditions, five at a time: clean ac 7 to 12 s,
        loop 12 to 15 s, noise 8 to 11 s, integrator 42 to 47 s; the copy's ac 8 to 68 s, every one at its
        true point (vocm_error -0.95 to -1.71 mV).
+       A sign-off run of the 22 um pmos unit (R11) then landed on a false point at tt, 3.6 V, -40 C with vicm
+       1.2 V (output common mode -791 mV off): the first solve had needed gmin raised to 1e-10, and the reset
+       of the pinning dropped that option, so the solve from the answer failed and so did the solve as at
+       first. gmin is now the deck parameter op_gmin, which the reset keeps, and source stepping is set
+       again after each reset where the third try needed it; the ac bench so changed, on that run's extracted netlist
+       at that condition, then found the true point (-1.57 mV) with two tries, pinned. The loop bench switches its probes and clamp by alter
+       instead of a reset each; its figures at four conditions came out the same to the last printed digit.
      - ``doc/ci_times.md``; the ``servo_operating_point`` and ``operating_current`` rows, which fail a false
        point.
 

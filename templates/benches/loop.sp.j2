@@ -26,8 +26,8 @@ icm 0 cmfb dc 0 ac {cm_i}
 ecmsense cmsense 0 value={(v(outp)+v(outn))/2 - v(vcm)}
 ccmsense cmsense cmac 1
 rcmsense cmac 0 1
-gclampp outp 0 value={cm_clamp*1e3*v(cmac)}
-gclampn outn 0 value={cm_clamp*1e3*v(cmac)}
+gclampp outp 0 cmac 0 {cm_clamp*1e3}
+gclampn outn 0 cmac 0 {cm_clamp*1e3}
 
 {% include 'benches/parts/servo.sp.j2' %}
 
@@ -36,18 +36,21 @@ gclampn outn 0 value={cm_clamp*1e3*v(cmac)}
 let idd_ma = -1000*i(vdd)
 print idd_ma
 
+* The probes and the clamp are switched by alter, which keeps the circuit and its pinned operating-point
+* guesses; a reset would read the extracted netlist again, about 1 s a time on one core.
 * differential loop: probes driven in antiphase
-alterparam probe_sign=-1
-alterparam probe_v=1
-alterparam probe_i=0
-reset
+alter vprobep acmag=1
+alter iprobep acmag=0
+alter vproben acmag=-1
+alter iproben acmag=0
 ac dec 40 100k 10g
 set sweep1 = $curplot
 let a = (i(vprobep) - i(vproben))/2
 let b = (v(fp) - v(fn))/2
-alterparam probe_v=0
-alterparam probe_i=1
-reset
+alter vprobep acmag=0
+alter iprobep acmag=1
+alter vproben acmag=0
+alter iproben acmag=-1
 ac dec 40 100k 10g
 set sweep2 = $curplot
 let c = ({$sweep2}.i(vprobep) - {$sweep2}.i(vproben))/2
@@ -63,17 +66,18 @@ print ugf_mhz pm_deg
 write run.raw loop
 
 * input common-mode return ratio: probes driven in phase, at 1 MHz
-alterparam probe_sign=1
-alterparam probe_v=1
-alterparam probe_i=0
-reset
+alter vprobep acmag=1
+alter iprobep acmag=0
+alter vproben acmag=1
+alter iproben acmag=0
 ac lin 1 1meg 1meg
 set sweep3 = $curplot
 let a = (i(vprobep) + i(vproben))/2
 let b = (v(fp) + v(fn))/2
-alterparam probe_v=0
-alterparam probe_i=1
-reset
+alter vprobep acmag=0
+alter iprobep acmag=1
+alter vproben acmag=0
+alter iproben acmag=1
 ac lin 1 1meg 1meg
 set sweep4 = $curplot
 let c = ({$sweep4}.i(vprobep) + {$sweep4}.i(vproben))/2
@@ -83,16 +87,18 @@ let cm_input_loop_db = db(cm_input_loop)
 print cm_input_loop_db
 
 * common-mode feedback loop
-alterparam probe_v=0
-alterparam probe_i=0
-alterparam cm_i=1
-alterparam cm_clamp=0
-reset
+alter vprobep acmag=0
+alter iprobep acmag=0
+alter vproben acmag=0
+alter iproben acmag=0
+alter icm acmag=1
+alter gclampp gain=0
+alter gclampn gain=0
 ac dec 40 100k 10g
 set sweep5 = $curplot
 let z_working = v(cmfb)
-alterparam cm_clamp=1
-reset
+alter gclampp gain=1e3
+alter gclampn gain=1e3
 ac dec 40 100k 10g
 set sweep6 = $curplot
 let cm_loop = {$sweep6}.v(cmfb)/{$sweep5}.z_working - 1

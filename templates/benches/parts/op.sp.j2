@@ -1,17 +1,20 @@
 * operating point: where Newton and gmin stepping land on a false state (the output common mode away from
-* vcm or the reference off), it is solved again with gmin raised, and then by source stepping; later
-* analyses keep the option that worked, and op_tries gives the number of solves
+* vcm or the reference off), it is solved again with gmin raised, and then by source stepping; op_tries gives
+* the number of solves. The gmin that worked stays for every later analysis as the parameter op_gmin, since a
+* reset drops options set here; source stepping is set again after each reset below.
 set op_tries = 1
 op
 let op_false = abs((v(outp)+v(outn))/2 - v(vcm)) gt 0.05 or -i(vdd) lt 0.2m
 if op_false
   set op_tries = 2
-  option gmin=1e-10
+  alterparam op_gmin=1e-10
+  reset
   op
   let op_false = abs((v(outp)+v(outn))/2 - v(vcm)) gt 0.05 or -i(vdd) lt 0.2m
   if op_false
     set op_tries = 3
-    option gmin=1e-12
+    alterparam op_gmin=1e-12
+    reset
     option gminsteps=0
     op
   end
@@ -30,6 +33,9 @@ alterparam guess_{{ node }}=$&guess
 let idd_first = -i(vdd)
 set first = $curplot
 reset
+if $op_tries = 3
+  option gminsteps=0
+end
 op
 set pinned = 1
 let op_false = abs((v(outp)+v(outn))/2 - v(vcm)) gt 0.05 or abs(-i(vdd) - {$first}.idd_first) gt 1u
@@ -39,6 +45,9 @@ if op_false
   alterparam guess_{{ node }}={{ first }}
   {% endfor -%}
   reset
+  if $op_tries = 3
+    option gminsteps=0
+  end
   op
 end
 echo "pinned = $pinned"

@@ -13,6 +13,9 @@ lservo servo cmfb 1e9
 * print an error; the shunt moves the gain by under 0.001 dB. The same model also admits a false operating
 * point with rb at hundreds of kilovolts and the reference near zero current, which idd_ma shows
 .option rshunt=1e11
+* the gmin of the devices, a parameter so that the choice of op.sp.j2 survives each reset
+.param op_gmin=1e-12
+.option gmin={op_gmin}
 {%- from 'benches/parts/guesses.j2' import pinned %}
 .param{% for node, first in pinned.items() %} guess_{{ node }}={{ first }}{% endfor %}
 .nodeset{% for node in pinned %} v({{ node }})={guess_{{ node }}}{% endfor %}

@@ -65,3 +65,26 @@ was started on a fresh clone after the commit; 50 minutes in it was still in the
 and the four planted faults to come, so it runs past the budget of 60 minutes. In the sign-off run above, the
 planted tail-halved copy's ac runs took 47 to 340 s each on one core: Newton, gmin and source stepping failed and
 ngspice fell back on a transient operating point.
+
+## With the first operating point solved without inner guesses
+
+The CI run on record of the commit that brought the VGS/R reference (19e93d6) failed after 3887 s: its spec
+check took 954 s, but the planted tail_halved copy's ac run at tt, 3.0 V, 85 C had not finished after 30 minutes
+(design review R18). With the benches' first operating point solved without guesses at the block's inner nodes,
+`signoff run signoff/miller_opamp.toml` on the working tree of commit f2c1c75 (under `taskset -c 2-7`, while
+other runs took cores 0 and 1, 2026-12-24) ended in SIGNOFF OPEN:
+
+| check | seconds | processor seconds of its ngspice runs |
+|---|---|---|
+| spec (31 rows) | 935 | 5442: ac 772, loop 1146, noise 786 (84 runs each), startup 684, cmfb 914, integrator 1140 (28 each) |
+| faults (4 planted copies) | 671 | tail_halved's 28 ac runs 875 (8 to 120 s each), pair_width_halved's 28 noise runs 372 |
+
+The processor seconds are the spans from each run's deck to its log. One ac run on one core spends about 1 s
+reading the extracted netlist and 4.6 s on the first operating point (gmin stepping), then a second or two on the
+pinned solve and the analysis.
+
+A clean-clone `.ci/run` of f2c1c75 under `taskset -c 0,1` (empty HOME, CI=true) was stopped by mistake after
+37 min 46 s, when a kill meant for a local sign-off run matched its sign-off command as well. By then the device
+tables had taken 330 s and the unit tests 110 s, and the spec check had finished 206 of its 336 runs in about
+30 minutes, while a sign-off run of another design took the other six cores; at that pace the whole run would
+have taken some 70 minutes, past the budget of 60.
