@@ -417,7 +417,7 @@ Found at review
        10 us. Dropping one guess or another (vctl alone; tail alone; tail, x and z) failed the same way or made
        the clean runs twice as slow; with every inner node guessed and source stepping tried before gmin
        stepping, 17 of the copy's 28 ac runs still needed the transient operating point or a second solve.
-     - The inner nodes get no guess (gmin stepping finds the point, about 10 s on one core). op.sp.j2 then moves
+     - The inner nodes get no guess (gmin stepping finds the point, 4.6 s on one core at ss, 3.0 V, 85 C). op.sp.j2 then moves
        the guesses of the bench's own nodes (outputs, inputs, cmfb) to the point it found and solves again, so
        that the later solves of the same circuit (each analysis makes its own, the loop bench six) take a few
        Newton iterations; where that solve lands elsewhere, the first guesses come back. Pinning the inner

@@ -37,7 +37,7 @@ let idd_ma = -1000*i(vdd)
 print idd_ma
 
 * The probes and the clamp are switched by alter, which keeps the circuit and its pinned operating-point
-* guesses; a reset would read the extracted netlist again, about 1 s a time on one core.
+* guesses, where a reset would set the circuit up again from the deck.
 * differential loop: probes driven in antiphase
 alter vprobep acmag=1
 alter iprobep acmag=0
