@@ -88,3 +88,21 @@ A clean-clone `.ci/run` of f2c1c75 under `taskset -c 0,1` (empty HOME, CI=true) 
 tables had taken 330 s and the unit tests 110 s, and the spec check had finished 206 of its 336 runs in about
 30 minutes, while a sign-off run of another design took the other six cores; at that pace the whole run would
 have taken some 70 minutes, past the budget of 60.
+
+A run of cfd3ac6 was stopped on purpose after eight minutes so that the run below covers the final commit. The
+whole `.ci/run` of commit 0b5c6d9 on a fresh clone (empty HOME, CI=true, `taskset -c 0,1`, a copy of shared
+beside it, the rest of the machine idle) took 74 min 34 s of wall time and ended in SIGNOFF OPEN, exit 0. That is
+past the budget of 60 minutes on this machine:
+
+| step | seconds |
+|---|---|
+| device tables | 382 |
+| unit tests (326 passed, 9 listed misses) | 126 |
+| `signoff run signoff/miller_opamp.toml` | 3931 |
+| of which spec (31 rows, 27 passed) | 3149 |
+| of which faults (4 planted copies; tail_halved and ports_swapped caught, two open) | 782 |
+
+The spec check's largest parts were the integrator bench (28 runs of about 47 s) and the first operating point
+of every ac, loop, noise and integrator run (gmin stepping, about 4.6 s each, some 360 runs with the faults). Not
+done yet: guesses that bring Newton to the first point directly for every sizing (for instance from the design
+equations of the very design file that a fault patches), and a time-step study of the integrator bench.
