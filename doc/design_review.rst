@@ -435,6 +435,27 @@ Found at review
        instead of a reset each; its figures at four conditions came out the same to the last printed digit.
      - ``doc/ci_times.md``; the ``servo_operating_point`` and ``operating_current`` rows, which fail a false
        point.
+   * - R19
+     - serious
+     - CI of 5609b14 failed again in the faults check: the tail_halved copy's ac run at fs, 3.0 V, 85 C had not
+       ended after 30 minutes (its log, on the CI machine, was not read). The same deck, rerun here with the
+       sign-off's own ``.spiceinit``, ends in 95 s: its first solve finds the point by gmin stepping, the solve
+       from the pinned guesses fails Newton, gmin and source stepping and falls back on ngspice's transient
+       operating point (10 us in 100 ns steps), which lands on a false point, so the first guesses come back
+       and the point is solved as at first. Of the 364 runs of the local clean-clone CI of 0b5c6d9 that use
+       op.sp.j2, three reached the transient operating point, all on that copy (fs, 3.0 V, 85 C and sf, 3.6 V,
+       -40 C through the pinned solve, tt, 3.6 V, 85 C through the first). Without that fallback a failed
+       solve is an ngspice error, which voids the run: a probe of the first solve alone with it switched off
+       failed the copy at tt, 3.6 V, 85 C, and with gmin 1e-10 from the start (no fallback) at five other
+       conditions of the copy, so neither serves. Each check of the ladder also read a vector of an earlier
+       plot where a solve had failed (found with the fallback off: the check passed a solve that had failed).
+     - The transient operating point is cut to 1 us in 20 ns steps (the servo's and the feedback's 1 GH
+       inductors do not move in either time; it only has to end), and each check of op.sp.j2 asks for a good
+       point, so a missing vector reads as a false point. The four runs of the copy above rerun with the new
+       op.sp.j2 give the same op_tries, pinned, vocm_error and gbw to the last printed digit (ends in 11 s to
+       144 s on one core). A transient fallback that can be slow on another machine remains possible; the
+       machine-independent cure is a first solve that needs no fallback on any design, which is open.
+     - ``doc/ci_times.md``; the four runs named, by ngspice on the sign-off's decks.
 
 Attempts at the settling row, each judged by ``hibit.runner`` runs of the integrator, ac and loop benches on the
 schematic at the 28 conditions (2026-12-23), unless the row says extracted:

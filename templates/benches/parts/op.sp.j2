@@ -1,17 +1,33 @@
 * operating point: where Newton and gmin stepping land on a false state (the output common mode away from
-* vcm or the reference off), it is solved again with gmin raised, and then by source stepping; op_tries gives
-* the number of solves. The gmin that worked stays for every later analysis as the parameter op_gmin, since a
-* reset drops options set here; source stepping is set again after each reset below.
+* vcm or the reference off) or fail, it is solved again with gmin raised, and then by source stepping; op_tries
+* gives the number of solves. The gmin that worked stays for every later analysis as the parameter op_gmin,
+* since a reset drops options set here; source stepping is set again after each reset below.
+* Where Newton, gmin and source stepping all fail, ngspice falls back on a transient operating point. It is
+* cut here from 10 us in 100 ns steps to 1 us in 20 ns steps (the setting holds across resets): it only has to
+* end, since the 1 GH inductors of the servo and of the feedback do not move in either time, and the point it
+* lands on is judged below like any other. Of the runs of a local sign-off only three of the extracted
+* tail_halved copy reached it, all landing on false points; the one at fs, 3.0 V, 85 C had not ended after
+* 30 minutes in the project's CI (design review R19). It cannot be switched off: a solve that fails is an
+* ngspice error, which voids the run.
+* Each check asks for a good point, so a vector left over from an earlier plot cannot pass it.
+optran 1 1 1 20n 1u 0
+{%- macro check(extra) %}
+set op_ok = 0
+let op_good = abs((v(outp)+v(outn))/2 - v(vcm)) lt 0.05 and {{ extra }}
+if op_good
+  set op_ok = 1
+end
+{%- endmacro %}
 set op_tries = 1
 op
-let op_false = abs((v(outp)+v(outn))/2 - v(vcm)) gt 0.05 or -i(vdd) lt 0.2m
-if op_false
+{{- check("-i(vdd) gt 0.2m") }}
+if $op_ok = 0
   set op_tries = 2
   alterparam op_gmin=1e-10
   reset
   op
-  let op_false = abs((v(outp)+v(outn))/2 - v(vcm)) gt 0.05 or -i(vdd) lt 0.2m
-  if op_false
+  {{- check("-i(vdd) gt 0.2m") | indent(2) }}
+  if $op_ok = 0
     set op_tries = 3
     alterparam op_gmin=1e-12
     reset
@@ -21,10 +37,10 @@ if op_false
 end
 echo "op_tries = $op_tries"
 * move the guesses of the bench's nodes (servo.sp.j2) to this point and solve again from it; every later
-* analysis starts there too. Where that solve lands elsewhere, the first guesses come back and the point is
-* solved as at first; pinned is 1 where the moved guesses stay. Pinning the block's inner nodes as well, through
-* guide nodes, made the solve from the answer fail on the extracted tail_halved copy at tt, 3.0 V, 85 C (design
-* review R18).
+* analysis starts there too. Where that solve fails or lands elsewhere, the first guesses come back and the
+* point is solved as at first; pinned is 1 where the moved guesses stay. Pinning the block's inner nodes as
+* well, through guide nodes, made the solve from the answer fail on the extracted tail_halved copy at tt,
+* 3.0 V, 85 C (design review R18).
 {%- from 'benches/parts/guesses.j2' import pinned %}
 {% for node in pinned -%}
 let guess = v({{ node }})
@@ -38,8 +54,8 @@ if $op_tries = 3
 end
 op
 set pinned = 1
-let op_false = abs((v(outp)+v(outn))/2 - v(vcm)) gt 0.05 or abs(-i(vdd) - {$first}.idd_first) gt 1u
-if op_false
+{{- check("abs(-i(vdd) - {$first}.idd_first) lt 1u") }}
+if $op_ok = 0
   set pinned = 0
   {% for node, first in pinned.items() -%}
   alterparam guess_{{ node }}={{ first }}

@@ -23,7 +23,7 @@ lservo servo cmfb 1e9
 * operating points as guesses, the planted tail_halved copy (vctl 0.22 V below its guess) failed Newton, gmin
 * and source stepping at most conditions of the extracted netlist and fell back on a transient operating point
 * of 1 to 10 minutes, which lands on a false point, since the servo's 1 GH inductor does not move in its 10 us.
-* Without them every clean and faulted ac run at the 28 conditions found its point by gmin stepping, about
-* 5 s a solve on one core (4.6 s at ss, 3.0 V, 85 C). Each analysis then solves the same point again (the loop bench seven times), so
-* op.sp.j2 moves the guesses of the bench's nodes above to the point it found, and the later solves take a few
-* Newton iterations.
+* Without them every clean ac run at the 28 conditions found its point by gmin stepping, about 5 s a solve on
+* one core (4.6 s at ss, 3.0 V, 85 C); the faulted copies need op.sp.j2's ladder at a few conditions. Each
+* analysis then solves the same point again (the loop bench six times), so op.sp.j2 moves the guesses of the
+* bench's nodes above to the point it found, and the later solves take a few Newton iterations.
