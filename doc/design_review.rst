@@ -455,7 +455,8 @@ Found at review
        op.sp.j2 give the same op_tries, pinned, vocm_error and gbw to the last printed digit (ends in 11 s to
        144 s on one core). A transient fallback that can be slow on another machine remains possible; the
        machine-independent cure is a first solve that needs no fallback on any design, which is open.
-     - ``doc/ci_times.md``; the four runs named, by ngspice on the sign-off's decks.
+     - ``doc/ci_times.md`` (clean-clone run of d2ac824: SIGNOFF OPEN, exit 0, tail_halved caught, the same three
+       runs of the copy reach the cut transient point); the four runs named, by ngspice on the sign-off's decks.
 
 Attempts at the settling row, each judged by ``hibit.runner`` runs of the integrator, ac and loop benches on the
 schematic at the 28 conditions (2026-12-23), unless the row says extracted:
@@ -543,6 +544,31 @@ schematic at the 28 conditions (2026-12-23), unless the row says extracted:
        conditions, where the two with nominal capacitors have the least margin (65.7 deg on the ac bench). The next lever is the spread of gm over the conditions (a
        reference current that rises where mobility falls, such as a sum of the VGS/R and a constant-gm
        current) and x's wiring capacitance; the row stays open.
+   * - A8
+     - A6 with mz1, mz2 at the length of their replica mza (0.6 um) and widths of 20 to 30 um, and with the
+       Miller capacitors at 24, 24.5, 25 and 26 um a side; six conditions on the schematic (ff at 3.6 V and 3.0 V,
+       -40 C; ss at 3.0 V, 85 C and -40 C; ff_highrc at 3.0 V and 3.6 V, 85 C), then the best through layout and
+       extraction (``signoff sim`` of the ac, loop and integrator benches at ff, ff_highrc and ss, 3.0 and 3.6 V,
+       -40 and 85 C, 2026-12-24)
+     - schematic, width 27.5 um and cc 24.5 um: 0.077 % (ss, 3.0 V, -40 C), loop phase margin 65.0 deg at ff,
+       3.6 V, -40 C (A6 there: 0.336 % at ss, 3.0 V, 85 C and 64.0 deg). Extracted: 0.379 % (ff_highrc, 3.0 V,
+       85 C), four of 12 over; phase margin 52.1 deg (ff, 3.6 V, 85 C); GBW 133.5 MHz
+     - 1.16 to 1.74 mA extracted (12 conditions)
+     - the extraction, again. At the matched length, with A6's W/L (15.79/0.6 um), Rz gm6 falls with temperature
+       (5.5 and 5.8 at ff, 3.6 V and ss, 3.0 V, -40 C, against 4.4 to 4.6 at 85 C), which suits the cold fast
+       corner, and on the schematic the six conditions settle within 0.08 %; after extraction the
+       integrating phase overshoots by 0.9 % at 9 ns and recovers with the common-mode transient (30 mV above
+       its final value at 9 ns, back by 20 ns), which the schematic, being symmetric, does not turn into a
+       differential error. Zeroing groups of the extracted wiring on A6's netlist, by ngspice on the sign-off's
+       decks: at ff_highrc, 3.6 V, 85 C settling goes from 0.155 % to 0.053 % without the outputs' wire
+       resistance, 0.081 % without their wiring capacitance, 0.071 % and 0.079 % without the resistance of vss
+       and vdd, 0.046 % without any wire resistance; at ff, 3.6 V, -40 C the loop phase margin goes from 53.96
+       to 55.06 deg without the outputs' resistance and to 59.15 deg without any. On A6's layout the outputs'
+       devices lie 47 to 130 ohm (m6's drains) and 51 to 243 ohm (m8's) from the port, and the Miller capacitor
+       30 ohm from outp's port against 49 to 60 ohm from outn's (effective resistance of the extracted
+       network); a 2 um metal3 trunk with a row of vias for the outputs took only 8 ohm off (DRC, LVS and
+       extraction run, no bench). The next lever is the outputs' wiring between and inside the device rows, and
+       its symmetry; the row stays open.
 
 Settling error 12 ns into the integrating phase, in %, of the other team's bench and of this one: runs of
 ``hibit.runner`` on the schematic with the transmission gates and with ideal 50 ohm switches, and the sign-off

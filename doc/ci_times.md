@@ -106,3 +106,22 @@ The spec check's largest parts were the integrator bench (28 runs of about 47 s)
 of every ac, loop, noise and integrator run (gmin stepping, about 4.6 s each, some 360 runs with the faults). Not
 done yet: guesses that bring Newton to the first point directly for every sizing (for instance from the design
 equations of the very design file that a fault patches), and a time-step study of the integrator bench.
+
+The project's CI of 5609b14 (same code as 0b5c6d9) failed after 3866 s: the faults check waited the full 30
+minutes on the tail_halved copy's ac run at fs, 3.0 V, 85 C (design review R19). Its spec check had taken 856 s
+there, against 3149 s in the local run above, so that machine runs these decks about 3.7 times faster.
+
+The whole `.ci/run` of commit d2ac824 (the transient operating point cut to 1 us) on a fresh clone, set up as
+above, took 66 min 3 s of wall time and ended in SIGNOFF OPEN, exit 0; during its first 45 minutes other runs held
+four to six of the other cores (a layout study), which was not measured apart:
+
+| step | seconds |
+|---|---|
+| device tables | 356 |
+| unit tests (326 passed, 9 listed misses) | 121 |
+| `signoff run signoff/miller_opamp.toml` | 3456 |
+| of which spec (31 rows, 27 passed) | 2813 |
+| of which faults (4 planted copies; tail_halved and ports_swapped caught, two open) | 642 |
+
+Three runs reached the transient operating point, the same three of the tail_halved copy as before, with the same
+op_tries and pinned values; no clean run reached it.
