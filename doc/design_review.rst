@@ -569,6 +569,27 @@ schematic at the 28 conditions (2026-12-23), unless the row says extracted:
        network); a 2 um metal3 trunk with a row of vias for the outputs took only 8 ohm off (DRC, LVS and
        extraction run, no bench). The next lever is the outputs' wiring between and inside the device rows, and
        its symmetry; the row stays open.
+   * - A9 (not landed)
+     - A6 with the outputs' metal2 tracks and metal3 trunk 1.6 um wide and four via2 at each junction of track
+       and trunk (the layout generator's WIDE; kept on the branch wide-outputs); then with the nulling ratio at
+       4.0, with it and rb 25.7 um long (5 % more current), with the Miller capacitors at 24.25 um, and with the
+       nulling devices of A8 (0.6 um long, 25 and 27.5 um wide); each through DRC, LVS and extraction and
+       ``signoff sim`` of the ac, loop and integrator benches at ff, ff_highrc and ss, 3.0 and 3.6 V, -40 and
+       85 C (12 conditions, 2026-12-24)
+     - wide outputs alone: 0.131 % (ss, 3.0 V, 85 C) and 0.116 % (ss, 3.6 V, 85 C), ff_highrc at 85 C 0.075 %
+       and 0.091 %; loop phase margin 54.78 deg (ff, 3.6 V, -40 C); GBW at least 158.9 MHz. Ratio 4.0:
+       0.312 %, 56.25 deg; with 5 % more current 0.299 %, 55.98 deg; Miller 24.25 um: 0.200 %, 55.57 deg;
+       the 0.6 um nulling devices 0.178 % to 0.336 % and 51.4 to 55.0 deg
+     - 1.16 to 1.74 mA (1.84 mA with 5 % more current), 12 conditions
+     - the wide outputs cut the effective resistance from the port to the Miller capacitor from 31 to 11 ohm
+       (outp) and from 49 to 60 to 16 to 19 ohm (outn), to m6's and m7's drains from 47 and 72 to 30 and 35 ohm,
+       and they raise both worst figures of the 12 conditions (53.96 to 54.78 deg; 0.155 % to 0.131 %), but at
+       ss, 85 C the error 12 ns in is the tail of a monotonic approach, which the narrow layout's common-mode
+       dip had been pulling down (0.052 % there), and every knob that lifts the phase margin at ff, 3.6 V, -40 C
+       past 55 deg lengthens that tail. Not landed: a full sign-off of all 28 conditions and a CI run did not fit
+       in the session's time, so main keeps A6's layout. Next: land the wide outputs through sign-off, and
+       shorten the slow tail at ss, 85 C, which the wiring does not explain; A7's lever, the spread of
+       gm over the conditions, is the candidate (not yet tried).
 
 Settling error 12 ns into the integrating phase, in %, of the other team's bench and of this one: runs of
 ``hibit.runner`` on the schematic with the transmission gates and with ideal 50 ohm switches, and the sign-off
