@@ -21,6 +21,7 @@ test: venv
 	@t=$$(date +%s); $(MAKE) --no-print-directory unit || exit $$?; echo "step unit: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory netlist benches layout || exit $$?; echo "step build: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory signoff || exit $$?; echo "step signoff: $$(( $$(date +%s) - t )) s"
+	@$(PY) -m hibit.runtimes
 
 venv: $(VENV)/.installed
 
@@ -34,7 +35,7 @@ $(VENV)/.installed: pyproject.toml
 tables: build/tables/.built
 
 build/tables/.built: src/hibit/equations/devices.py signoff/miller_opamp.limits.toml | venv
-	$(PY) -m hibit.equations.devices --workers 2
+	$(PY) -m hibit.equations.devices
 	touch $@
 
 # the start point is a source like the design file, so only this target rewrites it

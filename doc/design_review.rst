@@ -457,6 +457,77 @@ Found at review
        machine-independent cure is a first solve that needs no fallback on any design, which is open.
      - ``doc/ci_times.md`` (clean-clone run of d2ac824: SIGNOFF OPEN, exit 0, tail_halved caught, the same three
        runs of the copy reach the cut transient point); the four runs named, by ngspice on the sign-off's decks.
+   * - R20
+     - serious
+     - ``make size`` on a fresh clone of 1643910 ended in SIGNOFF FAIL: the tail_halved copy's ac run at tt,
+       3.6 V, 85 C had not ended after 30 minutes, and 10 of the copy's 14 hot ac runs had fallen back on the
+       transient operating point (12 to 685 s), none of its cold ones. On the sign-off's own deck of that
+       run, with its ``.spiceinit``, Newton, dynamic and true gmin stepping and source stepping all fail; the
+       transient point lands at outp 1.103 V and outn 0.998 V with cmfb held at its guess (1.182 V); the second
+       try (gmin 1e-10) then finds the true point, outputs 1.499 and 1.498 V, vctl 1.230 V, vbp 2.253 V, the
+       start-up node st at 15 mV, 1.300 mA. That is the one state of the reference with the servo well inside
+       its range, so neither a second state nor the servo's range is the cause. The same deck solves at -40 C
+       and 0 C, fails at 40, 60 and 85 C and passes at 70 C, and nodesets at the true point still fail Newton
+       and dynamic gmin stepping. It solves with each of: a pivot threshold of 1e-2 (985 iterations), a current
+       tolerance of 1e-11 A (1025), KLU (1948), no node shunt (2093), a 1 Gohm shunt (865), 1000 Newton
+       iterations (2712). The LU factors of Sparse 1.3 at its default threshold of 1e-3 are not accurate
+       enough for the sub-nA branch currents of the bench's sources and inductors to meet the 1 pA tolerance.
+       Over the copy's 84 ac runs, 400 iterations left 9 fallbacks and the pivot threshold alone 11; KLU none.
+       After the design change of R21 the clean noise bench fell back too, at ss, 3.6 V, -40 C with vicm
+       0.6 V, and ended with the new guard's error.
+     - The ac, loop and poles benches solve with KLU: the copy's 84 ac runs all find the point on the first
+       try by dynamic gmin stepping, and gbw catches it at 7 of 28 conditions (95.5 MHz at ff_highrc, 3.0 V,
+       85 C). ngspice has no noise analysis with KLU, so the noise bench keeps Sparse with the pivot threshold
+       at 1e-2 and the current tolerance at 1e-11 A (its failing run then solves on the first try and reads
+       7.1326 uVrms, the same to five digits with either option alone). The transient benches keep Sparse as
+       before, since one integrator run with KLU took over 20 minutes. A deck whose ladder ends without a good
+       point now prints its reason and exits 1, so no figure of a false point is judged. The transient
+       fallback itself cannot be switched off in ngspice 45 (an ``optran`` step longer than its span is an
+       error, and a shorter span is raised to 50 steps); it stays cut to 1 us. Against the corner report of
+       f2c1c75 the KLU ac and loop figures of the 28 conditions moved by at most 0.16 % (gbw 210.2 to
+       210.54 MHz at ff, 3.6 V, 85 C) and the phase margin by at most 0.005 deg.
+     - ``tests/test_operating_point.py``: the clean and tail_halved ac decks at tt, 3.6 V, 85 C and fs, 3.0 V,
+       85 C on the schematic solve with KLU on the first try without the transient point (the schematic decks
+       needed no fallback with Sparse either, so the extracted case rests on sign-off), a behavioural op-amp
+       whose outputs cannot reach vcm ends with the guard's error, and a garbled patched design file fails;
+       ``hibit.runtimes``, which ``make test`` runs after sign-off, prints the slowest run of each bench and
+       fault copy and counts the runs that reached the transient point; ``doc/ci_times.md``.
+   * - R21
+     - serious
+     - Since the VGS/R reference landed (19e93d6) four rows once met stood on ``signoff/pending`` again:
+       phase_margin (53.96 deg at ff, 3.6 V, -40 C), phase_margin_icm (53.86 deg), saturation_margin_icm
+       (46.84 mV at ss_lowrc, 3.0 V, -40 C with vicm 1.2 V, the tail m5) and the quarter-Miller fault, which
+       cannot be caught while phase_margin fails.
+     - The outputs' metal2 tracks and metal3 trunk are drawn 1.6 um wide with four via2 where they meet
+       (A9's wide outputs, rebuilt in the generator as ``WIDE``), the pmos unit is 22 um, which lowers the
+       density of every pmos mirror and lifts the tail's margin, and the Miller capacitors are 24.25 um a side,
+       the smallest of the three tried that holds the phase margin (attempt A10). Sign-off of the working tree
+       (2026-12-24, the run of ``doc/corner_report.md``): phase margin 55.32 deg and its icm twin 55.35 deg at
+       ff, 3.6 V, -40 C, the tail's margin 60.92 mV, the quarter-Miller fault caught, supply current 1.16 to
+       1.84 mA. Settling pays for it: 0.174 % at ss, 3.0 V, 85 C against 0.155 % before, two conditions over.
+     - The sign-off rows; ``signoff/met`` and its test (R23).
+   * - R22
+     - serious
+     - The fault patches halved MIM sides and finger widths without regard to the layout grid (design review
+       finding 22): a Miller capacitor of 24.25 um quartered to 12.125 um, off the 10 nm grid, so the patched
+       copy's layout stopped with an error and the fault counted as not caught; an odd count of fingers gave
+       fingers off the 5 nm grid.
+     - ``tests/faults/make_patches.py`` snaps each faulted size down onto the generator's 10 nm grid, halves a
+       count of fingers when it is even and the finger width otherwise, and writes the ratio reached in each
+       patch's first lines (0.2498 for the quarter-Miller fault of the 24.25 um capacitors).
+     - ``tests/test_faults.py``: every design patch applied to a copy passes the design check and the
+       generator's placement; the 24.25 um quarter, an odd count of fingers, an even count and a size just
+       on the grid.
+   * - R23
+     - serious
+     - Nothing stopped a row that had passed from going back on ``signoff/pending``, which eases a gate.
+     - ``signoff/met`` names each row, check and fault that has passed in a sign-off run on main, with the commit,
+       date and run that first passed it, from the runs on record in ``doc/ci_times.md`` (820213b for the rows
+       and faults of the first landing, 956f5c2 for integrator_step and integrator_final, 0b5c6d9 for
+       integrator_cm_error). Settling and the pair-width fault have never passed and are not in it.
+     - ``tests/test_pending.py``: no row of ``signoff/met`` stands on ``signoff/pending`` (a pending pattern
+       with * counts), with a malformed key, a row without its run, a row listed twice, an empty and a missing
+       list, and a clean case.
 
 Attempts at the settling row, each judged by ``hibit.runner`` runs of the integrator, ac and loop benches on the
 schematic at the 28 conditions (2026-12-23), unless the row says extracted:
@@ -506,7 +577,7 @@ schematic at the 28 conditions (2026-12-23), unless the row says extracted:
      - after extraction the loop phase margin fell from 59.1 to 49.7 deg (ff, 3.6 V, -40 C) and the
        common-mode loop's from 47.9 to 38.1 deg; no single net's resistance or capacitance explains it (each
        moved the margin by 0.3 to 2.9 deg when removed; all of them together by 8 deg)
-   * - A6 (this commit)
+   * - A6
      - A5 with ratio 3.8, sense capacitors cs1, cs2 at 6 um, mb1 beside m13 (R15), supply trunks 3 um
      - extracted (sign-off run of ``doc/corner_report.md``): 0.155 % (ff_highrc, 3.6 V, 85 C), two of 28 over
        0.1 %; 0.336 % on the schematic at ss, 3.0 V, 85 C
@@ -569,7 +640,7 @@ schematic at the 28 conditions (2026-12-23), unless the row says extracted:
        network); a 2 um metal3 trunk with a row of vias for the outputs took only 8 ohm off (DRC, LVS and
        extraction run, no bench). The next lever is the outputs' wiring between and inside the device rows, and
        its symmetry; the row stays open.
-   * - A9 (not landed)
+   * - A9 (not landed; its wide outputs landed with A10)
      - A6 with the outputs' metal2 tracks and metal3 trunk 1.6 um wide and four via2 at each junction of track
        and trunk (the layout generator's WIDE; kept on the branch wide-outputs); then with the nulling ratio at
        4.0, with it and rb 25.7 um long (5 % more current), with the Miller capacitors at 24.25 um, and with the
@@ -590,6 +661,19 @@ schematic at the 28 conditions (2026-12-23), unless the row says extracted:
        in the session's time, so main keeps A6's layout. Next: land the wide outputs through sign-off, and
        shorten the slow tail at ss, 85 C, which the wiring does not explain; A7's lever, the spread of
        gm over the conditions, is the candidate (not yet tried).
+   * - A10 (this commit)
+     - A9's wide outputs, rebuilt in the generator, with the pmos unit at 22 um and the Miller capacitors at
+       24, 24.25 and 24.5 um a side; each through DRC, LVS and extraction and ``signoff sim`` of the loop bench
+       at ff, the ac bench at ss_lowrc and ff and the integrator at ss and ff_highrc (2026-12-24), then 24.25 um
+       through the whole sign-off
+     - 24 um: 54.54 deg (ff, 3.6 V, -40 C), 0.112 % (ff_highrc, 3.6 V, 85 C); 24.25 um: 55.32 deg, 0.174 %
+       (ss, 3.0 V, 85 C), 0.075 % at ff_highrc; 24.5 um: 56.14 deg, 0.253 % (ss, 3.0 V, 85 C). The tail's margin
+       at ss_lowrc, 3.0 V, -40 C with vicm 1.2 V reads 60.9 mV with each. Whole sign-off of 24.25 um: 0.174 %
+       and 0.152 % at ss, 85 C, 26 of 28 conditions within 0.1 %
+     - 1.16 to 1.84 mA extracted
+     - chosen, since it is the least Miller capacitance that meets the phase margin and its icm twin at every
+       condition (R21); settling at ss, 85 C is the tail of a monotonic approach, which every step of Cc
+       lengthens, so it stays open for the optimiser and the spread of gm1/Cc over the conditions
 
 Settling error 12 ns into the integrating phase, in %, of the other team's bench and of this one: runs of
 ``hibit.runner`` on the schematic with the transmission gates and with ideal 50 ohm switches, and the sign-off

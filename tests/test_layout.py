@@ -8,6 +8,7 @@ import pytest
 
 from hibit import design as design_file, netlist
 from hibit.layout import LayoutError, generate, tcl_script
+from hibit.layout import generator
 from hibit.layout.generator import devices_of
 
 
@@ -62,7 +63,8 @@ def test_label_slots_follow_the_port_table(design, text, drawn):
         assert slot_net(plan, y) == net
         # the slot is a track of its net, run out to the left edge
         assert any(row.tracks.get(net) == round(y * 1000) for row in plan["rows"])
-        assert re.search(rf"^ *hb_paint m2 0\.000 {y - 0.2:.3f} \S+ {y + 0.2:.3f}$", tcl, re.M)
+        half = generator.WIDE.get(net, generator.TRACK) / 2000
+        assert re.search(rf"^ *hb_paint m2 0\.000 {y - half:.3f} \S+ {y + half:.3f}$", tcl, re.M)
 
 
 def test_a_swapped_subckt_line_moves_the_labels(design, text, drawn):

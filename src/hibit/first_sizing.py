@@ -37,7 +37,9 @@ CHOICES = {
     "follower_w": 16.0, "follower_fingers": 4,  # mb2, l = 2
     "vbn_diode_w": 12.0, "vbn_diode_fingers": 3,  # mb1, l = 2: low density, so that m13 works near weak inversion
     "unit_nmos_w": 4.0,  # um of nmos for one reference current, l = 2 (m13 is counted in units of mb1)
-    "unit_pmos_w": 20.0,  # um of pmos for one reference current, l = 2; the tail m5 keeps 50 mV of margin at vicm 1.2 V
+    # um of pmos for one reference current, l = 2; 22 um keeps the tail m5 above 50 mV of margin at vicm 1.2 V
+    # after extraction (60.9 mV at ss_lowrc, 3.0 V, -40 C, where 20 um read 46.8 mV)
+    "unit_pmos_w": 22.0,
     "tail_units": 10,
     "load_units": 4,  # m3, m4 each
     "load_l": 2.5,
@@ -50,7 +52,8 @@ CHOICES = {
     "second_gm_over_id": 10.0,
     "pair_finger_w": 10.0, "pair_fingers": 24, "pair_l": 1.0,
     "second_finger_w": 10.0, "second_fingers": 6, "second_l": 0.6,
-    "miller_side_um": 24.0,
+    # the least Miller capacitor that holds the extracted phase margin at ff, -40 C with the wide outputs
+    "miller_side_um": 24.25,
     # the nulling devices mz1, mz2 (l = 0.5) run in triode at the overdrive of m6's density, so that
     # Rz = ratio / gm6 over process and temperature; ratio = (W/L of m6) / (W/L of mz)
     "nulling_ratio": 3.8, "nulling_l": 0.5,

@@ -94,12 +94,17 @@ def run(deck, folder, netlist, condition, seed=1, limit_steps=None):
     return Values(values(output), raw)
 
 
-def run_all(deck, folder, netlist, chosen, workers=2):
+def run_all(deck, folder, netlist, chosen, workers=None):
     """{condition: values} over the chosen conditions, one folder each, in parallel processes."""
     folder = Path(folder)
-    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
+    with concurrent.futures.ProcessPoolExecutor(workers or cores()) as pool:
         futures = {condition: pool.submit(run, deck, folder / condition.name, netlist, condition) for condition in chosen}
         return {condition: future.result() for condition, future in futures.items()}
+
+
+def cores():
+    """The cores that this process may run on, which taskset and cpusets can narrow."""
+    return len(os.sched_getaffinity(0))
 
 
 def worst(results, name, sense):

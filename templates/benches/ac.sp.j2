@@ -16,6 +16,7 @@ edn dn 0 drive 0 -0.5
 cdp dp inp 1
 cdn dn inn 1
 
+{% set klu = true %}
 {% include 'benches/parts/servo.sp.j2' %}
 
 .control

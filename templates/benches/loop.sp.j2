@@ -29,6 +29,7 @@ rcmsense cmac 0 1
 gclampp outp 0 cmac 0 {cm_clamp*1e3}
 gclampn outn 0 cmac 0 {cm_clamp*1e3}
 
+{% set klu = true %}
 {% include 'benches/parts/servo.sp.j2' %}
 
 .control

@@ -1,6 +1,8 @@
 * behavioural fully differential two-pole amplifier with the op-amp's ports
 * gbw 150 MHz and second pole 225 MHz, so unity feedback crosses 0 dB at 129.9 MHz with 60.0 deg of margin
 .subckt miller_opamp vdd vss inp inn outp outn vcm ph1 ph2 cmfb
+* a supply load, so that the benches' operating-point check finds the reference on
+rsupply vdd vss 3k
 egain n1 0 inp inn 1e4
 rpole1 n1 n2 1k
 cpole1 n2 0 {1/(6.283185307179586*15e3*1e3)}

@@ -3,6 +3,8 @@
 * in unity feedback each input capacitor loads the other side's output, which moves the output pole to 265 MHz
 * the loop bench sees that load only through its probe currents
 .subckt miller_opamp vdd vss inp inn outp outn vcm ph1 ph2 cmfb
+* a supply load, so that the benches' operating-point check finds the reference on
+rsupply vdd vss 3k
 egain n1 0 inp inn 1e4
 cinp inp 0 1p
 cinn inn 0 1p

@@ -5,6 +5,7 @@ Run it after every change of either file: python3 tests/faults/make_patches.py [
 
 import difflib
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -12,14 +13,39 @@ ROOT = Path(__file__).resolve().parents[2]
 DESIGN = "designs/miller_opamp.json"
 TEMPLATE = "templates/miller_opamp.spice.j2"
 
+# the layout generator draws MIM sides and finger widths on 10 nm, which is on the kit's 5 nm grid as well
+GRID_NM = 10
+
+
+def snapped_down(microns):
+    """A size in um snapped down onto the generator's grid, so that a fault is never milder than its name."""
+    return math.floor(round(microns * 1000, 6) / GRID_NM) * GRID_NM / 1000
+
+
+def quarter_capacitor(device):
+    device.update(w=snapped_down(device["w"] / 2), l=snapped_down(device["l"] / 2))
+
+
+def halve_transistor(device):
+    """Halves the count of fingers when it is even, else the finger width, snapped down."""
+    if device["nf"] % 2 == 0:
+        device.update(w=round(device["w"] / 2, 6), nf=device["nf"] // 2)
+    else:
+        device.update(w=round(snapped_down(device["w"] / device["nf"] / 2) * device["nf"], 6))
+
+
+def area(device):
+    return device["w"] * device["l"]
+
+
 DESIGN_FAULTS = {
-    "miller_quarter": ("the Miller capacitors cc1 and cc2 are cut to a quarter of their area.\nThe phase_margin row must fail on it.",
-                       lambda devices: [devices[name].update(w=devices[name]["w"] / 2, l=devices[name]["l"] / 2) for name in ("cc1", "cc2")]),
-    "tail_halved": ("the tail m5 is halved, so the tail current falls to half.\nThe gbw row must fail on it.",
-                    lambda devices: devices["m5"].update(w=devices["m5"]["w"] / 2, nf=devices["m5"]["nf"] // 2)),
-    "pair_width_halved": ("the input pair m1 and m2 is halved in width at the same current.\n"
+    "miller_quarter": ("the Miller capacitors cc1 and cc2 are cut to a quarter of their area",
+                       "The phase_margin row must fail on it.", ("cc1", "cc2"), quarter_capacitor, area),
+    "tail_halved": ("the tail m5 is halved, so the tail current falls to half",
+                    "The gbw row must fail on it.", ("m5",), halve_transistor, lambda device: device["w"]),
+    "pair_width_halved": ("the input pair m1 and m2 is halved in width at the same current",
                           "The input_noise row should fail on it; signoff/pending says whether this design can trip it.",
-                          lambda devices: [devices[name].update(w=devices[name]["w"] / 2, nf=devices[name]["nf"] // 2) for name in ("m1", "m2")]),
+                          ("m1", "m2"), halve_transistor, lambda device: device["w"]),
 }
 
 
@@ -30,9 +56,14 @@ def patch(path, before, after, words):
 
 def main(folder):
     text = (ROOT / DESIGN).read_text()
-    for name, (words, change) in DESIGN_FAULTS.items():
+    for name, (what, must, devices, change, measure) in DESIGN_FAULTS.items():
         design = json.loads(text)
-        change(design["devices"])
+        ratios = []
+        for device in devices:
+            before = measure(design["devices"][device])
+            change(design["devices"][device])
+            ratios.append(f"{device} {measure(design['devices'][device]) / before:.4f}")
+        words = f"{what}.\nOn the layout grid the ratio reached is {', '.join(ratios)}.\n{must}"
         (folder / f"{name}.patch").write_text(patch(DESIGN, text, json.dumps(design, indent=1) + "\n", words))
     template = (ROOT / TEMPLATE).read_text()
     line = ".subckt miller_opamp {{ ports | join(' ') }}"

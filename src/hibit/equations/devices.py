@@ -322,7 +322,7 @@ def _build_group(group, folder, grid):
     return written, times
 
 
-def build(chosen, folder=FOLDER, grid=GRID, workers=2, report=print):
+def build(chosen, folder=FOLDER, grid=GRID, workers=None, report=print):
     """Sweep every chosen condition and write one file a corner and temperature; return the files.
 
     The transistor sweeps depend on the process and temperature only, so corners that differ in their
@@ -333,7 +333,7 @@ def build(chosen, folder=FOLDER, grid=GRID, workers=2, report=print):
     for condition in chosen:
         groups.setdefault((condition.process, condition.temp), []).append(condition)
     written = []
-    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
+    with concurrent.futures.ProcessPoolExecutor(workers or len(os.sched_getaffinity(0))) as pool:
         futures = {pool.submit(_build_group, group, folder, grid): key for key, group in groups.items()}
         try:
             for future in concurrent.futures.as_completed(futures):
@@ -604,7 +604,7 @@ def load(condition, folder=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hibit.equations.devices",
                                      description="Sweep the device tables at every corner and temperature.")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--out", type=Path, default=FOLDER)
     args = parser.parse_args(argv)
     start = time.monotonic()

@@ -14,6 +14,7 @@ import argparse
 import concurrent.futures
 import json
 import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -236,7 +237,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hibit.equations.start")
     parser.add_argument("--out", default=str(PATH))
     parser.add_argument("--tables", default=None, help="folder of the device tables (default build/tables)")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     started = time.time()
     table = spec.load()

@@ -109,6 +109,9 @@ CHANNEL_MIN = 2500  # least distance between two rows' outer edges
 GROUP_GAP = 2500  # between the outer edges of two groups in a row
 SUPPLY_TRUNK = 3000  # width of the trunks of the nets that rings tie; others are TRACK wide
 TRUNK_SPACE = 400
+# the outputs' metal2 tracks and metal3 trunk are drawn wide, with four via2 where they meet, because their
+# wiring resistance between the port, m6's drains and the Miller capacitors cost phase margin after extraction
+WIDE = {"outp": 1600, "outn": 1600}
 SLOT_LENGTH = 1000  # the labelled part of a slot's metal2
 STRAP_CLEAR = 540  # from a metal2 strap's centre line to another net's via stack: half a pad and the spacing
 
@@ -446,7 +449,7 @@ def layout_plan(design, netlist_text):
     x = SLOT_LENGTH + 1000
     trunks = {}
     for net in trunk_nets:
-        width = SUPPLY_TRUNK if net in supplies else TRACK
+        width = SUPPLY_TRUNK if net in supplies else WIDE.get(net, TRACK)
         trunks[net] = (x + width // 2, width)
         x += width + TRUNK_SPACE
     left = x + 1500
@@ -501,14 +504,17 @@ def layout_plan(design, netlist_text):
             if index:
                 previous = order[index - 1]
                 track += PITCH * (3 if net in QUIET or previous in QUIET or {net, previous} in APART else 1)
+                track += extra_width(previous)
+            track += extra_width(net)
             row.tracks[net] = track
         for net, twin in shared.items():
             row.tracks[net] = row.tracks[twin]
         row.shared = set(shared) | set(shared.values())
         row.mirrored = bool(shared)
         last = track if order else first
-        row.channel = (first - TRACK // 2, last + TRACK // 2)
-        y = max(row.outer.y1 + CHANNEL_MIN, last + TRACK // 2 + 900)
+        top_half = TRACK // 2 + (extra_width(order[-1]) if order else 0)
+        row.channel = (first - TRACK // 2, last + top_half)
+        y = max(row.outer.y1 + CHANNEL_MIN, last + top_half + 900)
     top = y
 
     # Port slot i: the left end of a track of design["ports"][i], taken out to the left edge, in the middle one
@@ -520,6 +526,11 @@ def layout_plan(design, netlist_text):
     return {"rows": rows, "trunks": trunks, "links": links, "slots": slots, "ports": ports, "meant": meant, "top": top,
             "right": max(row.outer.x1 for row in rows) + 1000, "devices": devices, "axis": axis,
             "channel_pins": channel_pins, "extra": extra}
+
+
+def extra_width(net):
+    """How far a wide net's track reaches past a plain track's edge on each side."""
+    return (WIDE.get(net, TRACK) - TRACK) // 2
 
 
 def shared_twins(pins, joined, axis):
@@ -772,9 +783,15 @@ def tcl_script(design, netlist_text, sources=("designs/miller_opamp.json", "buil
             twin = TWINS.get(net)
             if twin in row.tracks:  # the two halves of the differential circuit get mirrored tracks
                 x0, x1 = min(x0, mirror - max(xs[twin]) - 300), max(x1, mirror - min(xs[twin]) + 300)
+            half = WIDE.get(net, TRACK) // 2
             if net in trunks:
-                x0 = trunks[net][0] - 300
-                paint.via2(trunks[net][0], y)
+                x0 = trunks[net][0] - max(300, half)
+                if net in WIDE:
+                    for dx in (-400, 400):
+                        for dy in (-400, 400):
+                            paint.via2(trunks[net][0] + dx, y + dy)
+                else:
+                    paint.via2(trunks[net][0], y)
             if net in links:
                 paint.via2(links[net][0], y)
             if net in slot_of and slot_of[net] == y:
@@ -782,11 +799,12 @@ def tcl_script(design, netlist_text, sources=("designs/miller_opamp.json", "buil
             if row.mirrored and net not in row.shared:
                 inner = max(x0, left)  # leaves out the run to a trunk or a slot
                 x0, x1 = min(x0, mirror - x1), max(x1, mirror - inner)
-            paint.rect("m2", Rect(x0, y - TRACK // 2, x1, y + TRACK // 2))
+            paint.rect("m2", Rect(x0, y - half, x1, y + half))
     # Trunks and links: from the lowest to the highest track of their net
     for net, (x, width) in trunks.items():
         ys = [row.tracks[net] for row in rows if net in row.tracks]
-        paint.rect("m3", Rect(x - width // 2, min(ys) - 300, x + width // 2, max(ys) + 300))
+        end = max(300, WIDE.get(net, 0) // 2)
+        paint.rect("m3", Rect(x - width // 2, min(ys) - end, x + width // 2, max(ys) + end))
     for net, (x, low, high) in links.items():
         paint.rect("m3", Rect(x - TRACK // 2, rows[low].tracks[net] - 300, x + TRACK // 2, rows[high].tracks[net] + 300))
     body += paint.lines

@@ -2,13 +2,12 @@
 * vcm or the reference off) or fail, it is solved again with gmin raised, and then by source stepping; op_tries
 * gives the number of solves. The gmin that worked stays for every later analysis as the parameter op_gmin,
 * since a reset drops options set here; source stepping is set again after each reset below.
-* Where Newton, gmin and source stepping all fail, ngspice falls back on a transient operating point. It is
-* cut here from 10 us in 100 ns steps to 1 us in 20 ns steps (the setting holds across resets): it only has to
-* end, since the 1 GH inductors of the servo and of the feedback do not move in either time, and the point it
-* lands on is judged below like any other. Of the runs of a local sign-off only three of the extracted
-* tail_halved copy reached it, all landing on false points; the one at fs, 3.0 V, 85 C had not ended after
-* 30 minutes in the project's CI (design review R19). It cannot be switched off: a solve that fails is an
-* ngspice error, which voids the run.
+* Where Newton, gmin and source stepping all fail, ngspice falls back on a transient operating point, cut
+* here to 1 us in 20 ns steps (the setting holds across resets). It cannot be switched off, since a solve that
+* fails is an ngspice error, and the point it lands on is false, since the 1 GH inductors of the servo and of
+* the feedback do not move in that time; it is judged below like any other. With KLU (servo.sp.j2) no run
+* of sign-off reaches it; before, the tail_halved copy did, and one such run outlasted 30 minutes in the
+* project's CI (design review R19, R20).
 * Each check asks for a good point, so a vector left over from an earlier plot cannot pass it.
 optran 1 1 1 20n 1u 0
 {%- macro check(extra) %}
@@ -67,3 +66,9 @@ if $op_ok = 0
   op
 end
 echo "pinned = $pinned"
+* a run without a good point ends here with its reason, so that no figure of a false point is judged
+{{- check("-i(vdd) gt 0.2m") }}
+if $op_ok = 0
+  echo "error: no good operating point after $op_tries solves"
+  quit 1
+end

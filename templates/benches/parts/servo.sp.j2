@@ -13,6 +13,19 @@ lservo servo cmfb 1e9
 * print an error; the shunt moves the gain by under 0.001 dB. The same model also admits a false operating
 * point with rb at hundreds of kilovolts and the reference near zero current, which idd_ma shows
 .option rshunt=1e11
+{%- if klu is defined and klu %}
+* KLU solves the operating point. With Sparse 1.3 and its pivot threshold of 1e-3 the extracted tail_halved
+* copy failed Newton, gmin and source stepping at ten of its 14 hot ac conditions and fell back on the
+* transient operating point, while a pivot threshold of 1e-2, a current tolerance of 1e-11 A or KLU each
+* converged there (design review R20). The benches that set klu use it. The noise bench keeps Sparse 1.3,
+* since ngspice has no noise analysis with KLU, with the pivot threshold and current tolerance raised, which
+* brought its run at ss, 3.6 V, -40 C with vicm 0.6 V to the true point without the fallback. The transient
+* benches keep Sparse as it is, since one integrator run on the extracted netlist took over 20 minutes with
+* KLU against about 40 s without.
+.option klu
+{%- elif pivots is defined and pivots %}
+.option pivrel=1e-2 abstol=1e-11
+{%- endif %}
 * the gmin of the devices, a parameter so that the choice of op.sp.j2 survives each reset
 .param op_gmin=1e-12
 .option gmin={op_gmin}

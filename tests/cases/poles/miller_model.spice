@@ -5,6 +5,8 @@
 * Half of the first-stage load lies between x1 and x2, so the common mode sees 400 kohm. Two identical
 * uncoupled halves give every root twice, and pz's pole search gives up on double roots
 .subckt miller_opamp vdd vss inp inn outp outn vcm ph1 ph2 cmfb
+* a supply load, so that the benches' operating-point check finds the reference on
+rsupply vdd vss 3k
 g1p x1 0 inp inn 0.25m
 g1n x2 0 inn inp 0.25m
 r1p x1 0 400k

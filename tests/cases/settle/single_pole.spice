@@ -1,6 +1,8 @@
 * behavioural fully differential single-pole amplifier with the op-amp's ports
 * dc gain 1e4 and gbw as the parameter, 0.2 pF from each input to ground, outputs ideal about vcm
 .subckt miller_opamp vdd vss inp inn outp outn vcm ph1 ph2 cmfb params: gbw=100e6
+* a supply load, so that the benches' operating-point check finds the reference on
+rsupply vdd vss 3k
 gstage 0 x1 inp inn 1e-3
 rstage x1 0 1e7
 cstage x1 0 {1e-3/(6.283185307179586*gbw)}
