@@ -491,7 +491,8 @@ Found at review
        needed no fallback with Sparse either, so the extracted case rests on sign-off), a behavioural op-amp
        whose outputs cannot reach vcm ends with the guard's error, and a garbled patched design file fails;
        ``hibit.runtimes``, which ``make test`` runs after sign-off, prints the slowest run of each bench and
-       fault copy and counts the runs that reached the transient point; ``doc/ci_times.md``.
+       fault copy and counts the runs that reached the transient point (none of 420 in the clean-clone
+       ``.ci/run`` of 122d430); ``doc/ci_times.md``.
    * - R21
      - serious
      - Since the VGS/R reference landed (19e93d6) four rows once met stood on ``signoff/pending`` again:
@@ -501,8 +502,8 @@ Found at review
      - The outputs' metal2 tracks and metal3 trunk are drawn 1.6 um wide with four via2 where they meet
        (A9's wide outputs, rebuilt in the generator as ``WIDE``), the pmos unit is 22 um, which lowers the
        density of every pmos mirror and lifts the tail's margin, and the Miller capacitors are 24.25 um a side,
-       the smallest of the three tried that holds the phase margin (attempt A10). Sign-off of the working tree
-       (2026-12-24, the run of ``doc/corner_report.md``): phase margin 55.32 deg and its icm twin 55.35 deg at
+       the smallest of the three tried that holds the phase margin (attempt A10). Sign-off in the clean-clone
+       ``.ci/run`` of 122d430 (the run of ``doc/corner_report.md``): phase margin 55.32 deg and its icm twin 55.35 deg at
        ff, 3.6 V, -40 C, the tail's margin 60.92 mV, the quarter-Miller fault caught, supply current 1.16 to
        1.84 mA. Settling pays for it: 0.174 % at ss, 3.0 V, 85 C against 0.155 % before, two conditions over.
      - The sign-off rows; ``signoff/met`` and its test (R23).

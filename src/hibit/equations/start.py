@@ -182,6 +182,8 @@ def search(choices, judge, all_conditions, typical, tables, gm_id, rb_length, re
         return build(current, rb_length, *pair_fingers(current, tables, typical, gm_id))
 
     current = dict(choices)
+    # the hand choices need not stand on a ladder's rung, so each ladder takes its starting value as well
+    ladders = {name: tuple(sorted(set(ladder) | {current[name]})) for name, ladder in LADDERS.items()}
     results = judge.over(make(current), all_conditions)
     if any("failed" in found for found in results.values()):
         failed = next(found["failed"] for found in results.values() if "failed" in found)
@@ -191,7 +193,7 @@ def search(choices, judge, all_conditions, typical, tables, gm_id, rb_length, re
     for round_number in range(ROUNDS):
         for _ in range(SWEEPS):
             moved = False
-            for name, ladder in LADDERS.items():
+            for name, ladder in ladders.items():
                 index = ladder.index(current[name])
                 for step in (-1, 1):
                     if not 0 <= index + step < len(ladder):

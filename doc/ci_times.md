@@ -1,5 +1,41 @@
 # CI step times
 
+CI runs on the machine where the work is done, which has 8 cores today. The whole `.ci/run` of commit 122d430 on a
+fresh clone (a copy of shared beside it, an empty HOME, CI=true, all 8 cores, the rest of the machine idle, on
+2026-12-24) took 25 min 57 s of wall time and ended in SIGNOFF OPEN, exit 0. Every process pool now takes the
+cores that the process may use (`os.sched_getaffinity`), the device tables included.
+
+| step | seconds |
+|---|---|
+| device tables (8 workers) | 106 |
+| unit tests (354 passed, 9 listed misses) | 139 |
+| netlist, benches, layout and LEF | 2 |
+| `signoff run signoff/miller_opamp.toml` | 1278 |
+| of which spec (31 rows, 30 passed) | 779 |
+| of which faults (4 planted copies; ports_swapped, miller_quarter and tail_halved caught, pair_width_halved a listed miss) | 498 |
+| whole `make test` | 1557 |
+
+The slowest single run of each bench of the clean design and of each fault copy, as `python -m hibit.runtimes`
+printed it at the end of that run (the span from each run's deck to the last line of its log, on one core):
+
+| copy | bench | runs | slowest (s) | at |
+|---|---|---|---|---|
+| clean | ac | 84 | 15 | ff, 3.0 V, -40 C, vicm 0.6 V |
+| clean | loop | 84 | 42 | ff_highrc, 3.6 V, -40 C |
+| clean | noise | 84 | 22 | ff_highrc, 3.6 V, -40 C |
+| clean | startup | 28 | 30 | ss, 3.6 V, 85 C |
+| clean | cmfb | 28 | 50 | sf, 3.0 V, 85 C |
+| clean | integrator | 28 | 90 | ss_lowrc, 3.0 V, -40 C |
+| miller_quarter | loop | 28 | 92 | ff, 3.0 V, -40 C |
+| tail_halved | ac | 28 | 13 | sf, 3.6 V, -40 C |
+| pair_width_halved | noise | 28 | 11 | tt, 3.0 V, -40 C |
+
+None of the 420 runs reached ngspice's transient operating point (design review R20). A clean-clone run on 2 cores
+(`taskset -c 0,1`) of this commit has not been made; the last one on record is the 66 min run of
+d2ac824 below, before KLU and the tables' eight workers.
+
+## Earlier runs
+
 `.ci/run` was run on a fresh clone of commit 8cbb50b, with a copy of shared beside it, an empty HOME and CI=true,
 under `taskset -c 0,1` so that it had 2 cores, on 2026-12-23. The whole run took 23 min 1 s of wall time
 (43 min of processor time), against the budget of 60 minutes. It ended in SIGNOFF OPEN and exit 0.
