@@ -6,6 +6,10 @@ BENCHES := ac loop noise startup cmfb integrator
 BENCH_DECKS := $(BENCHES:%=build/benches/%.sp)
 CONFIG := signoff/miller_opamp.toml
 
+# the kit's tools read these from the environment, and a fresh shell may have neither
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
 .PHONY: size test venv tables start agreement papers netlist benches layout unit signoff clean
 .DELETE_ON_ERROR:
 
