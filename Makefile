@@ -59,7 +59,7 @@ build/netlist/miller_opamp.spice: $(DESIGN) templates/miller_opamp.spice.j2 | ve
 
 benches: $(BENCH_DECKS)
 
-build/benches/%.sp: templates/benches/%.sp.j2 $(wildcard templates/benches/parts/*.j2) $(DESIGN) | venv
+build/benches/%.sp: templates/benches/%.sp.j2 $(wildcard templates/benches/parts/*.j2) $(DESIGN) templates/miller_opamp.spice.j2 src/hibit/guesses.py | venv
 	$(PY) -m hibit.cli benches $*
 
 layout: build/gds/miller_opamp.gds build/lef/miller_opamp.lef

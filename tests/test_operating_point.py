@@ -53,7 +53,7 @@ vheldn outn 0 0.5
 .ends miller_opamp
 """)
     design = design_file.load()
-    deck = netlist.write(tmp_path / "ac.sp", netlist.render_bench("ac", design))
+    deck = netlist.write(tmp_path / "ac.sp", netlist.render_bench("ac", design, inner={}))
     with pytest.raises(runner.RunError, match="exit 1"):
         runner.run(deck, tmp_path / "run", tmp_path / "stuck.spice", conditions.typical())
     assert "error: no good operating point after 3 solves" in (tmp_path / "run/run.out").read_text()

@@ -15,6 +15,9 @@ TEMPLATES = ROOT / "templates"
 SWITCH = {"n_w": 20, "p_w": 20, "l": 0.5}
 TIMING = {"period_ns": 31.25, "edge_ns": 0.5, "gap_ns": 0.5, "cycles": 4, "hold_ns": 100, "window_ns": 12}
 MAX_STEP = "100p"
+# the benches whose first operating point starts from the schematic's inner nodes; the transient benches start
+# without them, since the integrator's run took no less time with them and its figures moved by up to 1 %
+GUESSED = ("ac", "loop", "noise")
 
 
 def environment():
@@ -40,6 +43,10 @@ def render_bench(name, design, **extra):
     template = environment().get_template(f"benches/{name}.sp.j2")
     if name == "integrator":
         extra = integrator_context(design, extra.get("timing", TIMING)) | extra
+    if name in GUESSED and "inner" not in extra:
+        from . import guesses
+
+        extra["inner"] = guesses.solve(design)
     return template.render(design=design, ports=design["ports"], **extra)
 
 

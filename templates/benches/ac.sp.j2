@@ -21,6 +21,12 @@ cdn dn inn 1
 
 .control
 {% include 'benches/parts/op.sp.j2' %}
+{%- if probe is defined %}
+{%- for node in probe %}
+let node_{{ node }} = v(xdut.{{ node }})
+{%- endfor %}
+print{% for node in probe %} node_{{ node }}{% endfor %}
+{%- else %}
 let idd_ma = -1000*i(vdd)
 print idd_ma
 let vocm_error_mv = 1000*((v(outp)+v(outn))/2 - v(vcm))
@@ -38,5 +44,6 @@ let gbw_mhz = gbw_hz/1e6
 let pm_deg = 180 + phase_at_gbw
 print gbw_mhz pm_deg
 write run.raw gain
+{%- endif %}
 .endc
 .end

@@ -37,14 +37,20 @@ end
 echo "op_tries = $op_tries"
 * move the guesses of the bench's nodes (servo.sp.j2) to this point and solve again from it; every later
 * analysis starts there too. Where that solve fails or lands elsewhere, the first guesses come back and the
-* point is solved as at first; pinned is 1 where the moved guesses stay. Pinning the block's inner nodes as
-* well, through guide nodes, made the solve from the answer fail on the extracted tail_halved copy at tt,
-* 3.0 V, 85 C (design review R18).
+* point is solved as at first; pinned is 1 where the moved guesses stay. The block's inner nodes are moved
+* through their nodesets (servo.sp.j2); guide nodes, tried before for them, made the solve from the answer fail
+* on the extracted tail_halved copy at tt, 3.0 V, 85 C (design review R18).
 {%- from 'benches/parts/guesses.j2' import pinned %}
 {% for node in pinned -%}
 let guess = v({{ node }})
 alterparam guess_{{ node }}=$&guess
 {% endfor -%}
+{% if inner is defined and inner -%}
+{% for node in inner -%}
+let guess = v(xdut.{{ node }})
+alterparam inner_{{ node }}=$&guess
+{% endfor -%}
+{% endif -%}
 let idd_first = -i(vdd)
 set first = $curplot
 reset
@@ -59,6 +65,11 @@ if $op_ok = 0
   {% for node, first in pinned.items() -%}
   alterparam guess_{{ node }}={{ first }}
   {% endfor -%}
+  {% if inner is defined and inner -%}
+  {% for node, (offset, slope) in inner.items() -%}
+  alterparam inner_{{ node }}={ {{- offset }}{{ '%+g' % slope }}*vdd}
+  {% endfor -%}
+  {% endif -%}
   reset
   if $op_tries = 3
     option gminsteps=0

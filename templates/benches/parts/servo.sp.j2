@@ -26,17 +26,33 @@ lservo servo cmfb 1e9
 {%- elif pivots is defined and pivots %}
 .option pivrel=1e-2 abstol=1e-11
 {%- endif %}
+{%- if (klu is defined and klu) or (pivots is defined and pivots) %}
+* From the inner guesses Newton stops after a few iterations, and at the default relative tolerance of 1e-3 the
+* ac bench's gbw then read 1.4 % away from the point solved to 1e-6 from either start (ss, 3.0 V, 85 C), so
+* these benches solve their operating point to 1e-6
+.option reltol=1e-5
+{%- endif %}
 * the gmin of the devices, a parameter so that the choice of op.sp.j2 survives each reset
 .param op_gmin=1e-12
 .option gmin={op_gmin}
 {%- from 'benches/parts/guesses.j2' import pinned %}
 .param{% for node, first in pinned.items() %} guess_{{ node }}={{ first }}{% endfor %}
 .nodeset{% for node in pinned %} v({{ node }})={guess_{{ node }}}{% endfor %}
-* The block's inner nodes get no guess: guesses that suit one sizing fail another. With the schematic's
-* operating points as guesses, the planted tail_halved copy (vctl 0.22 V below its guess) failed Newton, gmin
-* and source stepping at most conditions of the extracted netlist and fell back on a transient operating point
-* of 1 to 10 minutes, which lands on a false point, since the servo's 1 GH inductor does not move in its 10 us.
-* Without them every clean ac run at the 28 conditions found its point by gmin stepping, about 5 s a solve on
-* one core (4.6 s at ss, 3.0 V, 85 C); the faulted copies need op.sp.j2's ladder at a few conditions. Each
-* analysis then solves the same point again (the loop bench six times), so op.sp.j2 moves the guesses of the
+{%- if inner is defined and inner %}
+* The block's inner nodes start from the schematic's own operating point (guesses.py), a line in vdd through its
+* solves at 3.0 V and 3.6 V, tt and 27 C. From there Newton reaches the extracted netlist's point in about ten
+* iterations at every corner, where without them gmin stepping took about 2,000 (10 s of a 15 s ac run). The
+* guesses come from the design file that the deck is built from, a fault copy's from its patched file: the
+* tail_halved copy's decks built with the clean design's guesses (vctl 0.22 V away) failed Newton, gmin and
+* source stepping (design review R18). A point reached from them is judged by op.sp.j2 like any other.
+.param
+{%- for node, (offset, slope) in inner.items() %}
++ inner_{{ node }}={ {{- offset }}{{ '%+g' % slope }}*vdd}
+{%- endfor %}
+.nodeset
+{%- for node in inner %}
++ v(xdut.{{ node }})={inner_{{ node }}}
+{%- endfor %}
+{%- endif %}
+* Each analysis solves the same point again (the loop bench six times), so op.sp.j2 moves the guesses of the
 * bench's nodes above to the point it found, and the later solves take a few Newton iterations.
