@@ -11,8 +11,8 @@ from scipy import optimize
 from . import ROOT, design as design_file, netlist, runner
 
 WORK = ROOT / "build" / "measure"
-SETTLE = ("error_pct", "kick_mv", "settle_1pct_ns", "settle_01pct_ns", "vod_step_mv", "drift_pct")
-INTEGRATOR = ("error_pct", "kick_mv", "cm_error_mv", "vod_step_mv", "drift_pct")
+SETTLE = ("error_pct", "error_at_12ns_pct", "kick_mv", "settle_1pct_ns", "settle_01pct_ns", "vod_step_mv", "drift_pct")
+INTEGRATOR = ("error_pct", "error_at_12ns_pct", "kick_mv", "cm_error_mv", "vod_step_mv", "drift_pct")
 STAGES = ("gain_db", "stage1_gain_db", "stage2_gain_db", "vid_op", "cmfb_op", "idd_ma")
 HELD = ("idd_ma", "vod_op_mv", "vocm_error_mv")
 ROOT_LINE = re.compile(r"^(pole|zero)\(\d+\)\s*=\s*(\S+?),(\S+)\s*$", re.M)
@@ -50,7 +50,8 @@ def prepare(design_path, folder, netlist_path):
 
 
 def settle(condition, design_path=None, folder=WORK / "settle", netlist_path=None, deck=None):
-    """error_pct, kick_mv, settle_1pct_ns, settle_01pct_ns, vod_step_mv and drift_pct of the settle bench."""
+    """error_pct, error_at_12ns_pct, kick_mv, settle_1pct_ns, settle_01pct_ns, vod_step_mv and drift_pct of the
+    settle bench."""
     folder = Path(folder) / condition.name
     design, netlist_path = prepare(design_path, folder, netlist_path)
     deck = deck or netlist.write(folder / "settle.sp", netlist.render_bench("settle", design))
@@ -75,10 +76,12 @@ def integrator(condition, design_path=None, folder=WORK / "integrator", netlist_
 
 
 def integrator_waves(plot, vcm, timing=None):
-    """error_pct, kick_mv and cm_error_mv of the integrator bench, computed from its waveforms.
+    """error_pct, error_at_12ns_pct, kick_mv, cm_error_mv and vod_step_mv of the integrator bench, computed from
+    its waveforms.
 
     The integrating phase starts where ph1 crosses half the supply after its last rise; the initial value is
-    read there, the final one at the end of the run."""
+    read there, the final one at the end of the run. error_pct is the worst error from the window to where a
+    normal integrating phase ends, error_at_12ns_pct the error at the window alone."""
     timing = timing or netlist.TIMING
     try:
         time, outp, outn, ph1 = (np.abs(plot["time"]), plot["outp"], plot["outn"], plot["ph1"])
@@ -86,28 +89,37 @@ def integrator_waves(plot, vcm, timing=None):
         raise MeasureError(f"integrator waveforms lack {error}") from None
     if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise MeasureError("integrator waveforms have no rising time axis")
-    period, window = timing["period_ns"] * 1e-9, timing["window_ns"] * 1e-9
+    period, window, phase = (timing["period_ns"] * 1e-9, timing["window_ns"] * 1e-9,
+                             netlist.integrating_ns(timing) * 1e-9)
     half = (ph1.max() + ph1.min()) / 2
     rising = np.flatnonzero((ph1[:-1] < half) & (ph1[1:] >= half))
     if not rising.size:
         raise MeasureError("ph1 never rises in the integrator waveforms")
     index = rising[-1]
     begin = time[index] + (half - ph1[index]) * (time[index + 1] - time[index]) / (ph1[index + 1] - ph1[index])
-    if time[-1] < begin + window:
+    if time[-1] < begin + phase:
         raise MeasureError(f"the integrator run ends {1e9 * (time[-1] - begin):.1f} ns into the integrating phase")
 
     vod = outp - outn
-    before, at_window, final = np.interp(begin, time, vod), np.interp(begin + window, time, vod), vod[-1]
+    before, final = np.interp(begin, time, vod), vod[-1]
     swing = final - before
     if swing == 0:
         raise MeasureError("the integrator output did not move")
+    errors = window_errors(time, vod - final, begin + window, begin + phase)
     after = time >= begin
     wrong = -np.sign(swing) * (vod[after] - before)
     span = (time >= begin - period) & (time <= begin)
     grid = np.linspace(begin - period, begin, 2001)
     cm = np.interp(grid, time[span], ((outp + outn) / 2 - vcm)[span])
-    return {"error_pct": float(100 * abs(at_window - final) / abs(swing)), "kick_mv": float(1000 * max(wrong.max(), 0.0)),
-            "cm_error_mv": float(1000 * np.mean(cm)), "vod_step_mv": float(1000 * swing)}
+    return {"error_pct": float(100 * errors.max() / abs(swing)), "error_at_12ns_pct": float(100 * errors[0] / abs(swing)),
+            "kick_mv": float(1000 * max(wrong.max(), 0.0)), "cm_error_mv": float(1000 * np.mean(cm)),
+            "vod_step_mv": float(1000 * swing)}
+
+
+def window_errors(time, deviation, first, last):
+    """Magnitudes of the deviation at the window's two ends, interpolated, then at every sample inside."""
+    inside = (time > first) & (time < last)
+    return np.abs(np.concatenate([np.interp([first, last], time, deviation), deviation[inside]]))
 
 
 def poles(condition, design_path=None, folder=WORK / "poles", netlist_path=None):

@@ -40,6 +40,8 @@ def render_bench(name, design, **extra):
     template = environment().get_template(f"benches/{name}.sp.j2")
     if name == "integrator":
         extra = integrator_context(design, extra.get("timing", TIMING)) | extra
+    elif name == "settle":
+        extra = {"timing": TIMING} | extra
     return template.render(design=design, ports=design["ports"], **extra)
 
 
@@ -80,6 +82,12 @@ def clock_points(timing):
     ph1.append((stop, 1))
     ph2.append((stop, 0))
     return ph1, ph2
+
+
+def integrating_ns(timing=TIMING):
+    """Length of a normal integrating phase: from ph1's half-supply crossing on its rise to the one on its fall."""
+    high = timing["period_ns"] / 2 - 2 * timing["edge_ns"] - timing["gap_ns"]
+    return high + timing["edge_ns"]
 
 
 def pwl(points, invert=False):

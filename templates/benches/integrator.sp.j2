@@ -69,7 +69,7 @@ lfbn fbn inp 1e9
 
 * a 0.1 % read is 0.5 mV of the 0.5 V output step, so the tolerance is tightened from 1e-3
 .option reltol=1e-4
-.csparam period={period} start={start} stop={stop} window={window} edge={edge}
+.csparam period={period} start={start} stop={stop} window={window} edge={edge} phase={high+edge}
 
 .control
 {% include 'benches/parts/op.sp.j2' %}
@@ -79,27 +79,40 @@ write run.raw v(outp) v(outn) v(ph1) v(ph2) v(inp) v(inn)
 let vod = v(outp) - v(outn)
 let cm = (v(outp)+v(outn))/2 - v(vcm)
 
-* the integrating phase starts where ph1 crosses half the supply
+* the integrating phase starts where ph1 crosses half the supply, and in a normal period ends where it
+* crosses it again on its fall
 let begin = start + edge/2
 let at_window = begin + window
+let at_end = begin + phase
 let from = begin - period
 meas tran cm_error avg cm from=$&from to=$&begin
 meas tran vod_before find vod at=$&begin
 meas tran vod_window find vod at=$&at_window
+meas tran vod_phase_end find vod at=$&at_end
 let before_end = stop - 50n
 meas tran vod_late find vod at=$&before_end
 let vod_end = vod[length(vod)-1]
 let swing = vod_end - vod_before
 let vod_step_mv = 1000*swing
-let error_pct = 100*abs(vod_window - vod_end)/abs(swing)
 let drift_pct = 100*abs(vod_late - vod_end)/abs(swing)
 let cm_error_mv = 1000*cm_error
+
+* error: the worst from the window to the end of the phase, because the output can ring through its final
+* value near the window; meas max sees only the samples inside, so the ends are added
+let err = abs(vod - vod_end)
+meas tran err_inside max err from=$&at_window to=$&at_end
+let err_window = abs(vod_window - vod_end)
+let err_phase_end = abs(vod_phase_end - vod_end)
+let err_ends = (err_window + err_phase_end + abs(err_window - err_phase_end))/2
+let err_worst = (err_inside + err_ends + abs(err_inside - err_ends))/2
+let error_pct = 100*err_worst/abs(swing)
+let error_at_12ns_pct = 100*err_window/abs(swing)
 
 * wrong-way excursion: against the sense of the final step
 let sense = 2*(swing gt 0) - 1
 let wrong = -sense*(vod - vod_before)
 meas tran wrong_most max wrong from=$&begin to=$&stop
 let kick_mv = 500*(wrong_most + abs(wrong_most))
-print vod_step_mv error_pct kick_mv drift_pct cm_error_mv
+print vod_step_mv error_pct error_at_12ns_pct kick_mv drift_pct cm_error_mv
 .endc
 .end

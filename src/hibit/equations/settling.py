@@ -15,8 +15,11 @@ import math
 import numpy as np
 from scipy import integrate, linalg
 
+from .. import netlist
+
 STEP_V = 1.0
 READ_NS = 12.0
+END_NS = netlist.integrating_ns()
 PHASE_NS = 300.0
 SHARPNESS = 4.0
 
@@ -56,11 +59,15 @@ class Curve:
         return float(np.interp(volts, self.volts, self.amperes)), float(np.interp(volts, self.volts, self.slopes))
 
 
-def run(values, cs, cf, tail_a, second_a, linear=False, step_v=STEP_V, read_ns=READ_NS, phase_ns=PHASE_NS,
-        pair=None, second_stage=None):
+def run(values, cs, cf, tail_a, second_a, linear=False, step_v=STEP_V, read_ns=READ_NS, end_ns=END_NS,
+        phase_ns=PHASE_NS, pair=None, second_stage=None):
     """Differential output against time after the step, and the figures of the settling row.
 
-    pair is the Curve of one side's current change against u, second_stage that of m6 against its gate's change."""
+    error_pct is the worst error from read_ns to end_ns (where a normal integrating phase ends), against the
+    value at phase_ns; error_at_read_pct is the error at read_ns alone. pair is the Curve of one side's current
+    change against u, second_stage that of m6 against its gate's change."""
+    if not 0 < read_ns < end_ns < phase_ns:
+        raise ValueError(f"the read window {read_ns:g} to {end_ns:g} ns lies outside the {phase_ns:g} ns phase")
     capacitance, conductance = matrices(values, cs, cf)
     inverse = linalg.inv(capacitance)
     gm1, gm6 = values["gm1"], values["gm6"]
@@ -110,13 +117,16 @@ def run(values, cs, cf, tail_a, second_a, linear=False, step_v=STEP_V, read_ns=R
         states = solved.y
     output = 2 * states[3]
     final = output[-1]
-    at_read = np.interp(read_ns * 1e-9, times, output)
+    first, last = read_ns * 1e-9, end_ns * 1e-9
+    inside = (times > first) & (times < last)
+    errors = np.abs(np.concatenate([np.interp([first, last], times, output), output[inside]]) - final)
     wrong_way = -np.sign(final) * output
     steering = [abs(pair(u)[0]) if pair is not None else pair_limit * abs(math.tanh(gm1 * u / pair_limit))
                 for u in states[0]]
     saturated = np.array(steering) > 0.9 * pair_limit
     return {
-        "error_pct": 100 * abs(at_read - final) / abs(final),
+        "error_pct": 100 * float(errors.max()) / abs(final),
+        "error_at_read_pct": 100 * float(errors[0]) / abs(final),
         "kick_mv": 1000 * max(0.0, float(wrong_way.max())),
         "slew_ns": 1e9 * float(times[saturated].max()) if saturated.any() else 0.0,
         "final_v": float(final),
@@ -141,7 +151,8 @@ def figures(values, cs, cf, tail_a, second_a, pair=None, second_stage=None):
     small, _, _ = run(values, cs, cf, tail_a, second_a, linear=True)
     constants, _ = time_constants(values, cs, cf)
     beta = cf / (cf + cs + values["cin"])
-    return {"error_pct": full["error_pct"], "kick_mv": full["kick_mv"], "slew_ns": full["slew_ns"],
+    return {"error_pct": full["error_pct"], "error_at_12ns_pct": full["error_at_read_pct"],
+            "kick_mv": full["kick_mv"], "slew_ns": full["slew_ns"],
             "linear_error_pct": small["error_pct"], "linear_kick_mv": small["kick_mv"],
             "slowest_tau_ns": constants[0] if constants else math.nan, "beta": beta,
             "final_v": full["final_v"]}
