@@ -105,6 +105,31 @@ def test_single_pole_settling_against_hand_formula():
     assert slowest == pytest.approx(1e9 * tau, rel=0.05)
     assert early["error_pct"] / late["error_pct"] == pytest.approx(math.exp(6 / slowest), rel=0.02)
     assert late["error_pct"] == pytest.approx(100 * math.exp(-12e-9 / tau), rel=0.2)
+    assert late["error_at_read_pct"] == pytest.approx(late["error_pct"], rel=1e-9)
+
+
+def test_ringing_settling_reads_the_worst_error_of_the_window():
+    # a slow second stage and a large x node ring through the final value close to 12 ns
+    values = {"gm1": 1e-3, "gm6": 2.75e-3, "g1": 1e-9, "g2": 1e-9, "c1": 1e-12, "c2": 0.5e-12, "cc": 1e-12,
+              "rz": 1.0, "cgd1": 0.0, "cgd6": 0.0, "cdg1": 0.0, "cdg6": 0.0, "cin": 0.0}
+    cs, cf = 1e-12, 2e-12
+    found, _, _ = settling.run(values, cs, cf, tail_a=1.0, second_a=1.0, linear=True)
+    assert found["error_at_read_pct"] < 0.1
+    assert found["error_pct"] > 0.1
+
+    instants = [settling.run(values, cs, cf, tail_a=1.0, second_a=1.0, linear=True, read_ns=at,
+                             end_ns=at + 1e-3)[0]["error_at_read_pct"]
+                for at in np.linspace(12.0, settling.END_NS, 106)]
+    assert found["error_pct"] == pytest.approx(max(instants), rel=0.01)
+    assert settling.END_NS == pytest.approx(14.625)
+
+
+@pytest.mark.parametrize("read_ns, end_ns", [(14.625, 12.0), (12.0, 12.0), (12.0, 300.0), (0.0, 12.0)])
+def test_a_read_window_outside_the_phase_fails(read_ns, end_ns):
+    values = {"gm1": 1e-3, "gm6": 0.1, "g1": 1e-9, "g2": 1e-9, "c1": 0.05e-12, "c2": 0.5e-12, "cc": 1e-12,
+              "rz": 1.0, "cgd1": 0.0, "cgd6": 0.0, "cdg1": 0.0, "cdg6": 0.0, "cin": 0.0}
+    with pytest.raises(ValueError, match="read window"):
+        settling.run(values, 1e-12, 2e-12, tail_a=1.0, second_a=1.0, linear=True, read_ns=read_ns, end_ns=end_ns)
 
 
 def test_slewing_needs_the_time_that_the_tail_gives():

@@ -9,6 +9,7 @@ from hibit import conditions, design as design_file, measure, netlist, runner
 
 CASES = Path(__file__).resolve().parent / "cases"
 SINGLE_POLE = CASES / "settle" / "single_pole.spice"
+RINGING = CASES / "settle" / "ringing.spice"
 MILLER = CASES / "poles" / "miller_model.spice"
 GBW = 100e6
 INPUT_FARADS = 0.2e-12
@@ -48,6 +49,7 @@ def test_single_pole_error(tmp_path):
     found = measure.settle(conditions.typical(), folder=tmp_path, netlist_path=SINGLE_POLE)
 
     assert found["error_pct"] == pytest.approx(expected_error_pct(GBW), rel=0.1)
+    assert found["error_at_12ns_pct"] == pytest.approx(found["error_pct"], rel=1e-3)
     assert found["vod_step_mv"] == pytest.approx(500, rel=0.01)
     assert found["kick_mv"] < 1
     assert found["settle_1pct_ns"] == pytest.approx(1e9 * time_constant(GBW) * math.log(100), rel=0.02)
@@ -64,6 +66,14 @@ def test_halved_gbw_moves_the_error(tmp_path):
     assert half["error_pct"] / full["error_pct"] == pytest.approx(ratio, rel=0.1)
 
 
+def test_ring_through_the_final_value_reads_over_the_window(tmp_path):
+    # the model's ring crosses its final value near 12 ns and peaks before the integrating phase ends
+    found = measure.settle(conditions.typical(), folder=tmp_path, netlist_path=RINGING)
+
+    assert found["error_at_12ns_pct"] < 0.1
+    assert found["error_pct"] > 0.1
+
+
 def test_failed_measure_raises(tmp_path):
     # a run that stops before the read-out time leaves the window's measure without a value
     deck = settle_bench(tmp_path, ("tstop=300n", "tstop=10n"))
@@ -71,9 +81,26 @@ def test_failed_measure_raises(tmp_path):
         measure.settle(conditions.typical(), folder=tmp_path, netlist_path=SINGLE_POLE, deck=deck)
 
 
-def test_missing_figure_raises(tmp_path):
-    deck = settle_bench(tmp_path, ("print vod_step_mv error_pct kick_mv", "print vod_step_mv error_pct"))
-    with pytest.raises(measure.MeasureError, match="kick_mv"):
+def test_run_ending_inside_the_integrating_phase_raises(tmp_path):
+    # the run stops 13 ns after the step, after the window but before a normal integrating phase ends
+    deck = settle_bench(tmp_path, ("tstop=300n", "tstop=15n"))
+    with pytest.raises(runner.RunError):
+        measure.settle(conditions.typical(), folder=tmp_path, netlist_path=SINGLE_POLE, deck=deck)
+    log = (tmp_path / conditions.typical().name / "run" / "run.out").read_text()
+    assert "vod_phase_end find vod" in log and "failed!" in log
+
+
+@pytest.mark.parametrize("printed", ["error_pct", "error_at_12ns_pct", "kick_mv"])
+def test_missing_figure_raises(tmp_path, printed):
+    line = "print vod_step_mv error_pct error_at_12ns_pct kick_mv"
+    deck = settle_bench(tmp_path, (line, line.replace(f" {printed}", "")))
+    with pytest.raises(measure.MeasureError, match=f"no {printed}$"):
+        measure.settle(conditions.typical(), folder=tmp_path, netlist_path=SINGLE_POLE, deck=deck)
+
+
+def test_missing_error_vector_raises(tmp_path):
+    deck = settle_bench(tmp_path, ("max err from", "max error_volts from"))
+    with pytest.raises(runner.RunError):
         measure.settle(conditions.typical(), folder=tmp_path, netlist_path=SINGLE_POLE, deck=deck)
 
 

@@ -59,8 +59,9 @@ let swing = vod_end - vod_before
 let vod_step_mv = 1000*swing
 let drift_pct = 100*abs(vod_late - vod_end)/abs(swing)
 
-* error: the worst from the window to the end of a normal integrating phase, because the output can ring
-* through its final value near the window; meas max sees only the samples inside, so the ends are added
+* worst error from the window to the end of a normal integrating phase, because the output can ring
+* through its final value near the window. meas max reads only the samples in between, so the two ends
+* are taken from their own find measures.
 let err = abs(vod - vod_end)
 meas tran err_inside max err from=$&at_window to=$&at_end
 let err_window = abs(vod_window - vod_end)

@@ -33,7 +33,7 @@ CHECKS = (
     ("psd_100k_nv_rthz", "noise", "factor", 1.3, "input noise density at 100 kHz"),
     ("vn_uvrms", "noise", "factor", 1.25, "input noise, 1 kHz to 500 kHz"),
     ("idd_ma", "ac", "factor", 1.1, "supply current"),
-    ("error_pct", "settle", "factor", 2.0, "integrating-phase error 12 ns after a 1 V step"),
+    ("error_pct", "settle", "factor", 2.0, "worst integrating-phase error from 12 ns to the phase end, 1 V step"),
     ("kick_mv", "settle", "factor", 1.5, "wrong-way kick of the output after the step"),
 )
 UNITS = {"db": "dB", "deg": "deg"}
@@ -177,7 +177,7 @@ def worst_conditions(design_path, folder, chosen=None):
 # CMFB clocked, the modulator's load). The kick's factor was set after both figures had first been seen: the
 # model moves the step onto the summing nodes at once, where the bench's switches and clock edges spread it.
 INTEGRATOR_CHECKS = (
-    ("error_pct", "integrator", "factor", 2.0, "integrator error 12 ns into the integrating phase"),
+    ("error_pct", "integrator", "factor", 2.0, "worst integrator error from 12 ns to the end of the integrating phase"),
     ("kick_mv", "integrator", "factor", 2.0, "wrong-way kick of the integrator output"),
 )
 
