@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from hibit import measure
 from hibit.equations import agreement, start
 
 CHECKS = (
@@ -116,3 +117,20 @@ def test_a_failed_bench_leaves_its_comparisons_disagreeing():
     found = agreement.compare({"gain_db": 70.0}, {"failed": {"ac": "pz gave up"}}, check)
     assert len(found) == 1 and not found[0].within
     assert "pz gave up" in found[0].about
+
+
+def test_a_figure_carries_its_source_into_the_table():
+    check = CHECKS[3:]
+    simulated = {"poles": measure.Figures({"z_hz": 110e6}, {"z_hz": "fit of the sweep"})}
+    item = agreement.compare({"z_hz": 100e6}, simulated, check)[0]
+    assert item.within and item.source == "fit of the sweep"
+    assert "| poles (fit of the sweep) |" in agreement.table([item])[2]
+    assert agreement.compare({"z_hz": 100e6}, {"poles": {"z_hz": 110e6}}, check)[0].source == ""
+
+
+def test_the_sources_say_why_pz_did_not_serve():
+    poles = measure.Figures({"fit2z_rms_db": 0.007, "fit2z_rms_deg": 0.08}, {}, "pz lost a root")
+    text = " ".join(agreement.sources_text(poles))
+    assert "pz lost a root" in text and "fit of three real poles and two real zeros" in text
+    assert "pz on the open-loop copy" in " ".join(agreement.sources_text(measure.Figures({}, {})))
+    assert agreement.sources_text(None) == []

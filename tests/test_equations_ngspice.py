@@ -9,11 +9,10 @@ from hibit import ROOT, conditions, design as design_file, runner
 from hibit.equations import agreement, devices, predict, start
 
 # figures that the equations miss at tt, each with its reason; the test still runs and reports them
-POLES_MISS = ("ngspice's pz gives up at its iteration limit on the circuit with the triode nulling devices, so "
-              "hibit.measure.poles fails loudly and the poles bench gives no figure")
-MISSES = {figure: POLES_MISS for figure in ("stage1_gain_db", "stage2_gain_db", "p2_hz", "p23_hz", "z_hz")}
-MISSES["error_pct"] = ("the settling model reads about twice the settle bench's error at nulling ratio 3.8 (0.066 % "
-                       "against 0.031 % at tt in the run of 2026-12-23); at ratio 3.2 the two agreed within 1.2")
+MISSES = {
+    "error_pct": ("the settling model reads about twice the settle bench's error at nulling ratio 3.8 (0.066 % "
+                  "against 0.031 % at tt in the run of 2026-12-23); at ratio 3.2 the two agreed within 1.2"),
+}
 
 
 @pytest.fixture(scope="module")

@@ -103,22 +103,43 @@ def test_poles_of_the_miller_model(tmp_path):
 
     assert found["stage1_gain_db"] == pytest.approx(gains[0], abs=0.05)
     assert found["stage2_gain_db"] == pytest.approx(gains[1], abs=0.05)
-    for prefix in ("", "fit_"):
+    for prefix in ("", "fit_", "fit2z_"):
         for index, pole in enumerate(poles):
             assert found[f"{prefix}p{index + 1}_hz"] == pytest.approx(pole, rel=0.05)
         assert found[f"{prefix}z_hz"] == pytest.approx(zero, rel=0.05)
+    assert found.pz_failure is None
+    assert found.sources["z_hz"].startswith("pz") and found.sources["stage1_gain_db"].startswith("closed-loop ac")
 
 
-def test_lost_root_raises(tmp_path, monkeypatch):
+def without_second_pole(monkeypatch):
     # pz can return without a root and say nothing, as it did with a node shunt in the copy
     kept = measure.uncancelled
 
-    def without_second_pole(poles, zeros):
+    def dropped(poles, zeros):
         poles, zeros = kept(poles, zeros)
         return poles[:1] + poles[2:] + [-1e13], zeros
 
-    monkeypatch.setattr(measure, "uncancelled", without_second_pole)
-    with pytest.raises(measure.MeasureError, match="lost a root"):
+    monkeypatch.setattr(measure, "uncancelled", dropped)
+
+
+def test_lost_root_falls_back_on_the_fit(tmp_path, monkeypatch):
+    without_second_pole(monkeypatch)
+    poles, zero, _ = miller_roots()
+    found = measure.poles(conditions.typical(), folder=tmp_path, netlist_path=MILLER)
+
+    assert "lost a root" in found.pz_failure
+    for name in ("p1_hz", "p2_hz", "p3_hz", "p23_hz", "z_hz"):
+        assert found.sources[name].startswith("fit of the closed-loop ac sweep")
+        assert found[name] == found[f"fit2z_{name}"]
+    for index, pole in enumerate(poles):
+        assert found[f"p{index + 1}_hz"] == pytest.approx(pole, rel=0.01)
+    assert found["z_hz"] == pytest.approx(zero, rel=0.01)
+
+
+def test_lost_root_and_refused_fit_raise(tmp_path, monkeypatch):
+    without_second_pole(monkeypatch)
+    monkeypatch.setattr(measure, "fit_serves", lambda found, top: "refused here")
+    with pytest.raises(measure.MeasureError, match="lost a root.*refused here"):
         measure.poles(conditions.typical(), folder=tmp_path, netlist_path=MILLER)
 
 

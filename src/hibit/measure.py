@@ -25,6 +25,10 @@ PZ_DB, PZ_DEG = 1.0, 8.0
 HELD_MV = 50
 FIT_TOP_HZ = 10e9
 FIT2_TOP_HZ = 1e9
+# where pz does not serve, the two-zero fit stands in if it follows the sweep this closely (rms). At tt it
+# leaves 0.007 dB and 0.08 deg, while the one-zero fit, a root short, leaves 0.29 dB and 1.6 deg
+FIT_RMS_DB, FIT_RMS_DEG = 0.1, 1.0
+ROOTED = ("p1_hz", "p2_hz", "p3_hz", "p23_hz", "p23_q", "z_hz")
 
 
 class MeasureError(runner.RunError):
@@ -110,15 +114,26 @@ def integrator_waves(plot, vcm, timing=None):
             "cm_error_mv": float(1000 * np.mean(cm)), "vod_step_mv": float(1000 * swing)}
 
 
-def poles(condition, design_path=None, folder=WORK / "poles", netlist_path=None):
-    """Stage gains, and the poles and zeros of the open-loop differential gain in Hz.
+class Figures(dict):
+    """Figures of a run, with the source of each under sources and, where pz did not serve, its reason."""
 
-    p1_hz to p3_hz and z_hz come from pz on an open-loop copy held at the closed-loop operating point, and
-    p23_hz and p23_q take p2 and p3 as one pair. A zero is positive in the left half-plane and negative in
-    the right. fit_* is the least-squares fit of one zero
-    and three real poles to the sweep from 10 Hz to 10 GHz; fit2z_* adds a second zero and stops at 1 GHz.
-    pz_rms_db and pz_rms_deg give how closely the pz roots follow the sweep up to twice the unity-gain
-    frequency."""
+    def __init__(self, found, sources, pz_failure=None):
+        super().__init__(found)
+        self.sources = sources
+        self.pz_failure = pz_failure
+
+
+def poles(condition, design_path=None, folder=WORK / "poles", netlist_path=None):
+    """Stage gains, and the poles and zeros of the open-loop differential gain in Hz, each with its source.
+
+    gain_db, stage1_gain_db and stage2_gain_db are read at 10 Hz in the closed-loop ac run. p1_hz to p3_hz,
+    p23_hz, p23_q and z_hz come from pz on an open-loop copy held at the closed-loop operating point, where
+    the copy holds and its roots follow the ac sweep within PZ_DB and PZ_DEG up to twice the unity-gain
+    frequency. Otherwise they come from fit2z_*, the fit of three real poles and two real zeros to the
+    closed-loop sweep up to 1 GHz, which must pass fit_serves; pz_failure then gives pz's reason. p23_hz and
+    p23_q take p2 and p3 as one pair. A zero is positive in the left half-plane and negative in the right.
+    fit_* is the fit of one zero and three real poles to the sweep up to 10 GHz, for the record. pz_rms_db
+    and pz_rms_deg give how closely the pz roots follow the sweep, where pz ran."""
     folder = Path(folder) / condition.name
     design, netlist_path = prepare(design_path, folder, netlist_path)
     deck = netlist.write(folder / "poles.sp", netlist.render_bench("poles", design))
@@ -128,13 +143,42 @@ def poles(condition, design_path=None, folder=WORK / "poles", netlist_path=None)
     if "gain" not in sweep or "frequency" not in sweep:
         raise MeasureError(f"poles at {condition.name}: no sweep in run.raw")
     frequency, gain = np.abs(sweep["frequency"]), sweep["gain"]
+    figures = {name: found[name] for name in ("gain_db", "stage1_gain_db", "stage2_gain_db")}
+    sources = dict.fromkeys(figures, "closed-loop ac run at 10 Hz")
 
-    # pz runs on an open-loop copy of the same deck
-    hold = {"vid": f"{found['vid_op']:.10e}", "cmfb": f"{found['cmfb_op']:.10f}"}
-    template = netlist.environment().get_template("benches/poles.sp.j2")
-    text = template.render(design=design, ports=design["ports"], hold=hold)
-    deck = netlist.write(folder / "pz.sp", text)
-    copy = checked(runner.run(deck, folder / "pz", netlist_path, condition), HELD, f"pz at {condition.name}")
+    pz_failure = None
+    try:
+        rooted = pz_figures(condition, design, folder, netlist_path, found, frequency, gain)
+    except runner.RunError as error:
+        pz_failure, rooted = str(error), None
+    if rooted is not None:
+        figures.update(rooted)
+        sources.update(dict.fromkeys(ROOTED, "pz on the held open-loop copy"))
+        guess = ([rooted[name] for name in ("p1_hz", "p2_hz", "p3_hz")],
+                 [rooted["z_hz"], rooted.get("z2_hz", 1e3 * unity_crossing(frequency, gain))])
+        second = fit(frequency, gain, zeros=2, top=FIT2_TOP_HZ, guess=guess)
+    else:
+        second = fit(frequency, gain, zeros=2, top=FIT2_TOP_HZ)
+        guess = ([second[name] for name in ("p1_hz", "p2_hz", "p3_hz")], [second["z_hz"], second["z2_hz"]])
+    first = fit(frequency, gain, zeros=1, top=FIT_TOP_HZ, guess=guess)
+    figures.update({f"fit_{name}": value for name, value in first.items()})
+    figures.update({f"fit2z_{name}": value for name, value in second.items()})
+
+    if rooted is None:
+        refused = fit_serves(second, FIT2_TOP_HZ)
+        if refused:
+            raise MeasureError(f"poles at {condition.name}: pz did not serve ({pz_failure}), and the fit of the "
+                               f"sweep did not either: {refused}")
+        figures.update({name: second[name] for name in ROOTED})
+        sources.update(dict.fromkeys(ROOTED, f"fit of the closed-loop ac sweep, 3 poles and 2 zeros up to "
+                                             f"{FIT2_TOP_HZ / 1e9:g} GHz"))
+    return Figures(figures, sources, pz_failure)
+
+
+def pz_figures(condition, design, folder, netlist_path, found, frequency, gain):
+    """p1_hz to p3_hz, p23_hz, p23_q, z_hz (and z2_hz) from pz on the open-loop copy, with pz_rms_db and
+    pz_rms_deg; a copy away from the closed-loop point or roots that miss the sweep raise."""
+    copy = held_copy(condition, design, folder, netlist_path, found["vid_op"], found["cmfb_op"])
     offset_mv = max(abs(copy["vod_op_mv"]), abs(copy["vocm_error_mv"]))
     if offset_mv > HELD_MV or not math.isclose(copy["idd_ma"], found["idd_ma"], rel_tol=0.02, abs_tol=1e-3):
         raise MeasureError(f"poles at {condition.name}: the open-loop copy sits at {copy['idd_ma']:.3f} mA and "
@@ -143,8 +187,7 @@ def poles(condition, design_path=None, folder=WORK / "poles", netlist_path=None)
     if roots is None:
         raise MeasureError(f"poles at {condition.name}: pz found no poles; see {folder}/pz/run.out")
     found_poles, found_zeros = uncancelled(*roots)
-    figures = {name: found[name] for name in ("gain_db", "stage1_gain_db", "stage2_gain_db")}
-    figures.update(from_roots(found_poles, found_zeros, f"pz at {condition.name}"))
+    figures = from_roots(found_poles, found_zeros, f"pz at {condition.name}")
 
     # pz often drops some of the kit's parasitic poles far above the band and keeps their zeros, so only
     # the roots below ten times the band's top enter the check
@@ -161,14 +204,41 @@ def poles(condition, design_path=None, folder=WORK / "poles", netlist_path=None)
     if worst_db > PZ_DB or worst_deg > PZ_DEG:
         raise MeasureError(f"poles at {condition.name}: the pz roots miss the sweep by up to {worst_db:.2f} dB and "
                            f"{worst_deg:.1f} deg below {2 * ugf / 1e6:.0f} MHz, so pz lost a root")
-
-    guess = [figures[name] for name in ("p1_hz", "p2_hz", "p3_hz")]
-    zeros = [figures["z_hz"], figures.get("z2_hz", 1e3 * ugf)]
-    first = fit(frequency, gain, zeros=1, top=FIT_TOP_HZ, guess=(guess, zeros))
-    second = fit(frequency, gain, zeros=2, top=FIT2_TOP_HZ, guess=(guess, zeros))
-    figures.update({f"fit_{name}": value for name, value in first.items()})
-    figures.update({f"fit2z_{name}": value for name, value in second.items()})
     return figures
+
+
+def held_copy(condition, design, folder, netlist_path, vid, cmfb):
+    """idd_ma, vod_op_mv, vocm_error_mv, cmfb_held and vid_held of the open-loop copy, whose search for its
+    point starts from the input difference vid and the cmfb level (V); its pz roots go to folder/pz/run.out."""
+    hold = {"vid": f"{vid:.10e}", "cmfb": f"{cmfb:.10f}"}
+    template = netlist.environment().get_template("benches/poles.sp.j2")
+    text = template.render(design=design, ports=design["ports"], hold=hold)
+    deck = netlist.write(Path(folder) / "pz.sp", text)
+    try:
+        found = runner.run(deck, Path(folder) / "pz", netlist_path, condition)
+    except runner.RunError:
+        log = Path(folder) / "pz" / "run.out"
+        said = re.search(r"^error: (.+)$", log.read_text(), re.M) if log.is_file() else None
+        if said:
+            raise MeasureError(f"pz at {condition.name}: {said[1]}") from None
+        raise
+    return checked(found, HELD + ("cmfb_held", "vid_held"), f"pz at {condition.name}")
+
+
+def fit_serves(found, top):
+    """None where a fit may stand in for pz, else the reason: it must follow the sweep within FIT_RMS_DB and
+    FIT_RMS_DEG, and the poles and zero that the figures take must lie inside the fitted band."""
+    names = ("p1_hz", "p2_hz", "p3_hz", "z_hz", "rms_db", "rms_deg")
+    missing = [name for name in names if not math.isfinite(found.get(name, math.nan))]
+    if missing:
+        return f"the fit gives no {', '.join(missing)}"
+    if found["rms_db"] > FIT_RMS_DB or found["rms_deg"] > FIT_RMS_DEG:
+        return (f"it misses the sweep by {found['rms_db']:.3f} dB and {found['rms_deg']:.2f} deg rms, over "
+                f"{FIT_RMS_DB:g} dB or {FIT_RMS_DEG:g} deg")
+    outside = [name for name in ("p2_hz", "p3_hz", "z_hz") if abs(found[name]) > top]
+    if outside:
+        return f"{', '.join(outside)} lie above the fitted band's top of {top / 1e9:g} GHz"
+    return None
 
 
 def pz_roots(text):
@@ -240,31 +310,35 @@ def fit(frequency, gain, zeros=1, poles=3, top=FIT_TOP_HZ, guess=None):
     band = frequency <= top * (1 + 1e-9)
     frequency, gain = frequency[band], gain[band]
     magnitude, phase = np.log(np.abs(gain)), np.unwrap(np.angle(gain))
+    ugf = unity_crossing(frequency, gain)
 
+    # each zero enters as the unity-gain frequency over the zero, so that every unknown is of order one and
+    # a zero can pass through infinity into the other half-plane; with the time constant itself (some 1e-9 s)
+    # the solver stopped on its step tolerance a few percent from an exact answer
     def residual(x):
-        pole_hz, zero_tau = 10.0 ** x[1:1 + poles], x[1 + poles:]
+        pole_hz, zero_ratio = 10.0 ** x[1:1 + poles], x[1 + poles:]
         model_magnitude = x[0] - np.log(np.abs(1 + 1j * frequency[:, None] / pole_hz)).sum(axis=1)
-        model_magnitude += np.log(np.abs(1 + 2j * math.pi * frequency[:, None] * zero_tau)).sum(axis=1)
-        model_phase = np.arctan(2 * math.pi * frequency[:, None] * zero_tau).sum(axis=1)
+        model_magnitude += np.log(np.abs(1 + 1j * frequency[:, None] * zero_ratio / ugf)).sum(axis=1)
+        model_phase = np.arctan(frequency[:, None] * zero_ratio / ugf).sum(axis=1)
         model_phase -= np.arctan(frequency[:, None] / pole_hz).sum(axis=1)
         return np.concatenate([model_magnitude - magnitude, model_phase - phase])
 
-    # starts: the caller's guess, and a spread about the unity-gain frequency
+    # starts: the caller's guess, and a spread about the unity-gain frequency. A further zero starts a
+    # decade above the first or far above the band, for a sweep with fewer zeros than the fit
     first = frequency[np.argmax(np.abs(gain) < abs(gain[0]) / math.sqrt(2))]
-    ugf = unity_crossing(frequency, gain)
     starts = []
     if guess:
         starts.append((list(guess[0])[:poles], list(guess[1])[:zeros]))
-    for high, zero in itertools.product(itertools.combinations((0.5, 2, 8), poles - 1), (-3, -0.3, 0.3, 3)):
-        starts.append(([first] + [ratio * ugf for ratio in high], [zero * ugf * 10**index for index in range(zeros)]))
+    spread = itertools.product(itertools.combinations((0.5, 2, 8), poles - 1), (-3, -0.3, 0.3, 3), (10, 1e3))
+    for high, zero, step in spread:
+        starts.append(([first] + [ratio * ugf for ratio in high], [zero * ugf * step**index for index in range(zeros)]))
     best = None
-    for pole_hz, zero_hz in starts:
-        x0 = [math.log(abs(gain[0]))] + [math.log10(value) for value in pole_hz]
-        x0 += [1 / (2 * math.pi * value) for value in zero_hz]
-        scale = [1.0] * (1 + poles) + [abs(value) for value in x0[1 + poles:]]
+    for pole_hz, zero_hz in dict.fromkeys((tuple(pole_hz), tuple(zero_hz)) for pole_hz, zero_hz in starts):
         try:
-            result = optimize.least_squares(residual, x0, x_scale=scale, ftol=1e-12, xtol=1e-12)
-        except ValueError:
+            x0 = [math.log(abs(gain[0]))] + [math.log10(value) for value in pole_hz]
+            x0 += [ugf / value for value in zero_hz]
+            result = optimize.least_squares(residual, x0, ftol=1e-12, xtol=1e-12)
+        except (ValueError, ZeroDivisionError):
             continue
         if best is None or result.cost < best.cost:
             best = result
@@ -273,7 +347,7 @@ def fit(frequency, gain, zeros=1, poles=3, top=FIT_TOP_HZ, guess=None):
 
     count = len(frequency)
     pole_hz = sorted(10.0 ** best.x[1:1 + poles])
-    zero_hz = sorted((1 / (2 * math.pi * tau) for tau in best.x[1 + poles:]), key=abs)
+    zero_hz = sorted((ugf / ratio if ratio else math.inf for ratio in best.x[1 + poles:]), key=abs)
     figures = {f"p{index + 1}_hz": float(value) for index, value in enumerate(pole_hz)}
     if poles >= 3:
         figures.update(pair(-2 * math.pi * pole_hz[1], -2 * math.pi * pole_hz[2]))

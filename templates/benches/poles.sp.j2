@@ -48,63 +48,93 @@ rholdp holdp inp 1
 vholdn holdn 0 {vicm}
 rholdn holdn inn 1
 vholdc cmfb 0 {{ hold.cmfb }}
-.csparam vicm={vicm} cmfb_base={{ hold.cmfb }} vid_base={{ hold.vid }} nudge=1e-5
+.csparam vicm={vicm} cmfb_op={{ hold.cmfb }} vid_op={{ hold.vid }}
+{%- macro solve() %}
+alter vholdc dc = const.level
+let const.drive = vicm + const.side/2
+alter vholdp dc = const.drive
+let const.drive = vicm - const.side/2
+alter vholdn dc = const.drive
+op
+let const.cm = (v(outp) + v(outn))/2 - v(vcm)
+let const.dm = v(outp) - v(outn)
+{%- endmacro %}
+{%- macro search(value, error, span, what) %}
+* {{ value }} against the sign of {{ error }}: a window about the last value, widened up to three times until
+* {{ error }} changes sign across it, then {{ bisections }} bisections
+let const.centre = const.{{ value }}
+let const.span = {{ span }}
+set bracketed = 0
+repeat 4
+  if $bracketed = 0
+    let const.{{ value }} = const.centre - const.span
+    {{- solve() | indent(4) }}
+    let const.low_error = const.{{ error }}
+    let const.{{ value }} = const.centre + const.span
+    {{- solve() | indent(4) }}
+    if const.low_error * const.{{ error }} le 0
+      set bracketed = 1
+    else
+      let const.span = 8 * const.span
+    end
+  end
+end
+if $bracketed = 0
+  echo "error: the open-loop copy's {{ what }} keeps its sign within {{ '%g' % (span * 512) }} V of its start"
+  quit 1
+end
+let const.low = const.centre - const.span
+let const.high = const.centre + const.span
+repeat {{ bisections }}
+  let const.{{ value }} = (const.low + const.high)/2
+  {{- solve() | indent(2) }}
+  if const.low_error * const.{{ error }} gt 0
+    let const.low = const.{{ value }}
+  else
+    let const.high = const.{{ value }}
+  end
+end
+let const.{{ value }} = (const.low + const.high)/2
+{%- endmacro %}
+{%- set bisections = 40 %}
 
 .control
-* Without the node shunt of the closed-loop run the output common mode moves by up to some 200 mV at
-* the held cmfb, so cmfb and the input difference are set again by Newton steps on the output common
-* mode and difference. The shunt itself cannot stay, because pz then loses the second pole. The steps
-* are carried as variables, which keep six digits, so they are offsets from the full-precision bases.
-set cmfb_shift = 0
-set vid_shift = 0
-repeat 3
-  let level = cmfb_base + ($cmfb_shift)
-  let side = vid_base + ($vid_shift)
-  alter vholdc dc = level
-  let drive = vicm + side/2
-  alter vholdp dc = drive
-  let drive = vicm - side/2
-  alter vholdn dc = drive
-  op
-  let cm = (v(outp) + v(outn))/2 - v(vcm)
-  let dm = v(outp) - v(outn)
-  set cm = "$&cm"
-  set dm = "$&dm"
+* The closed-loop run gives cmfb only within Newton's tolerance (0.1 %, about 1 mV), and the copy has no node
+* shunt, while its output common mode moves some 11 V for each mV on cmfb. So cmfb, and then the input
+* difference, are found again by bisection on the sign of the output common mode and difference, twice over.
+* Newton steps on the same errors start from a rail, where the slope is a small part of its linear value,
+* and can run from rail to rail until cmfb leaves the supply.
 
-  let level = cmfb_base + ($cmfb_shift) + nudge
-  alter vholdc dc = level
-  op
-  let slope = ((v(outp) + v(outn))/2 - v(vcm) - ($cm))/nudge
-  set cm_slope = "$&slope"
-
-  let level = cmfb_base + ($cmfb_shift)
-  let side = vid_base + ($vid_shift) + nudge
-  alter vholdc dc = level
-  let drive = vicm + side/2
-  alter vholdp dc = drive
-  let drive = vicm - side/2
-  alter vholdn dc = drive
-  op
-  let slope = (v(outp) - v(outn) - ($dm))/nudge
-  let shift = $cmfb_shift - ($cm)/($cm_slope)
-  set cmfb_shift = "$&shift"
-  let shift = $vid_shift - ($dm)/slope
-  set vid_shift = "$&shift"
-end
-let level = cmfb_base + ($cmfb_shift)
-let side = vid_base + ($vid_shift)
-alter vholdc dc = level
-let drive = vicm + side/2
-alter vholdp dc = drive
-let drive = vicm - side/2
-alter vholdn dc = drive
-
-op
+* The search keeps its values in the constants' plot, which every later plot sees. There they keep full
+* precision, where a variable keeps six digits, and only a vector made there can be set from another plot.
+setplot const
+let level = cmfb_op
+let side = vid_op
+let centre = 0
+let span = 0
+let low = 0
+let high = 0
+let low_error = 0
+let drive = 0
+let cm = 0
+let dm = 0
+{%- for round in range(2) %}
+{{ search("level", "cm", 0.01, "output common mode over cmfb") }}
+{{ search("side", "dm", 0.001, "output difference over the input difference") }}
+{%- endfor %}
+{{ solve() }}
 let idd_ma = -1000*i(vdd)
 let vod_op_mv = 1000*(v(outp) - v(outn))
 let vocm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
-print idd_ma vod_op_mv vocm_error_mv
-pz inp inn outp outn vol pz
+let cmfb_held = const.level
+let vid_held = const.side
+print idd_ma vod_op_mv vocm_error_mv cmfb_held vid_held
+
+* Zeros and poles are found in analyses of their own. In one pz run for both, ngspice returned three of the
+* eight zeros at tt and left five poles without the zeros that cancel them in the differential gain.
+pz inp inn outp outn vol zer
+print all
+pz inp inn outp outn vol pol
 print all
 .endc
 {% endif %}

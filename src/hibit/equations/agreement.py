@@ -52,6 +52,7 @@ class Comparison:
     tolerance: float
     equation: float
     simulation: float
+    source: str = ""
 
     @property
     def distance(self):
@@ -88,7 +89,9 @@ def compare(equation, simulated, checks=CHECKS):
             continue
         if figure not in simulated.get(bench, {}):
             raise AgreementError(f"the {bench} bench gives no {figure}")
-        found.append(Comparison(figure, about, bench, kind, tolerance, equation[figure], simulated[bench][figure]))
+        source = getattr(simulated[bench], "sources", {}).get(figure, "")
+        found.append(Comparison(figure, about, bench, kind, tolerance, equation[figure], simulated[bench][figure],
+                                source))
     return found
 
 
@@ -96,8 +99,8 @@ def simulate(design_path, condition, folder):
     """Bench figures at one condition on the schematic netlist of a design file."""
     found = {bench: simulate_one(design_path, condition, folder, bench) for bench in ("ac", "loop", "noise")}
     spice = Path(folder) / condition.name / "miller_opamp.spice"
-    # pz can give up on a circuit (it did on the triode nulling devices); measure.poles then raises, and its
-    # figures are compared as failed, while the other benches' comparisons still stand
+    # where neither pz nor the fit of the sweep serves, measure.poles raises, and its figures are compared as
+    # failed, while the other benches' comparisons still stand
     try:
         found["poles"] = measure.poles(condition, design_path=design_path, folder=folder, netlist_path=spice)
     except measure.MeasureError as error:
@@ -109,8 +112,25 @@ def simulate(design_path, condition, folder):
 def table(comparisons):
     lines = ["| figure | equations | ngspice | bench | tolerance | agrees |", "|---|---|---|---|---|---|"]
     for item in comparisons:
-        lines.append(f"| {item.about} ({item.figure}) | {item.equation:.4g} | {item.simulation:.4g} | {item.bench} | "
+        bench = f"{item.bench} ({item.source})" if item.source else item.bench
+        lines.append(f"| {item.about} ({item.figure}) | {item.equation:.4g} | {item.simulation:.4g} | {bench} | "
                      f"{item.tolerance_text()} | {'yes' if item.within else 'no'} |")
+    return lines
+
+
+def sources_text(poles):
+    """Sentences on where the poles deck's figures came from, with pz's reason where it did not serve."""
+    if poles is None:
+        return []
+    lines = ["The stage gains are read at 10 Hz in the poles deck's closed-loop ac run."]
+    if poles.pz_failure:
+        lines += [f"pz on the held open-loop copy did not serve in this run ({poles.pz_failure}), so the poles",
+                  "and the zero come from the fit of three real poles and two real zeros to the same deck's",
+                  f"closed-loop ac sweep up to {measure.FIT2_TOP_HZ / 1e9:g} GHz, which follows it within "
+                  f"{poles['fit2z_rms_db']:.3f} dB and {poles['fit2z_rms_deg']:.3f} deg rms."]
+    else:
+        lines += ["The poles and the zero come from pz on the open-loop copy held at the closed-loop operating",
+                  "point, checked against the closed-loop ac sweep."]
     return lines
 
 
@@ -220,7 +240,7 @@ def commit():
     return f"commit {done.stdout.strip()}" + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def document(comparisons, worst, faulted, condition, command, integrator=()):
+def document(comparisons, worst, faulted, condition, command, integrator=(), poles=None):
     lines = [
         "# Agreement of the design equations with ngspice",
         "",
@@ -229,9 +249,12 @@ def document(comparisons, worst, faulted, condition, command, integrator=()):
         f"Made by `{command}` at {commit()} on {datetime.date.today().isoformat()}, with the schematic netlist of",
         f"`designs/miller_opamp.json` at {condition.corner}, {condition.vdd:g} V, {condition.temp:g} C. The equations read the",
         "device tables of `make tables`. The ngspice figures come from the ac, loop and noise benches of sign-off, the",
-        "poles deck (pz on an open-loop copy, checked against the ac sweep) and the settle bench (the integrating",
-        "phase as a linear step, Cs and Cf from the design file, 0.5 pF on each output).",
+        "poles deck (its closed-loop ac run, and pz on an open-loop copy or else a fit of the ac sweep) and the settle",
+        "bench (the integrating phase as a linear step, Cs and Cf from the design file, 0.5 pF on each output). The",
+        "bench column names the source of each poles figure.",
         "",
+        *sources_text(poles),
+        *([""] if poles is not None else []),
         "A factor compares magnitudes and also requires the same sign, so a zero on the wrong side of the",
         "plane fails. The tolerances of the pole pair (p23_hz) and of the kick (kick_mv) were set after both",
         "figures had first been seen; every other tolerance was set before its first comparison.",
@@ -284,7 +307,8 @@ def main(argv=None):
     condition = conditions.typical()
     design = design_file.load(args.design)
     equation = predict.evaluate(design, condition, devices.load(condition))
-    comparisons = compare(equation, simulate(args.design, condition, args.folder))
+    simulated = simulate(args.design, condition, args.folder)
+    comparisons = compare(equation, simulated)
     worst = worst_conditions(args.design, Path(args.folder) / "worst")
     faulted = faults(design, Path(args.folder) / "faults")
     integrator = integrator_rows(args.design, Path(args.folder) / "integrator")
@@ -293,7 +317,8 @@ def main(argv=None):
               f"{item.tolerance_text()}, {'agrees' if item.within else 'MISS'}")
     for item in comparisons:
         print(f"{item.figure}: equations {item.equation:.4g}, ngspice {item.simulation:.4g}, "
-              f"{item.tolerance_text()}, {'agrees' if item.within else 'MISS'}")
+              f"{item.tolerance_text()}, {'agrees' if item.within else 'MISS'}" +
+              (f" ({item.source})" if item.source else ""))
     for row, where, item in worst:
         print(f"{row} at {where.name}: equations {item.equation:.4g}, ngspice {item.simulation:.4g}, "
               f"{item.tolerance_text()}, {'agrees' if item.within else 'MISS'}")
@@ -301,7 +326,7 @@ def main(argv=None):
         print(f"{item['fault']}: {item['figure']} at {item['condition'].name}: equations {item['equation']:.4g}, "
               f"ngspice {item['simulation']:.4g}, limit {item['limit']:g}")
     Path(args.out).write_text(document(comparisons, worst, faulted, condition, "python -m hibit.equations.agreement",
-                                       integrator))
+                                       integrator, simulated.get("poles")))
     print(f"wrote {args.out}")
     return 0
 
