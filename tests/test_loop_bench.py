@@ -44,7 +44,8 @@ def differential_figures(model, folder):
     The models have no common-mode loop, so the bench's common-mode part fails on them with ngspice errors.
     Only the log up to the print of pm_deg is read, and it must be free of errors. The cm lines after it are
     not what this test checks."""
-    title, _, body = netlist.render_bench("loop", design_file.load()).partition("\n")
+    # the models have none of the block's inner nodes to guess
+    title, _, body = netlist.render_bench("loop", design_file.load(), inner={}).partition("\n")
 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(runner.SPICEINIT)
