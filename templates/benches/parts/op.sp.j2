@@ -66,8 +66,9 @@ if $op_ok = 0
   alterparam guess_{{ node }}={{ first }}
   {% endfor -%}
   {% if inner is defined and inner -%}
-  {% for node, (offset, slope) in inner.items() -%}
-  alterparam inner_{{ node }}={ {{- offset }}{{ '%+g' % slope }}*vdd}
+  {% from 'benches/parts/guesses.j2' import plane -%}
+  {% for node, line in inner.items() -%}
+  alterparam inner_{{ node }}={{ plane(*line) }}
   {% endfor -%}
   {% endif -%}
   reset

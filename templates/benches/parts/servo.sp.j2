@@ -29,7 +29,7 @@ lservo servo cmfb 1e9
 {%- if (klu is defined and klu) or (pivots is defined and pivots) %}
 * From the inner guesses Newton stops after a few iterations, and at the default relative tolerance of 1e-3 the
 * ac bench's gbw then read 1.4 % away from the point solved to 1e-6 from either start (ss, 3.0 V, 85 C), so
-* these benches solve their operating point to 1e-6
+* these benches solve their operating point to 1e-5, which agreed with 1e-6 there
 .option reltol=1e-5
 {%- endif %}
 * the gmin of the devices, a parameter so that the choice of op.sp.j2 survives each reset
@@ -39,15 +39,16 @@ lservo servo cmfb 1e9
 .param{% for node, first in pinned.items() %} guess_{{ node }}={{ first }}{% endfor %}
 .nodeset{% for node in pinned %} v({{ node }})={guess_{{ node }}}{% endfor %}
 {%- if inner is defined and inner %}
-* The block's inner nodes start from the schematic's own operating point (guesses.py), a line in vdd through its
-* solves at 3.0 V and 3.6 V, tt and 27 C. From there Newton reaches the extracted netlist's point in about ten
+* The block's inner nodes start from the schematic's own operating point (guesses.py), a plane in vdd and vicm
+* through its solves at tt and 27 C. From there Newton reaches the extracted netlist's point in about ten
 * iterations at every corner, where without them gmin stepping took about 2,000 (10 s of a 15 s ac run). The
 * guesses come from the design file that the deck is built from, a fault copy's from its patched file: the
 * tail_halved copy's decks built with the clean design's guesses (vctl 0.22 V away) failed Newton, gmin and
 * source stepping (design review R18). A point reached from them is judged by op.sp.j2 like any other.
 .param
-{%- for node, (offset, slope) in inner.items() %}
-+ inner_{{ node }}={ {{- offset }}{{ '%+g' % slope }}*vdd}
+{%- from 'benches/parts/guesses.j2' import plane %}
+{%- for node, line in inner.items() %}
++ inner_{{ node }}={{ plane(*line) }}
 {%- endfor %}
 .nodeset
 {%- for node in inner %}
