@@ -132,9 +132,21 @@ def test_a_read_window_outside_the_phase_fails(read_ns, end_ns):
         settling.run(values, 1e-12, 2e-12, tail_a=1.0, second_a=1.0, linear=True, read_ns=read_ns, end_ns=end_ns)
 
 
+# the tail, the common-mode loop and the nulling devices' knee of the two-sided run
+LOOP = {"cgs1": 0.0, "gmb1": 0.0, "tail_c": 0.1e-12, "tail_g": 1e-5, "sense": 0.05e-12, "gm3": 4e-4, "cgd3": 0.0,
+        "cdg3": 0.0, "gm13": 3e-4, "cgd13": 0.0, "cdg13": 0.0, "cmfb_c": 0.1e-12, "vctl_g": 2e-4, "vctl_c": 0.3e-12,
+        "knee": 0.3}
+# both sides of a half circuit near the design's at tt, with the pair's gate capacitance to the tail
+BOTH = {"gm1": 1.7e-3, "gm6": 3.4e-3, "g1": 1.4e-5, "g2": 7.7e-5, "c1": 0.11e-12, "c2": 0.69e-12, "cc": 1.2e-12,
+        "rz": 1000.0, "cgd1": 0.05e-12, "cgd6": 0.02e-12, "cdg1": 0.16e-12, "cdg6": 0.04e-12, "cin": 0.44e-12,
+        "cgs1": 0.35e-12, "gmb1": 4e-4, "tail_c": 0.12e-12, "tail_g": 1.3e-5, "sense": 0.075e-12, "gm3": 4.4e-4,
+        "cgd3": 0.007e-12, "cdg3": 0.04e-12, "gm13": 3.5e-4, "cgd13": 0.007e-12, "cdg13": 0.04e-12,
+        "cmfb_c": 0.12e-12, "vctl_g": 2.3e-4, "vctl_c": 0.32e-12, "knee": 0.3}
+
+
 def test_slewing_needs_the_time_that_the_tail_gives():
     values = {"gm1": 1e-3, "gm6": 0.1, "g1": 1e-9, "g2": 1e-9, "c1": 0.05e-12, "c2": 0.5e-12, "cc": 1e-12,
-              "rz": 1.0, "cgd1": 0.0, "cgd6": 0.0, "cdg1": 0.0, "cdg6": 0.0, "cin": 0.0}
+              "rz": 1.0, "cgd1": 0.0, "cgd6": 0.0, "cdg1": 0.0, "cdg6": 0.0, "cin": 0.0} | LOOP
     tail = 20e-6
     found, _, _ = settling.run(values, 1e-12, 2e-12, tail_a=tail, second_a=1.0)
     # each output moves 0.25 V at tail / 2 into cc
@@ -155,3 +167,68 @@ def test_a_curve_is_flat_beyond_its_ends():
     assert curve(0.5) == (1.0, 2.0)
     assert curve(3.0) == (2.0, 0.0)
     assert curve(-3.0) == (-2.0, 0.0)
+
+
+def output_of(states):
+    return states[settling.NODES.index("outn")] - states[settling.NODES.index("outp")]
+
+
+def common_mode_of(states):
+    return (states[settling.NODES.index("outn")] + states[settling.NODES.index("outp")]) / 2
+
+
+def test_a_small_step_on_both_sides_follows_the_half_circuit():
+    straight = lambda gm: settling.Curve([-1.0, 1.0], [-gm, gm])
+    times, states, _ = settling.large_signal(BOTH, 1e-12, 2e-12, 290e-6, 480e-6, step_v=1e-3,
+                                             pair=straight(BOTH["gm1"]), second_stage=straight(BOTH["gm6"]))
+    linear_times, linear = settling.linear_response(BOTH, 1e-12, 2e-12, step_v=1e-3)
+    assert np.array_equal(times, linear_times)
+    assert linear[-1] == pytest.approx(-0.5e-3, rel=2e-3)
+    assert np.max(np.abs(output_of(states) - linear)) < 1e-4 * abs(linear[-1])
+    # the nulling devices' square law leaves a second-order common mode
+    assert np.max(np.abs(common_mode_of(states))) < 1e-3 * abs(linear[-1])
+
+
+def test_the_large_step_moves_the_common_mode_and_the_loop_returns_it():
+    times, states, steered = settling.large_signal(BOTH, 1e-12, 2e-12, 290e-6, 480e-6)
+    common = common_mode_of(states)
+    end = np.searchsorted(times, settling.END_NS * 1e-9)
+    # the falling output leads, so the common mode dips, and m13 and m12 bring it back
+    assert common.min() < -0.05
+    assert abs(common[end]) < 0.01 * abs(common.min())
+    assert abs(common[-1]) < 1e-5
+    assert np.max(np.abs(steered)) > 0.9 * 290e-6 / 2
+    assert output_of(states)[-1] == pytest.approx(-0.5, rel=2e-3)
+
+
+def test_the_nulling_device_saturates_past_its_knee():
+    conductance, knee = 1e-3, 0.3
+    current, by_drain, by_source = settling.nulling_current(1e-4, 0.0, conductance, knee)
+    assert current == pytest.approx(conductance * 1e-4, rel=1e-3)
+    assert (by_drain, by_source) == (pytest.approx(conductance, rel=1e-3), pytest.approx(-conductance))
+    assert settling.nulling_current(0.5, 0.0, conductance, knee) == (pytest.approx(conductance * knee / 2), 0.0,
+                                                                     pytest.approx(-conductance))
+    # either end can be the source
+    forward, _, _ = settling.nulling_current(0.2, -0.05, conductance, knee)
+    backward, _, _ = settling.nulling_current(-0.05, 0.2, conductance, knee)
+    assert backward == pytest.approx(-forward)
+
+
+@pytest.mark.parametrize("knee", [0.0, -0.3, math.nan])
+def test_a_nulling_device_without_a_knee_fails(knee):
+    with pytest.raises(ValueError, match="knee"):
+        settling.nulling_current(0.1, 0.0, 1e-3, knee)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda values: values.pop("gm13"), "needs gm13"),
+    (lambda values: values.update(tail_c=math.nan), "unusable tail_c"),
+    (lambda values: values.update(sense="75f"), "unusable sense"),
+    (lambda values: values.update(knee=0.0), "unusable knee"),
+    (lambda values: values.update(cgs1=0.5e-12), "cgs1 exceeds cin"),
+])
+def test_a_missing_or_garbled_loop_element_fails(change, words):
+    values = dict(BOTH)
+    change(values)
+    with pytest.raises(ValueError, match=words):
+        settling.run(values, 1e-12, 2e-12, tail_a=290e-6, second_a=480e-6)

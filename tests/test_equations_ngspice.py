@@ -9,10 +9,7 @@ from hibit import ROOT, conditions, design as design_file, runner
 from hibit.equations import agreement, devices, predict, start
 
 # figures that the equations miss at tt, each with its reason; the test still runs and reports them
-MISSES = {
-    "error_pct": ("the settling model reads about twice the settle bench's error at nulling ratio 3.8 (0.066 % "
-                  "against 0.031 % at tt in the run of 2026-12-23); at ratio 3.2 the two agreed within 1.2"),
-}
+MISSES = {}
 
 
 @pytest.fixture(scope="module")
@@ -39,10 +36,7 @@ def worst(tmp_path_factory):
             agreement.worst_conditions(design_file.PATH, tmp_path_factory.mktemp("worst"))}
 
 
-WORST_MISSES = {
-    "settling": "at the model's worst condition (85 C) the settling model reads two to three times the settle bench's "
-                "error (0.73 % against 0.31 % at ss, 3.0 V, 85 C in the run of 2026-12-23)",
-}
+WORST_MISSES = {}
 
 
 @pytest.mark.parametrize("row", agreement.WORST_ROWS)
@@ -104,13 +98,9 @@ def test_committed_start_point_is_what_the_equations_give():
 
 # the settling model against the integrator bench; a listed miss still runs and reports its figures
 INTEGRATOR_MISSES = {
-    ("worst", "error_pct"): "at the model's two worst conditions (85 C) its error is about twice the integrator "
-                            "bench's (0.73 % against 0.34 % at ss, 3.0 V, 85 C in the run of 2026-12-23), the model "
-                            "being the pessimistic one; its slowest linear time constant there is 2.5 ns against "
-                            "1.7 ns at tt",
-    ("worst", "kick_mv"): "the model's kick is about twice the bench's everywhere (378 mV against 184 mV at ss, "
-                          "3.0 V, 85 C, just past the factor of 2): the model moves the step onto the summing nodes "
-                          "at once, where the bench's switches and clock edges spread it",
+    ("worst", "kick_mv"): "the model's kick is about twice the bench's everywhere (381 mV against 183 mV at ss, "
+                          "3.0 V, 85 C in the run of 2026-12-24, just past the factor of 2): the model moves the step "
+                          "onto the summing nodes at once, where the bench's switches and clock edges spread it",
 }
 
 

@@ -17,6 +17,7 @@ def evaluate(design, condition, tables=None, vicm=None, settle=True):
     found.update(noise.figures(point, condition.temp + 273.15))
     if settle:
         values = compensation.elements(point, design, tables, INTEGRATOR_LOAD_F)
+        values |= settling.loop_elements(point, design, tables)
         integrator = design["integrator"]
         moved = settling.figures(values, integrator["cs_pf"] * 1e-12, integrator["cf_pf"] * 1e-12,
                                  point["m5"].id, point["m8"].id, settling.Curve(*stages.pair_curve(point)),

@@ -16,8 +16,8 @@ from . import devices
 SIGNAL_PATH = ("m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "m9")
 NEEDED = {"mb1": "nfet", "mb2": "nfet", "mb3": "pfet", "mb4": "pfet", "mb5": "nfet", "mb6": "pfet",
           "rb": "res_xhigh_po", "ms1": "pfet", "m1": "pfet", "m3": "nfet", "m5": "pfet", "m6": "nfet", "m8": "pfet",
-          "m15": "pfet", "mbz": "pfet", "mza": "nfet", "mzb": "nfet", "mz1": "nfet", "cc1": "cap_mim_m3_1",
-          "cs1": "cap_mim_m3_1"}
+          "m12": "nfet", "m13": "nfet", "m15": "pfet", "mbz": "pfet", "mza": "nfet", "mzb": "nfet", "mz1": "nfet",
+          "cc1": "cap_mim_m3_1", "cs1": "cap_mim_m3_1"}
 # the gm/ID tables hold fingers of 4 um and wider; a narrower finger is read at 4 um with its current scaled
 # by width, which leaves out the narrow-width effect
 
@@ -173,7 +173,42 @@ def nulling(design, tables, point):
     conductance = (mz1.id * second ** 2 - further * first ** 2) / (first * second ** 2 - second * first ** 2)
     if not conductance > 0:
         raise StageError(f"the nulling device mz1 does not conduct (overdrive {vz - 2 * point['x']:.3f} V)")
-    return {"mbz": mbz, "mza": mza, "mzb": mzb, "mz1": mz1, "vz": vz, "rz_ohm": 1 / conductance}
+    return {"mbz": mbz, "mza": mza, "mzb": mzb, "mz1": mz1, "vz": vz, "rz_ohm": 1 / conductance,
+            "knee_v": knee(mz1, conductance)}
+
+
+def knee(mz1, conductance, top=0.5):
+    """Drain voltage where the nulling device saturates, for the square law id = g0 (vds - vds^2 / (2 vk)) below
+    vk and g0 vk / 2 above, with g0 its conductance at zero drain voltage; fitted to the table's drain voltages
+    up to 0.5 V at the device's own gate and source voltages."""
+    drains = np.array([value for value in mz1.mos.axes["vds"] if 0 < value <= top], dtype=float)
+    if drains.size < 3:
+        raise StageError(f"the nfet table has {drains.size} drain voltages up to {top:g} V, too few to fit the "
+                         f"knee of mz1")
+    currents = mz1.mos.lookup("id", w=mz1.w, l=mz1.l, vgs=mz1.vgs, vds=drains, vsb=mz1.vsb) * mz1.nf
+
+    def misfit(vk):
+        law = np.where(drains < vk, conductance * (drains - drains ** 2 / (2 * vk)), conductance * vk / 2)
+        return float(np.sum((law - currents) ** 2))
+
+    low, high = 0.01, 2.0
+    found = float(optimize.minimize_scalar(misfit, bounds=(low, high), method="bounded").x)
+    if not low * 1.01 < found < high * 0.99:
+        raise StageError(f"the knee of mz1 fits at the end of its range ({found:.3f} V)")
+    return found
+
+
+def common_mode(design, tables, point):
+    """The devices of the common-mode loop at the operating point: m15 feeds the diode m12 and m13, whose gate
+    is the cmfb node, and vctl drives the gates of m3 and m4."""
+    vctl = point["vctl"]
+    m12 = bias_of("m12", design, tables, vctl, vctl)
+    left = point["m15"].id - m12.id
+    if not left > 0:
+        raise StageError(f"m12 takes {1e6 * m12.id:.1f} uA of m15's {1e6 * point['m15'].id:.1f} uA, so m13 and the "
+                         f"common-mode loop carry nothing")
+    m13 = carrying("m13", design, tables, left, vctl)
+    return {"m12": m12, "m13": m13, "cmfb": m13.vgs}
 
 
 def startup_current(design, tables, vdd):
@@ -265,35 +300,27 @@ def margins(point):
     return {"sat_margin_mv": 1000 * least.margin, "sat_margin_device": least.name}
 
 
-def pair_curve(point, points=161):
-    """One side's current change against the summing node's voltage u, for the differential input 2u, at the
-    pair's operating point. The common source moves so that the two sides still add up to the tail current."""
-    m1 = point["m1"]
-    tail = point["m5"].id
-    low = min(m1.mos.axes["vgs"])
-    reach = min(0.8, m1.vgs - low - 0.05)
-    u = np.linspace(-reach, reach, points)
-
-    def total(shift):
-        return sum(m1.mos.lookup("id", w=m1.w, l=m1.l, vgs=np.clip(m1.vgs + shift + side * u, low, None),
-                                 vds=m1.vds, vsb=m1.vsb) * m1.nf for side in (1, -1))
-
-    # bisection on the common shift, every u at once; the shift only falls as u grows
-    below, above = np.full(points, -reach - 0.1), np.full(points, 0.1)
-    for _ in range(50):
-        middle = (below + above) / 2
-        high = total(middle) > tail
-        above, below = np.where(high, middle, above), np.where(high, below, middle)
-    shift = (below + above) / 2
-    side = m1.mos.lookup("id", w=m1.w, l=m1.l, vgs=np.clip(m1.vgs + shift + u, low, None), vds=m1.vds,
-                         vsb=m1.vsb) * m1.nf
-    return u, side - tail / 2
+def transfer_curve(device, reach, points=801):
+    """A device's current change against the change of its gate voltage, at its operating drain and body
+    voltages, from the table's cut-off to reach volts above the operating point. The current is the integral
+    of the tabulated gm, because the interpolated current's own slope at the operating point strays from gm by
+    a few percent, which the error at the end of the settling magnifies several times."""
+    low, high = min(device.mos.axes["vgs"]), max(device.mos.axes["vgs"])
+    if not (low < device.vgs < high and reach > 0):
+        raise StageError(f"{device.name} at {device.vgs:.3f} V has no transfer curve in the table's {low:g} to "
+                         f"{high:g} V reaching {reach:g} V above it")
+    gate = np.union1d(np.linspace(low, min(high, device.vgs + reach), points), [device.vgs])
+    gm = device.mos.lookup("gm", w=device.w, l=device.l, vgs=gate, vds=device.vds, vsb=device.vsb) * device.nf
+    current = np.concatenate([[0.0], np.cumsum((gm[1:] + gm[:-1]) / 2 * np.diff(gate))])
+    return gate - device.vgs, current - current[np.searchsorted(gate, device.vgs)]
 
 
-def second_curve(point, points=161):
-    """m6's current change against the change of its gate, at the output's operating voltage."""
-    m6 = point["m6"]
-    low, high = min(m6.mos.axes["vgs"]), max(m6.mos.axes["vgs"])
-    gate = np.linspace(low, min(high, m6.vgs + 1.5), points)
-    current = m6.mos.lookup("id", w=m6.w, l=m6.l, vgs=gate, vds=m6.vds, vsb=0.0) * m6.nf
-    return gate - m6.vgs, current - m6.id
+def pair_curve(point):
+    """m1's current change against the change of its source-gate voltage; the common source is a node of the
+    settling model, so the curve is one device's."""
+    return transfer_curve(point["m1"], 1.0)
+
+
+def second_curve(point):
+    """m6's current change against the change of its gate."""
+    return transfer_curve(point["m6"], 1.5)

@@ -94,7 +94,7 @@ gm/ID. A lookup outside a table's range raises an error and never extrapolates.
 | `stages` | the reference current (solved from the VGS/R loop of mb2, mb5 and rb), the nulling resistance of the triode devices mz1, mz2 at their replica bias, every mirrored current at its own drain voltage, node voltages, stage gains, the supply current and the least VDS - VDSAT of the signal path |
 | `compensation` | the open-loop response and the loop gain from the nodal equations of the half circuit (solved once in sympy), its poles and zeros, GBW and phase margin, beside the textbook approximations |
 | `noise` | the input-referred density of the pair and its loads, with the second stage referred through the first, integrated from 1 kHz to 500 kHz |
-| `settling` | the integrating phase after a 1 V differential step: the kick, the slew of the pair and of m6 from their large-signal curves, and the linear settling with the Rz-Cc doublet, as a stiff ODE of the half circuit |
+| `settling` | the integrating phase after a 1 V differential step: the kick, the slew of the pair and of m6 from their large-signal curves, and the settling with the Rz-Cc doublet, as a stiff ODE of both sides with the tail node, the nulling devices' knee and the common-mode loop, beside the linear half circuit |
 | `modulator` | the oversampling ratio, the kT/C-limited sampling capacitor, the integrator capacitors, the feedback factor and load of each phase and the settling budget |
 
 Note that the gate-drain coupling of a transistor is not reciprocal. In saturation the drain's charge follows the
