@@ -529,6 +529,86 @@ Found at review
      - ``tests/test_pending.py``: no row of ``signoff/met`` stands on ``signoff/pending`` (a pending pattern
        with * counts), with a malformed key, a row without its run, a row listed twice, an empty and a missing
        list, and a clean case.
+   * - R24
+     - serious
+     - On the extracted netlist the first operating point of every ac, loop and noise run was found by dynamic
+       gmin stepping from the bench's outer guesses alone, 1,800 to 2,800 Newton iterations and most of each
+       run's time. Raising itl1, noopiter or gminsteps did not shorten it and gminfactor 100 cut it by 15 %.
+       That solve is what took the tail-halved copy to the transient operating point on some machines (R18 to
+       R20), and it held the 2-core CI run over 60 minutes.
+     - ``hibit.guesses`` solves the design's own schematic ac deck at tt, 27 C, at 3.0 and 3.6 V with the inputs
+       at the design's vicm and at 3.0 V with them at the far end of the input range, and gives every inner node
+       of the block a nodeset on the plane through the three, in vdd and vicm. A fault copy's benches are
+       rebuilt from its patched design file, so its guesses are its own. op.sp.j2 moves the inner guesses to the
+       point found, like the bench's nodes, solves from there, and where that held moves them once more and
+       solves again, since from guesses this close Newton stops within the default relative tolerance after a
+       step or two. A first version with a line in vdd alone left the tail 0.3 V low with the inputs at 1.2 V,
+       so 22 of the 84 ac runs still needed gmin stepping; with the plane 7 do, the six of sf at -40 C and
+       ss_lowrc, 3.6 V, -40 C with vicm 1.2 V, where the cold corner moves vbp and the tail 0.16 V from the
+       guess. That version also solved to a relative tolerance of 1e-5, and in the sign-off run of ``make size``
+       on a fresh clone of bcb79dc it sent three of the miller_quarter copy's 28 loop runs through failed gmin
+       and source stepping onto the transient point, one of which had not ended after 14 minutes; that copy's
+       extracted netlist fails Newton even from its own solved point, so each of its solves takes gmin stepping,
+       which at 1e-5 is a matter of chance (a pivot threshold of 1e-2, 50 gmin steps or gminfactor 3 each
+       flipped the outcome). The extra solve at the default tolerance gives the 1e-5 figures instead. On that
+       run's extracted netlists, with the sign-off's own headers, the final decks were run for the clean design's
+       252 ac, loop and noise runs and the fault copies' 84: no transient point, and every figure of the clean
+       design equal to the 1e-5 run's to 1e-6 (clean runs 2.7 to 14.0 s each, eight at a time). Against the
+       decks of 87b7943 at tt, 3.6 V, 85 C; ss, 3.0 V, 85 C; ff, 3.6 V, -40 C and ss_lowrc, 3.0 V, -40 C with
+       vicm 1.2 V (one core each, four at a time, the machine loaded), the 1e-5 decks took 2.5 to 3.2 s against
+       6.1 to 8.0 s (ac), 4.5 to 6.4 s against 9.5 to 13.6 s (loop) and 5.9 to 7.3 s against 12.1 to 14.5 s
+       (noise), and the figures moved by at most 0.08 % in frequency (gbw 277.5582 to 277.3352 MHz at ff,
+       3.6 V, -40 C), 0.012 deg in phase margin, 0.009 deg in the common-mode margin, 0.0013 dB in gain and
+       3e-5 in noise, within the change's stated tolerances (0.1 % for frequencies, 0.02 deg for phase,
+       0.002 dB for gain, 1e-4 for noise). The integrator bench keeps its deck: two clock periods before the
+       step instead of four moved cm_error_mv from -6.28 to -9.98 mV at tt, so its start state matters, and the
+       inner guesses made it no faster while its figures moved by up to 1 %. One deck for the operating point,
+       ac, loop and noise of a condition was not built, since sign-off files each figure under its bench's name
+       and the specification's rows name ac, loop and noise apart.
+     - ``tests/test_guesses.py`` (the inner nodes of a netlist and a line they cannot read, the plane through
+       three points in any order, the third point at the far end of the input range, bad solves, a garbled
+       design and a guessed node missing from the netlist fail, the guesses of the off state give no false
+       point, the plane against the schematic solved at 3.3 V with vicm 0.9 and 0.6 V, the tail's slope in
+       vicm); ``hibit.runtimes`` counts the runs that reached the transient operating point in each sign-off
+       run; ``doc/ci_times.md`` holds the clean-clone runs on 8 and 2 cores.
+   * - R25
+     - moderate
+     - Six of the equations' 14 figures missed ngspice at tt. The poles bench's open-loop copy sat at 0.528 mA
+       with its outputs 1.8 V from the closed-loop point, so the stage gains, poles and zero had no simulated
+       figure (nan); the copy's output moves about 11 V per mV of cmfb, and cmfb was known only to Newton's
+       tolerance. The settling model read 0.0763 % against the settle bench's 0.0370 % at tt and 0.795 %
+       against 0.356 % at ss, 3.0 V, 85 C, outside its factor of 2: its half circuit made the two outputs
+       mirror images, so the rising output got the pull that m6 gives the falling one, while in the bench the
+       falling output arrives first, the rising one is held to m8's current and the common-mode loop takes up
+       the difference. Giving both outputs of the new model the falling side's m6 brings back 0.0769 % and
+       0.659 %.
+     - The copy finds its point by bisection on cmfb and on the input difference. ngspice's pz still gives up at
+       tt (R13), so p2, p23 and z come from a two-zero fit of the ac sweep (held to 0.1 dB and 1 deg rms), and
+       the stage gains from the closed-loop run. At tt the equations read stage1 41.3 dB against 41.53, stage2
+       32.81 against 32.82, p2 271.2 against 289.4 MHz, p23 470.4 against 458.8 MHz and z 185.6 against
+       202 MHz. The fit's p2 depends on where its band stops, since the second pole pair has a Q near 0.45.
+       The settling model's large-signal run now takes both sides, the tail node, the nulling devices with a
+       knee fitted from the device tables, and the common-mode loop through the sensing capacitors, m13 and the
+       diode m12: 0.0431 % at tt and 0.376 % at ss, 3.0 V, 85 C, and within 0.70 to 1.61 of the settle bench
+       at nine other conditions (runs of 2026-12-24). The start point was written again from the new model.
+     - ``tests/test_poles.py``, ``tests/test_equations.py`` (a small step on both sides matches the half circuit,
+       a large step moves the common mode and the loop returns it, the nulling device saturates past its knee
+       either way, missing or garbled loop elements fail) and ``tests/test_stages.py``;
+       ``tests/test_equations_ngspice.py`` holds all 14 figures within their factors at tt and the settling row
+       at its worst condition; ``doc/equations_agreement.md`` names each figure's source.
+   * - R26
+     - serious
+     - ``integrator.error_pct`` was the error at one instant, 12 ns into the integrating phase, so an output
+       ringing through its final value near 12 ns read low (design review finding 19).
+     - error_pct is the worst absolute error from 12 ns to the end of the integrating phase of a normal clock
+       period (14.625 ns), against the final value of the long held phase, on the integrator and settle
+       benches; the instant figure stays as error_at_12ns_pct. No ring is seen on the landed design: at every
+       condition run the two figures are equal, and the worst stays 0.174 % at ss, 3.0 V, 85 C extracted
+       (0.392 % on the schematic).
+     - ``tests/test_integrator_bench.py`` and ``tests/test_settle_bench.py``: a behavioural ringing case
+       (``tests/cases/settle/ringing.spice``) under 0.1 % at 12 ns and over it in the window reads over, the
+       single-pole case still reads exp(-12 ns / tau), the window's ends, a run that stops inside the phase and
+       missing figures and vectors fail; ``tests/test_equations.py`` for the model's window.
 
 Attempts at the settling row, each judged by ``hibit.runner`` runs of the integrator, ac and loop benches on the
 schematic at the 28 conditions (2026-12-23), unless the row says extracted:

@@ -41,6 +41,7 @@ echo "op_tries = $op_tries"
 * through their nodesets (servo.sp.j2); guide nodes, tried before for them, made the solve from the answer fail
 * on the extracted tail_halved copy at tt, 3.0 V, 85 C (design review R18).
 {%- from 'benches/parts/guesses.j2' import pinned %}
+{%- macro move() %}
 {% for node in pinned -%}
 let guess = v({{ node }})
 alterparam guess_{{ node }}=$&guess
@@ -51,6 +52,8 @@ let guess = v(xdut.{{ node }})
 alterparam inner_{{ node }}=$&guess
 {% endfor -%}
 {% endif -%}
+{%- endmacro %}
+{{- move() }}
 let idd_first = -i(vdd)
 set first = $curplot
 reset
@@ -78,6 +81,24 @@ if $op_ok = 0
   op
 end
 echo "pinned = $pinned"
+* From guesses this close Newton stops within the default relative tolerance of the point after a step or two,
+* and the loop bench's phase margin read 0.08 deg off at fs, 3.0 V, -40 C with vicm 0.6 V. Where the moved
+* guesses held, they are moved once more to the point just found, which gave the figures of a solve to 1e-5
+* there. A tolerance of 1e-5 itself sent the extracted miller_quarter copy's loop runs through failed gmin and
+* source stepping onto the transient point at three conditions (design review R24).
+if $pinned = 1
+{{- move() | indent(2) }}
+  reset
+  if $op_tries = 3
+    option gminsteps=0
+  end
+  op
+  {{- check("abs(-i(vdd) - {$first}.idd_first) lt 1u") | indent(2) }}
+  if $op_ok = 0
+    echo "error: the solve from the pinned point left it"
+    quit 1
+  end
+end
 * a run without a good point ends here with its reason, so that no figure of a false point is judged
 {{- check("-i(vdd) gt 0.2m") }}
 if $op_ok = 0

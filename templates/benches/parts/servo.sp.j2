@@ -26,12 +26,6 @@ lservo servo cmfb 1e9
 {%- elif pivots is defined and pivots %}
 .option pivrel=1e-2 abstol=1e-11
 {%- endif %}
-{%- if (klu is defined and klu) or (pivots is defined and pivots) %}
-* From the inner guesses Newton stops after a few iterations, and at the default relative tolerance of 1e-3 the
-* ac bench's gbw then read 1.4 % away from the point solved to 1e-6 from either start (ss, 3.0 V, 85 C), so
-* these benches solve their operating point to 1e-5, which agreed with 1e-6 there
-.option reltol=1e-5
-{%- endif %}
 * the gmin of the devices, a parameter so that the choice of op.sp.j2 survives each reset
 .param op_gmin=1e-12
 .option gmin={op_gmin}
