@@ -609,6 +609,18 @@ Found at review
        (``tests/cases/settle/ringing.spice``) under 0.1 % at 12 ns and over it in the window reads over, the
        single-pole case still reads exp(-12 ns / tau), the window's ends, a run that stops inside the phase and
        missing figures and vectors fail; ``tests/test_equations.py`` for the model's window.
+   * - R27
+     - serious
+     - The extracted miller_quarter copy's loop runs read cm_pm_deg of 344 to 354 deg at the cold conditions
+       (and -6 to -14 deg at the hot ones), which the cm_phase_margin row (at least 45 deg) would pass. At tt,
+       3.0 V, -40 C its common-mode loop starts at 172 deg at 100 kHz, and cph carries the phase from there to
+       167.8 deg where the loop crosses 0 dB, so 180 plus that phase read 347.7 deg. The ac and loop benches'
+       differential margins were taken the same way.
+     - Each margin folds the phase at the crossing into (-360, 0] deg before adding 180 deg, so a loop that
+       works against itself at low frequency reads a lost margin (-12.3 deg there). No figure of the clean
+       design moves, since all its crossings lie between -130 and -110 deg.
+     - ``tests/test_loop_bench.py``: a behavioural model with its inputs swapped reads -120.0 deg on the loop
+       and ac benches (240 deg without the fold), and the two-pole model still reads 60.0 deg on both.
 
 Attempts at the settling row, each judged by ``hibit.runner`` runs of the integrator, ac and loop benches on the
 schematic at the 28 conditions (2026-12-23), unless the row says extracted:

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hibit import design as design_file, netlist, runner
+from hibit import conditions, design as design_file, netlist, runner
 
 CASES = Path(__file__).resolve().parent / "cases"
 GBW = 150e6
@@ -91,3 +91,22 @@ def test_planted_second_pole(tmp_path):
     assert crossing(second_pole=106.066017e6)[1] == pytest.approx(45.0, abs=0.05)
     assert pm_deg == pytest.approx(45.0, abs=0.5)
     assert ugf_mhz == pytest.approx(106.1, abs=1.5)
+
+
+def test_reversed_model_reads_a_lost_margin(tmp_path):
+    # by hand: the loop is the two-pole model's turned by 180 deg, so it crosses at the same frequency with
+    # 60.0 - 180 = -120.0 deg; cph starts it near +90 deg, and without the fold it would read 240 deg
+    ugf_mhz, pm_deg = differential_figures(CASES / "two_pole_reversed.spice", tmp_path)
+
+    assert pm_deg == pytest.approx(-120.0, abs=0.5)
+    assert ugf_mhz == pytest.approx(129.9, abs=1.5)
+
+
+@pytest.mark.parametrize("model, expected", [("two_pole_model.spice", 60.0), ("two_pole_reversed.spice", -120.0)],
+                         ids=["negative feedback", "positive feedback"])
+def test_ac_bench_margin_of_the_behavioural_models(tmp_path, model, expected):
+    # the open-loop gain is the unity-feedback loop of the loop bench, so the same hand figures hold
+    deck = netlist.write(tmp_path / "ac.sp", netlist.render_bench("ac", design_file.load(), inner={}))
+    found = runner.run(deck, tmp_path / "run", CASES / model, conditions.typical())
+    assert found["gbw_mhz"] == pytest.approx(129.9, abs=1.5)
+    assert found["pm_deg"] == pytest.approx(expected, abs=0.5)

@@ -41,7 +41,10 @@ meas ac gain_db find gain_mag at=10
 meas ac gbw_hz when gain_mag=0
 meas ac phase_at_gbw find gain_phase when gain_mag=0
 let gbw_mhz = gbw_hz/1e6
-let pm_deg = 180 + phase_at_gbw
+* the phase is folded into (-360, 0] deg, so that a crossing which cph carries past 0 deg from a start near
+* 180 deg (a loop that works against itself at low frequency, as on the quarter-Miller copy) reads as a lost
+* margin and not as one of about 350 deg
+let pm_deg = 180 + phase_at_gbw - 360*ceil(phase_at_gbw/360)
 print gbw_mhz pm_deg
 write run.raw gain
 {%- endif %}

@@ -62,7 +62,10 @@ let loop_phase = 180/pi*cph(loop)
 meas ac ugf_hz when loop_mag=0
 meas ac phase_at_ugf find loop_phase when loop_mag=0
 let ugf_mhz = ugf_hz/1e6
-let pm_deg = 180 + phase_at_ugf
+* the phase is folded into (-360, 0] deg, so that a crossing which cph carries past 0 deg from a start near
+* 180 deg (a loop that works against itself at low frequency, as on the quarter-Miller copy) reads as a lost
+* margin and not as one of about 350 deg
+let pm_deg = 180 + phase_at_ugf - 360*ceil(phase_at_ugf/360)
 print ugf_mhz pm_deg
 write run.raw loop
 
@@ -108,7 +111,7 @@ let cm_loop_phase = 180/pi*cph(cm_loop)
 meas ac cm_ugf_hz when cm_loop_mag=0
 meas ac cm_phase_at_ugf find cm_loop_phase when cm_loop_mag=0
 let cm_ugf_mhz = cm_ugf_hz/1e6
-let cm_pm_deg = 180 + cm_phase_at_ugf
+let cm_pm_deg = 180 + cm_phase_at_ugf - 360*ceil(cm_phase_at_ugf/360)
 print cm_ugf_mhz cm_pm_deg
 .endc
 .end
