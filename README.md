@@ -50,7 +50,8 @@ the integrating phase for 100 ns.
 
 | figure | meaning |
 |---|---|
-| `error_pct` | output error 12 ns after ph1 crosses half the supply, as a share of the step |
+| `error_pct` | worst output error from 12 ns after ph1 crosses half the supply to the end of a normal integrating phase (14.625 ns), against the final value of the held phase, as a share of the step |
+| `error_at_12ns_pct` | the same error at 12 ns alone, kept for the record |
 | `kick_mv` | largest excursion of the differential output against the sense of the step |
 | `cm_error_mv` | output common mode minus vcm, averaged over the period before the integrating phase |
 | `vod_step_mv` | the differential output step, about -500 mV for Cs/Cf = 0.5 |
