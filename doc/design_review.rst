@@ -562,7 +562,12 @@ Found at review
        3e-5 in noise, within the change's stated tolerances (0.1 % for frequencies, 0.02 deg for phase,
        0.002 dB for gain, 1e-4 for noise). The integrator bench keeps its deck: two clock periods before the
        step instead of four moved cm_error_mv from -6.28 to -9.98 mV at tt, so its start state matters, and the
-       inner guesses made it no faster while its figures moved by up to 1 %. One deck for the operating point,
+       inner guesses made it no faster while its figures moved by up to 1 %. Its largest time step was tried
+       at 200 and 50 ps against the 100 ps of the deck, on the extracted netlist of the ``make size`` run of
+       1af1b07 at ss, 3.0 V, 85 C; sf, 3.0 V, -40 C; ff_highrc, 3.6 V, 85 C and tt, 3.6 V, 85 C: 200 ps cut
+       the run from 45 to 98 s to 32 to 78 s but moved error_pct by up to 4.3 % (0.00713 against 0.00683 % at
+       tt) and drift_pct by a factor of 7.5 (ff_highrc), so it was not taken; 50 ps read within 2.7 % of
+       100 ps (0.6 % at the worst condition, 0.1751 against 0.1742 %). One deck for the operating point,
        ac, loop and noise of a condition was not built, since sign-off files each figure under its bench's name
        and the specification's rows name ac, loop and noise apart.
      - ``tests/test_guesses.py`` (the inner nodes of a netlist and a line they cannot read, the plane through
@@ -602,9 +607,12 @@ Found at review
        ringing through its final value near 12 ns read low (design review finding 19).
      - error_pct is the worst absolute error from 12 ns to the end of the integrating phase of a normal clock
        period (14.625 ns), against the final value of the long held phase, on the integrator and settle
-       benches; the instant figure stays as error_at_12ns_pct. No ring is seen on the landed design: at every
-       condition run the two figures are equal, and the worst stays 0.174 % at ss, 3.0 V, 85 C extracted
-       (0.392 % on the schematic).
+       benches; the instant figure stays as error_at_12ns_pct. In the sign-off run of ``make size`` on a fresh
+       clone of 1af1b07 the two figures are equal at 14 of the 28 conditions, the two worst among them (0.174 %
+       at ss, 3.0 V, 85 C and 0.152 % at ss, 3.6 V, 85 C, the tail of a monotonic approach). At the other 14 the
+       window reads more, most at the cold ones where the output crosses its final value near 12 ns (sf, 3.0 V,
+       -40 C: 0.0233 % against 0.0029 % at 12 ns; ss, 3.0 V, -40 C: 0.0373 % against 0.0166 %), all within
+       0.1 %.
      - ``tests/test_integrator_bench.py`` and ``tests/test_settle_bench.py``: a behavioural ringing case
        (``tests/cases/settle/ringing.spice``) under 0.1 % at 12 ns and over it in the window reads over, the
        single-pole case still reads exp(-12 ns / tau), the window's ends, a run that stops inside the phase and
