@@ -1,9 +1,76 @@
 # CI step times
 
-CI runs on the machine where the work is done, which has 8 cores today. The whole `.ci/run` of commit 122d430 on a
+CI runs on the machine where the work is done, which has 8 cores today. The whole `.ci/run` of commit ffd550a on a
 fresh clone (a copy of shared beside it, an empty HOME, CI=true, all 8 cores, the rest of the machine idle, on
-2026-12-24) took 25 min 57 s of wall time and ended in SIGNOFF OPEN, exit 0. Every process pool now takes the
-cores that the process may use (`os.sched_getaffinity`), the device tables included.
+2026-12-25) took 24 min 42 s of wall time and ended in SIGNOFF OPEN, exit 0. Every process pool takes the cores
+that the process may use (`os.sched_getaffinity`), the device tables included.
+
+| step | seconds |
+|---|---|
+| device tables (8 workers) | 106 |
+| unit tests (465 passed, 1 listed miss) | 186 |
+| netlist, benches, layout and LEF | 1 |
+| `signoff run signoff/miller_opamp.toml` | 1158 |
+| of which spec (31 rows, 30 passed) | 696 |
+| of which faults (4 planted copies; ports_swapped, miller_quarter and tail_halved caught, pair_width_halved a listed miss) | 461 |
+| whole `make test` | 1482 |
+
+The slowest single run of each bench of the clean design and of each fault copy, as `python -m hibit.runtimes`
+printed it at the end of that run (the span from each run's deck to the last line of its log, on one core):
+
+| copy | bench | runs | slowest (s) | at |
+|---|---|---|---|---|
+| clean | ac | 84 | 16 | ss_lowrc, 3.6 V, -40 C, vicm 1.2 V |
+| clean | loop | 84 | 12 | sf, 3.0 V, -40 C |
+| clean | noise | 84 | 16 | ss_lowrc, 3.6 V, -40 C, vicm 1.2 V |
+| clean | startup | 28 | 48 | sf, 3.6 V, -40 C |
+| clean | cmfb | 28 | 55 | tt, 3.0 V, -40 C |
+| clean | integrator | 28 | 76 | ss, 3.0 V, -40 C |
+| miller_quarter | loop | 28 | 49 | ff, 3.0 V, -40 C |
+| tail_halved | ac | 28 | 14 | sf, 3.6 V, -40 C |
+| pair_width_halved | noise | 28 | 5 | ff_highrc, 3.6 V, -40 C |
+
+None of the 420 runs reached ngspice's transient operating point (design review R20 and R24). Against the run of
+122d430 below, the ac, loop and noise runs start from the inner guesses of `hibit.guesses` (the slowest loop run
+42 s there, 12 s here), and the miller_quarter copy's slowest loop run fell from 92 to 49 s.
+
+The extracted netlists of two runs of the same layout differ in the order of their elements and the numbers in
+their node names, though not in their devices or in the values of their resistors. The integrator's error_pct at
+ff_highrc, 3.6 V, 85 C read 0.0752 % in the sign-off run of `make size` on a fresh clone of 1af1b07 and 0.0765 %
+here, and the worst condition (ss, 3.0 V, 85 C) 0.17415 % in both.
+
+`make size` on a fresh clone of the same commit (empty HOME, all 8 cores, a copy of shared beside it, the rest of
+the machine idle, on 2026-12-25) took 25 min 22 s and ended in SIGNOFF OPEN, exit 0: spec 624 s, faults 500 s
+(the same three caught), none of its 420 runs at the transient operating point, and the design file and start
+point it wrote equal to the committed ones. The same command on 1af1b07 ended in SIGNOFF FAIL, since the
+ports_swapped copy's build made its benches and their inner guesses could not solve the port-swapped schematic;
+that copy is now built without benches, as lvs alone judges it.
+
+The whole `.ci/run` of ffd550a on a fresh clone under `taskset -c 0,1` (2 cores, set up as above, the other six
+cores idle, on 2026-12-25) took 60 min 5 s of wall time (103 min of processor time) and ended in SIGNOFF OPEN,
+exit 0, with none of its 420 runs at the transient operating point. That is 5 s past the budget of 60 minutes on
+2 cores; the 8-core run above is the one that CI makes on this machine.
+
+| step | seconds |
+|---|---|
+| device tables (2 workers) | 355 |
+| unit tests (465 passed, 1 listed miss) | 191 |
+| netlist, benches, layout and LEF | 1 |
+| `signoff run signoff/miller_opamp.toml` | 3028 |
+| of which spec (31 rows, 30 passed) | 2247 |
+| of which faults (4 planted copies, the same three caught) | 780 |
+| whole `make test` | 3606 |
+
+Its slowest runs: ac 11 s, loop 8 s, noise 14 s, startup 29 s, cmfb 43 s, integrator 77 s (ss, 3.0 V, -40 C),
+miller_quarter's loop 88 s, tail_halved's ac 19 s, pair_width_halved's noise 13 s. The transient benches now take
+most of the spec check (84 runs of 30 to 77 s against 252 ac, loop and noise runs of 3 to 14 s), and the
+miller_quarter copy's loop runs, each of whose solves needs gmin stepping (design review R24), most of the faults
+check. The 2-core run of d2ac824 below took 66 min 3 s.
+
+## Earlier runs
+
+The whole `.ci/run` of commit 122d430 on a fresh clone, set up as above with all 8 cores, on 2026-12-24:
+25 min 57 s of wall time, SIGNOFF OPEN, exit 0.
 
 | step | seconds |
 |---|---|
@@ -33,8 +100,6 @@ printed it at the end of that run (the span from each run's deck to the last lin
 None of the 420 runs reached ngspice's transient operating point (design review R20). A clean-clone run on 2 cores
 (`taskset -c 0,1`) of this commit has not been made; the last one on record is the 66 min run of
 d2ac824 below, before KLU and the tables' eight workers.
-
-## Earlier runs
 
 `.ci/run` was run on a fresh clone of commit 8cbb50b, with a copy of shared beside it, an empty HOME and CI=true,
 under `taskset -c 0,1` so that it had 2 cores, on 2026-12-23. The whole run took 23 min 1 s of wall time
