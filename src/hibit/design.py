@@ -10,6 +10,8 @@ from . import ROOT
 PATH = ROOT / "designs" / "miller_opamp.json"
 TEMPLATE = ROOT / "templates" / "miller_opamp.spice.j2"
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ph1", "ph2", "cmfb")
+# the input common-mode range in V
+INPUT_RANGE = (0.6, 1.2)
 KINDS = {"nfet", "pfet", "res_xhigh_po", "cap_mim_m3_1"}
 MACRO_KINDS = {"mos": {"nfet", "pfet"}, "res": {"res_xhigh_po"}, "cap": {"cap_mim_m3_1"}}
 GRID = 0.005
@@ -77,8 +79,9 @@ def check(design, where="design"):
                               f"(w {sizes[0]:g} / nf {fingers}), off the kit's 5 nm grid")
         if not on_grid(sizes[1]):
             raise DesignError(f"{where}: device {name} has l {sizes[1]:g} um, off the kit's 5 nm grid")
-    if not 0.6 <= design["vicm"] <= 1.2:
-        raise DesignError(f"{where}: vicm {design['vicm']} V is outside the input range 0.6 V to 1.2 V")
+    low, high = INPUT_RANGE
+    if not low <= design["vicm"] <= high:
+        raise DesignError(f"{where}: vicm {design['vicm']} V is outside the input range {low:g} V to {high:g} V")
     return design
 
 

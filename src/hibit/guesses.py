@@ -19,7 +19,6 @@ import numpy as np
 from . import conditions, design as design_file, netlist, runner
 
 SUPPLIES = (3.0, 3.6)
-INPUT_RANGE = (0.6, 1.2)
 TEMP = 27.0
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 _cache = {}
@@ -71,7 +70,7 @@ def planes(solved):
 
 def points(vicm):
     """The (vdd, vicm) of the three solves."""
-    far = max(INPUT_RANGE, key=lambda end: (round(abs(end - vicm), 6), end))
+    far = max(design_file.INPUT_RANGE, key=lambda end: (round(abs(end - vicm), 6), end))
     return [(SUPPLIES[0], vicm), (SUPPLIES[1], vicm), (SUPPLIES[0], far)]
 
 
