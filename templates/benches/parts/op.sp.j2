@@ -17,6 +17,14 @@ if op_good
   set op_ok = 1
 end
 {%- endmacro %}
+{#- a solve again from the present guesses, with source stepping where the third try needed it -#}
+{%- macro again() -%}
+reset
+if $op_tries = 3
+  option gminsteps=0
+end
+op
+{%- endmacro %}
 set op_tries = 1
 op
 {{- check("-i(vdd) gt 0.2m") }}
@@ -56,11 +64,7 @@ alterparam inner_{{ node }}=$&guess
 {{- move() }}
 let idd_first = -i(vdd)
 set first = $curplot
-reset
-if $op_tries = 3
-  option gminsteps=0
-end
-op
+{{ again() }}
 set pinned = 1
 {{- check("abs(-i(vdd) - {$first}.idd_first) lt 1u") }}
 if $op_ok = 0
@@ -74,11 +78,7 @@ if $op_ok = 0
   alterparam inner_{{ node }}={{ plane(*line) }}
   {% endfor -%}
   {% endif -%}
-  reset
-  if $op_tries = 3
-    option gminsteps=0
-  end
-  op
+  {{ again() | indent(2) }}
 end
 echo "pinned = $pinned"
 * From guesses this close Newton stops within the default relative tolerance of the point after a step or two,
@@ -88,11 +88,7 @@ echo "pinned = $pinned"
 * source stepping onto the transient point at three conditions (design review R24).
 if $pinned = 1
 {{- move() | indent(2) }}
-  reset
-  if $op_tries = 3
-    option gminsteps=0
-  end
-  op
+  {{ again() | indent(2) }}
   {{- check("abs(-i(vdd) - {$first}.idd_first) lt 1u") | indent(2) }}
   if $op_ok = 0
     echo "error: the solve from the pinned point left it"
