@@ -613,8 +613,13 @@ def track_order(pins, index):
 # Painting
 
 class Painter:
+    """Writes hb_paint lines, and keeps each rectangle with the net it is painted for (the estimate of the wiring
+    reads them)."""
+
     def __init__(self):
         self.lines = []
+        self.shapes = []  # (net, layer, Rect)
+        self.net = None
 
     def rect(self, layer, r):
         for value in (r.x0, r.y0, r.x1, r.y1):
@@ -623,6 +628,7 @@ class Painter:
         if r.x0 >= r.x1 or r.y0 >= r.y1:
             raise LayoutError(f"empty {layer} rectangle {r}")
         self.lines.append(f"hb_paint {layer} {_um(r.x0)} {_um(r.y0)} {_um(r.x1)} {_um(r.y1)}")
+        self.shapes.append((self.net, layer, r))
 
     def box(self, layer, x, y, half_w, half_h):
         self.rect(layer, Rect(x - half_w, y - half_h, x + half_w, y + half_h))
@@ -685,9 +691,76 @@ def stub(paint, pin, y_track, via=True):
         paint.via2(x, y_track)
 
 
+def draw(plan):
+    """The wiring and the devices' own paint of the plan, as a Painter."""
+    rows, trunks, links, slots = plan["rows"], plan["trunks"], plan["links"], plan["slots"]
+    paint = Painter()
+    slot_of = dict(zip(plan["meant"], slots))
+    # Devices' own paint, and the stubs to the tracks
+    for row in rows:
+        for u in row.units:
+            for layer, r, net in u.cell.paint:
+                paint.net = net
+                paint.rect(layer, r.moved(u.x, u.y))
+    for k, row in enumerate(rows):
+        above = rows[k + 1].pins() if k + 1 < len(rows) else []
+        pins = [p for p in row.pins() if p.side == "up"] + [p for p in above if p.side == "down"]
+        # two stubs of a net that land within a pitch share one via2; two would be too close
+        landed = defaultdict(list)
+        for pin in sorted(pins, key=lambda p: p.x):
+            y = row.tracks[pin.net]
+            near = [x for x in landed[pin.net] if abs(x - pin.x) < PITCH]
+            paint.net = pin.net
+            stub(paint, pin, y, via=not near)
+            if near:
+                paint.rect("m3", Rect(min(near[0], pin.x) - 200, y - 200, max(near[0], pin.x) + 200, y + 200))
+            else:
+                landed[pin.net].append(pin.x)
+        # Tracks: from the left-most stub (or the trunk) to the right-most stub
+        xs = defaultdict(list)
+        for pin in pins + plan["extra"][k]:
+            xs[pin.net].append(pin.x)
+        mirror = 2 * plan["axis"]
+        if row.mirrored:
+            left = min(x for each in xs.values() for x in each) - 300
+        for net, y in row.tracks.items():
+            paint.net = net
+            x0, x1 = min(xs[net]) - 300, max(xs[net]) + 300
+            twin = TWINS.get(net)
+            if twin in row.tracks:  # the two halves of the differential circuit get mirrored tracks
+                x0, x1 = min(x0, mirror - max(xs[twin]) - 300), max(x1, mirror - min(xs[twin]) + 300)
+            half = WIDE.get(net, TRACK) // 2
+            if net in trunks:
+                x0 = trunks[net][0] - max(300, half)
+                if net in WIDE:
+                    for dx in (-400, 400):
+                        for dy in (-400, 400):
+                            paint.via2(trunks[net][0] + dx, y + dy)
+                else:
+                    paint.via2(trunks[net][0], y)
+            if net in links:
+                paint.via2(links[net][0], y)
+            if net in slot_of and slot_of[net] == y:
+                x0 = 0  # a port's slot: the track runs out to the left edge
+            if row.mirrored and net not in row.shared:
+                inner = max(x0, left)  # leaves out the run to a trunk or a slot
+                x0, x1 = min(x0, mirror - x1), max(x1, mirror - inner)
+            paint.rect("m2", Rect(x0, y - half, x1, y + half))
+    # Trunks and links: from the lowest to the highest track of their net
+    for net, (x, width) in trunks.items():
+        ys = [row.tracks[net] for row in rows if net in row.tracks]
+        end = max(300, WIDE.get(net, 0) // 2)
+        paint.net = net
+        paint.rect("m3", Rect(x - width // 2, min(ys) - end, x + width // 2, max(ys) + end))
+    for net, (x, low, high) in links.items():
+        paint.net = net
+        paint.rect("m3", Rect(x - TRACK // 2, rows[low].tracks[net] - 300, x + TRACK // 2, rows[high].tracks[net] + 300))
+    return paint
+
+
 def tcl_script(design, netlist_text, sources=("designs/miller_opamp.json", "build/netlist/miller_opamp.spice")):
     plan = layout_plan(design, netlist_text)
-    rows, trunks, links, slots = plan["rows"], plan["trunks"], plan["links"], plan["slots"]
+    rows, slots = plan["rows"], plan["slots"]
     out = [
         f"# Layout of {CELL}, written by hibit.layout.generator from {sources[0]} and {sources[1]}; do not edit.",
         "# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc build/layout/miller_opamp.tcl",
@@ -751,63 +824,7 @@ def tcl_script(design, netlist_text, sources=("designs/miller_opamp.json", "buil
                 cx, cy = (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2
                 params = RING[group.kind][1] + " full_metal 1 viagb 100 viagt 100"  # metal1 on the sides would crowd the corners
                 body.append(f"hb_ring {_um(cx)} {_um(cy)} {_um(r.width)} {_um(r.height)} {{{params}}}")
-    paint = Painter()
-    slot_of = dict(zip(plan["meant"], slots))
-    # Devices' own paint, and the stubs to the tracks
-    for row in rows:
-        for u in row.units:
-            for layer, r in u.cell.paint:
-                paint.rect(layer, r.moved(u.x, u.y))
-    for k, row in enumerate(rows):
-        above = rows[k + 1].pins() if k + 1 < len(rows) else []
-        pins = [p for p in row.pins() if p.side == "up"] + [p for p in above if p.side == "down"]
-        # two stubs of a net that land within a pitch share one via2; two would be too close
-        landed = defaultdict(list)
-        for pin in sorted(pins, key=lambda p: p.x):
-            y = row.tracks[pin.net]
-            near = [x for x in landed[pin.net] if abs(x - pin.x) < PITCH]
-            stub(paint, pin, y, via=not near)
-            if near:
-                paint.rect("m3", Rect(min(near[0], pin.x) - 200, y - 200, max(near[0], pin.x) + 200, y + 200))
-            else:
-                landed[pin.net].append(pin.x)
-        # Tracks: from the left-most stub (or the trunk) to the right-most stub
-        xs = defaultdict(list)
-        for pin in pins + plan["extra"][k]:
-            xs[pin.net].append(pin.x)
-        mirror = 2 * plan["axis"]
-        if row.mirrored:
-            left = min(x for each in xs.values() for x in each) - 300
-        for net, y in row.tracks.items():
-            x0, x1 = min(xs[net]) - 300, max(xs[net]) + 300
-            twin = TWINS.get(net)
-            if twin in row.tracks:  # the two halves of the differential circuit get mirrored tracks
-                x0, x1 = min(x0, mirror - max(xs[twin]) - 300), max(x1, mirror - min(xs[twin]) + 300)
-            half = WIDE.get(net, TRACK) // 2
-            if net in trunks:
-                x0 = trunks[net][0] - max(300, half)
-                if net in WIDE:
-                    for dx in (-400, 400):
-                        for dy in (-400, 400):
-                            paint.via2(trunks[net][0] + dx, y + dy)
-                else:
-                    paint.via2(trunks[net][0], y)
-            if net in links:
-                paint.via2(links[net][0], y)
-            if net in slot_of and slot_of[net] == y:
-                x0 = 0  # a port's slot: the track runs out to the left edge
-            if row.mirrored and net not in row.shared:
-                inner = max(x0, left)  # leaves out the run to a trunk or a slot
-                x0, x1 = min(x0, mirror - x1), max(x1, mirror - inner)
-            paint.rect("m2", Rect(x0, y - half, x1, y + half))
-    # Trunks and links: from the lowest to the highest track of their net
-    for net, (x, width) in trunks.items():
-        ys = [row.tracks[net] for row in rows if net in row.tracks]
-        end = max(300, WIDE.get(net, 0) // 2)
-        paint.rect("m3", Rect(x - width // 2, min(ys) - end, x + width // 2, max(ys) + end))
-    for net, (x, low, high) in links.items():
-        paint.rect("m3", Rect(x - TRACK // 2, rows[low].tracks[net] - 300, x + TRACK // 2, rows[high].tracks[net] + 300))
-    body += paint.lines
+    body += draw(plan).lines
     # Slot i, wired above to the net design["ports"][i], is labelled with the i-th name of the .subckt line
     body.append(f"flatten {CELL}")
     body.append(f"load {CELL}")

@@ -79,7 +79,7 @@ class Cell:
     bbox: Rect  # as Magic reports the instance (paint only, no implants)
     footprint: Rect  # bbox and the generator's own paint around it
     pins: list
-    paint: list = field(default_factory=list)  # (layer, Rect) painted beside the cell, in its frame
+    paint: list = field(default_factory=list)  # (layer, Rect, net) painted beside the cell, in its frame
     kind: str = "mos"
     first_gate: int = None  # a MOS: x of its first gate, under the metal1 strap of the gates
 
@@ -92,7 +92,7 @@ class Cell:
         if self.bbox.x0 != -self.bbox.x1:
             raise GeometryError(f"{self.proc}: a bounding box off centre can't be flipped in place")
         pins = [replace(p, x=-p.x, joined=tuple(-x for x in p.joined)) for p in self.pins]
-        paint = [(layer, _flipped(r)) for layer, r in self.paint]
+        paint = [(layer, _flipped(r), net) for layer, r, net in self.paint]
         first_gate = None if self.first_gate is None else -self.first_gate
         return replace(self, footprint=_flipped(self.footprint), pins=pins, paint=paint, first_gate=first_gate)
 
@@ -142,7 +142,7 @@ def mos(kind, w, l, nf, nets, drain_inside=False):
     footprint = Rect(bbox.x0, bbox.y0, max(bbox.x1, x_gate + 200), max(bbox.y1, y_gate + 200))
     proc = f"sky130::sky130_fd_pr__{kind}_g5v0d10v5"
     params = {"w": w, "l": l, "nf": nf, "m": 1, "guard": 0, "topc": 1, "botc": 0}
-    return Cell(proc, params, bbox, footprint, pins, [("m1", strap)], "mos", gates[0])
+    return Cell(proc, params, bbox, footprint, pins, [("m1", strap, g)], "mos", gates[0])
 
 
 def resistor(w, l, nets):
@@ -166,7 +166,7 @@ def resistor(w, l, nets):
         footprint = bbox
     else:  # take the bottom end out to the left, beside the body
         x_out = -hw - 700
-        paint.append(("m1", Rect(x_out - 180, -y_pin - 130, 0, -y_pin + 130)))
+        paint.append(("m1", Rect(x_out - 180, -y_pin - 130, 0, -y_pin + 130), bottom))
         pins = [Pin(top, 0, y_pin, "m1", "top"), Pin(bottom, x_out, -y_pin, "m1", "bottom", down_y=-y_pin)]
         footprint = Rect(x_out - 200, bbox.y0, bbox.x1, bbox.y1)
     proc = f"sky130::sky130_fd_pr__res_xhigh_po_{XHIGH_PO[w]}"
