@@ -5,7 +5,7 @@ import sys
 
 from . import ROOT, design as design_file, netlist
 
-BENCHES = ("ac", "loop", "noise", "startup", "cmfb", "integrator", "settle", "poles")
+BENCHES = ("ac", "loop", "noise", "fast", "startup", "cmfb", "integrator", "settle", "poles")
 
 
 def cmd_netlist(args):

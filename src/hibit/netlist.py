@@ -17,7 +17,7 @@ TIMING = {"period_ns": 31.25, "edge_ns": 0.5, "gap_ns": 0.5, "cycles": 4, "hold_
 MAX_STEP = "100p"
 # the benches whose first operating point starts from the schematic's inner nodes; the transient benches start
 # without them, since the integrator's run took no less time with them and its figures moved by up to 1 %
-GUESSED = ("ac", "loop", "noise")
+GUESSED = ("ac", "loop", "noise", "fast")
 
 
 def environment():
