@@ -8,8 +8,16 @@ from hibit import conditions, design as design_file, fast, netlist, runner, satu
 
 BENCHES = ("ac", "loop", "noise")
 
-# (corner, vdd, temp, vicm): the typical condition, then two binding ones with the inputs at each end of their range
-CASES = [("tt", 3.3, 27.0, 0.9), ("ff", 3.6, -40.0, 0.6), ("ss", 3.0, 85.0, 1.2)]
+# (corner, vdd, temp, vicm): the typical condition, then binding ones with the inputs at each end of their range
+CASES = [("tt", 3.3, 27.0, 0.9), ("ff", 3.6, -40.0, 0.6), ("ss", 3.0, 85.0, 1.2), ("ss_lowrc", 3.0, -40.0, 1.2)]
+
+# The separate loop bench's first solve stops 1.55 uA of supply current short of the point here, within the
+# default relative tolerance, so the solve from the moved guesses leaves it by more than the 1 uA that op.sp.j2
+# allows and the bench runs unpinned from the loose point. The ac bench and the fast deck hold the point found
+# with reltol 1e-6, where the loop bench read 289.624 MHz and -24.7813 dB.
+MISSES = {("ss_lowrc", 3.0, -40.0, 1.2): "loop bench unpinned (idd 1.77830 mA against 1.77674 mA): loop_ugf_mhz "
+                                          "289.632 against 291.855 (-0.76 %), loop_cm_input_loop_db -24.7813 "
+                                          "against -24.6931 (-0.088 dB)"}
 
 # fast figure: (bench, bench figure, tolerance, relative)
 AGREEMENT = {
@@ -165,7 +173,8 @@ def runs(tmp_path_factory):
     return found
 
 
-@pytest.mark.parametrize("case", CASES, ids=case_id)
+@pytest.mark.parametrize("case", [pytest.param(case, marks=pytest.mark.xfail(reason=MISSES[case], strict=True))
+                                  if case in MISSES else case for case in CASES], ids=case_id)
 def test_fast_deck_agrees_with_the_benches(runs, case, capsys, record_property):
     figures, separate, seconds, _, _ = runs[case]
     lines = []
