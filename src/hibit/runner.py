@@ -67,6 +67,15 @@ def values(text):
     return found
 
 
+def compose(deck_text, netlist, condition, seed=1):
+    """The text that ngspice runs: the deck's title line, the condition's models, the netlist and the deck's body.
+    The condition's parameters come last, since the last .param wins over the deck's defaults."""
+    title, _, body = deck_text.partition("\n")
+    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    return "\n".join([title, conditions_module.header(condition, seed), f'.include "{Path(netlist).resolve()}"', body,
+                      f".param vdd={condition.vdd:g}", ".end", ""])
+
+
 def run(deck, folder, netlist, condition, seed=1, limit_steps=None):
     """Run a bench deck body (title line first) with the op-amp's netlist at one condition; return its values.
 
@@ -75,14 +84,10 @@ def run(deck, folder, netlist, condition, seed=1, limit_steps=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    title, _, body = Path(deck).read_text().partition("\n") if Path(deck).exists() else (None, None, None)
-    if title is None:
+    if not Path(deck).exists():
         raise RunError(f"{deck}: no deck")
-    # the condition's parameters come last, since the last .param wins over the deck's defaults
-    body = re.sub(r"(?im)^\.end\s*$", "", body)
-    text = "\n".join([title, conditions_module.header(condition, seed), f'.include "{Path(netlist).resolve()}"', body,
-                      f".param vdd={condition.vdd:g}", ".end", ""])
-    (folder / "run.sp").write_text(text)
+    body = Path(deck).read_text()
+    (folder / "run.sp").write_text(compose(body, netlist, condition, seed))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)})
     output = done.stdout + done.stderr
@@ -90,7 +95,7 @@ def run(deck, folder, netlist, condition, seed=1, limit_steps=None):
     if done.returncode != 0 or ERRORS.search(output):
         line = ERRORS.search(output)
         raise RunError(f"ngspice failed at {condition.name}: {line[0].strip() if line else f'exit {done.returncode}'}; see {folder}/run.out")
-    raw = {name: read_raw(folder / name) for name in WRITE.findall(body)}
+    raw = {name: read_raw(folder / name) for name in WRITE.findall(body.partition("\n")[2])}
     return Values(values(output), raw)
 
 
