@@ -5,9 +5,10 @@ The estimate takes every rectangle that the generator paints for a net (tracks, 
 port slots, vias and the gate straps beside the devices). Its capacitance is the area and fringe capacitance of
 the net's metal to the substrate, the sidewall capacitance to the nearest metal of another net on the same layer
 and the overlap capacitance where another net's metal crosses it on the layer above or below, all from the
-kit's Magic extraction rules. The metal that the kit's own cells draw inside a device (diffusion columns, gate
-poly and its contacts, a MIM capacitor's plates) is left out, as are the gate and diffusion capacitance, which
-belong to the device models.
+kit's Magic extraction rules. The metal that the kit's own cells draw is added from the cells' parameters: the
+diffusion columns of each finger beside its gate and facing each other across it, and a MIM capacitor's top
+plate over its bottom plate. The gate and diffusion capacitance belong to the device models, which the wired
+netlist gives the diffusion areas and perimeters that extraction gives them.
 
 The resistance of a net is read the same way on both sides: from the drivers' terminals joined to the loads'
 terminals joined, and to the load farthest from the drivers.
@@ -21,13 +22,13 @@ import re
 import subprocess
 import sys
 from collections import defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
 from . import ROOT, design as design_file, netlist as netlist_file
-from .layout import generator
+from .layout import generator, geometry
 from .layout.generator import CELL, SLOT_LENGTH, layout_plan
 
 CRITICAL = ("inp", "inn", "x1", "x2", "z1", "z2", "outp", "outn")
@@ -38,6 +39,8 @@ SUPPLIES = ("vss", "vdd")  # the substrate, the wells and the rings end on these
 METALS = {"m1": "allm1", "m2": "allm2", "m3": "allm3", "m4": "allm4"}
 VIAS = {"via1": ("m2c", "m1", "m2"), "via2": ("m3c", "m2", "m3"), "via3": ("via3", "m3", "m4")}
 ORDER = ("m1", "m2", "m3", "m4")
+# (edge, layer beyond the edge): the types of the kit's defaultsideoverlap line
+SIDEOVERLAPS = {("li", "poly"): ("allli", "allpolynonres"), ("poly", "li"): ("*poly", "allli"), ("m4", "m3"): ("allm4", "allm3")}
 EXTRACTED = ROOT / "build" / "extracted" / "miller_opamp.spice"
 
 
@@ -60,6 +63,9 @@ class Kit:
     sheet: dict  # layer: ohm/sq
     via: dict  # via layer: ohm per cut
     halo: float  # um, the farthest sidewall coupling
+    sideoverlap: dict = field(default_factory=dict)  # (edge layer, layer beyond it): aF/um
+    poly_sheet: float = 0.0  # ohm/sq
+    poly_contact: float = 0.0  # ohm per licon cut on poly
 
 
 def kit_values(path=None):
@@ -97,7 +103,7 @@ def kit_values(path=None):
                 found[key][words[1]] = float(words[3])
             elif key == "defaultsidewall" and len(words) >= 4:
                 found[key][words[1]] = (float(words[3]), float(words[4]) if len(words) > 4 else 0.0)
-            elif key == "defaultoverlap" and len(words) == 6:
+            elif key in ("defaultoverlap", "defaultsideoverlap") and len(words) == 6:
                 found[key][words[1], words[3]] = float(words[5])
             elif key == "sidehalo":
                 found[key]["halo"] = float(words[1])
@@ -122,6 +128,11 @@ def kit_values(path=None):
             kit.overlap[upper, lower] = value("defaultoverlap", (METALS[upper], METALS[lower]))
     for via, (types, _, _) in VIAS.items():
         kit.via[via] = value("contact", types)
+    for pair, types in SIDEOVERLAPS.items():
+        kit.sideoverlap[pair] = value("defaultsideoverlap", types)
+    kit.sidewall["li"] = value("defaultsidewall", "allli")
+    kit.poly_sheet = value("resist", "allpolynonres")
+    kit.poly_contact = value("contact", "pc,xpc")
     return kit
 
 
@@ -134,11 +145,14 @@ class Wire:
     length_um: dict  # layer: total length of its rectangles' long sides
     area_um2: dict  # layer: area of the net's metal
     c_ground_ff: float
-    c_coupling_ff: float
+    c_coupling_ff: float  # to other nets, routing and inside the kit's cells
     r_ohm: float
-    couplings: dict = field(default_factory=dict)  # other net: fF
+    couplings: dict = field(default_factory=dict)  # other net: fF of the routing
     r_farthest_ohm: float = 0.0  # to the load farthest from the drivers
     farthest: str = ""
+    inside: dict = field(default_factory=dict)  # (device, other net): fF of the device's own cell
+    gates: dict = field(default_factory=dict)  # device whose gate the net drives: ohm of its poly
+    sources: dict = field(default_factory=dict)  # a supply's wire: device whose source it feeds: ohm
 
     @property
     def c_ff(self):
@@ -148,8 +162,11 @@ class Wire:
         return self.area_um2[layer] / self.length_um[layer] if self.length_um.get(layer) else 0.0
 
     def scaled(self, c=1.0, r=1.0):
-        return Wire(self.net, self.length_um, self.area_um2, self.c_ground_ff * c, self.c_coupling_ff * c, self.r_ohm * r,
-                    {net: value * c for net, value in self.couplings.items()}, self.r_farthest_ohm * r, self.farthest)
+        return replace(self, c_ground_ff=self.c_ground_ff * c, c_coupling_ff=self.c_coupling_ff * c, r_ohm=self.r_ohm * r,
+                       couplings={net: value * c for net, value in self.couplings.items()},
+                       inside={key: value * c for key, value in self.inside.items()},
+                       r_farthest_ohm=self.r_farthest_ohm * r, gates={name: ohm * r for name, ohm in self.gates.items()},
+                       sources={name: ohm * r for name, ohm in self.sources.items()})
 
 
 class Grid:
@@ -399,8 +416,115 @@ def resistance(shapes, kit, net, ends):
     return network.resistances(drivers, loads)
 
 
-def estimate(design, netlist_text=None, kit=None, nets=CRITICAL):
-    """{net: Wire} of the critical nets of the design's layout."""
+# The kit's own cells
+
+# from sky130A.tcl: gate_to_polycont of the g5v0d10v5 procs, the ruleset's poly_surround, the licon size and
+# spacing, the widths of a diffusion column's local interconnect (contact_size) and of its metal1 (mcon_draw's
+# 0.03 um each side) and the metal4 of a MIM's top plate (cap_surround 0.2 um less top_surround 0.005 um)
+GATE_TO_POLYCONT = {"nfet": 275, "pfet": 320}
+POLY_SURROUND = 80
+LICON, LICON_SPACE = 170, 170
+COLUMN = {"li": 170, "m1": 230}
+MIM_INSET = 195
+# the least coupling that the search's netlist keeps as a capacitor between two nets
+THRESHOLD_FF = 0.5
+# the supply in the source of each device that carries the signal current
+SOURCED = {"vss": ("m6", "m7"), "vdd": ("m8", "m9", "m5")}
+
+
+def cells(plan, kind):
+    """[(device, cell, nodes)] of every unit of the plan whose cell is of the kind (mos, cap, res)."""
+    devices = plan["devices"]
+    return [(unit.device, unit.cell, devices[unit.device][0]) for row in plan["rows"] for unit in row.units
+            if unit.cell.kind == kind]
+
+
+def diffusion(plan):
+    """{device: {ad, as in um2, pd, ps in um}} of the transistors' diffusion columns, as Magic gives them: a
+    column between two gates is 0.29 um wide, as is the one beyond the last gate, and its perimeter runs
+    round it, gate edges included."""
+    found = defaultdict(lambda: dict.fromkeys(("ad", "as", "pd", "ps"), 0.0))
+    for device, cell, _ in cells(plan, "mos"):
+        w, l = cell.params["w"] / 1000, cell.params["l"] / 1000
+        column = geometry.finger_pitch(cell.params["l"]) / 1000 - l
+        for pin in cell.pins:
+            if pin.role in ("drain", "source"):
+                area, perimeter = ("ad", "pd") if pin.role == "drain" else ("as", "ps")
+                found[device][area] += w * column
+                found[device][perimeter] += 2 * (w + column)
+    return dict(found)
+
+
+def finger_gate(kit, kind, w, l):
+    """Ohm of one finger's poly, from the contact row above the diffusion to the middle of the gate, where
+    Magic's resistance extraction puts the gate's terminal, and of the licon cuts across the gate's length."""
+    cuts = max(1, (l - 2 * POLY_SURROUND + LICON_SPACE) // (LICON + LICON_SPACE))
+    return kit.poly_sheet * (w / 2 + GATE_TO_POLYCONT[kind]) / l + kit.poly_contact / cuts
+
+
+def gate_resistance(plan, kit, net):
+    """{device: ohm} of the transistors whose gates are on the net, their fingers in parallel."""
+    conductance = defaultdict(float)
+    for device, cell, nodes in cells(plan, "mos"):
+        if nodes[1] == net:
+            kind = "pfet" if "pfet" in cell.proc else "nfet"
+            conductance[device] += cell.params["nf"] / finger_gate(kit, kind, cell.params["w"], cell.params["l"])
+    return {device: 1 / value for device, value in conductance.items()}
+
+
+def cell_couplings(plan, kit, nets):
+    """{net: {(device, other net): fF}} of the metal that the kit's cells draw. In a transistor every finger
+    has one drain and one source column beside its gate, whose local interconnect fringes onto the gate poly
+    (and the poly's edge onto it), and the two columns face each other across the gate on local interconnect
+    and metal1. A MIM capacitor's top plate metal4 lies over its bottom plate's metal3."""
+    found = defaultdict(lambda: defaultdict(float))
+
+    def add(device, a, b, aff):
+        if a == b:
+            return
+        if a in nets:
+            found[a][device, b] += aff / 1000
+        if b in nets:
+            found[b][device, a] += aff / 1000
+
+    beside = kit.sideoverlap["li", "poly"] + kit.sideoverlap["poly", "li"]
+    for device, cell, nodes in cells(plan, "mos"):
+        drain, gate, source = nodes[:3]
+        w, fingers = cell.params["w"] / 1000, cell.params["nf"]
+        pitch = geometry.finger_pitch(cell.params["l"]) / 1000
+        across = sum(kit.sidewall[layer][0] / (pitch - width / 1000 + kit.sidewall[layer][1])
+                     for layer, width in COLUMN.items())
+        add(device, drain, gate, fingers * w * beside)
+        add(device, source, gate, fingers * w * beside)
+        add(device, drain, source, fingers * w * across)
+    for device, cell, nodes in cells(plan, "cap"):
+        x, y = (cell.params[key] / 1000 - 2 * MIM_INSET / 1000 for key in ("w", "l"))
+        add(device, nodes[0], nodes[1], x * y * kit.overlap["m4", "m3"] + 2 * (x + y) * kit.sideoverlap["m4", "m3"])
+    return found
+
+
+def supply_resistance(plan, shapes, kit, supply, device):
+    """Ohm of the supply's painted metal from its port to the device's source columns joined."""
+    ends = []
+    for row in plan["rows"]:
+        for unit in row.units:
+            if unit.device != device:
+                continue
+            for pin in unit.pins():
+                if pin.net == supply and pin.role in ("drain", "source"):
+                    ends += [(f"{unit.name}.{pin.role}{k or ''}", pin.layer, x, pin.y, False)
+                             for k, x in enumerate((pin.x, *pin.joined))]
+    if not ends:
+        raise WiringError(f"{device} has no channel terminal on {supply}")
+    if supply not in plan["meant"]:
+        raise WiringError(f"{supply} is not a port")
+    ends.append((f"port {supply}", "m2", SLOT_LENGTH // 2, plan["slots"][plan["meant"].index(supply)], True))
+    return resistance(shapes, kit, supply, ends)[0]
+
+
+def estimate(design, netlist_text=None, kit=None, nets=CRITICAL, supplies=SOURCED):
+    """{net: Wire} of the critical nets of the design's layout, and of the supplies in the sources of the
+    devices that carry the signal."""
     kit = kit or kit_values()
     plan, shapes = drawn(design, netlist_text)
     painted = {net for net, _, _ in shapes}
@@ -408,6 +532,7 @@ def estimate(design, netlist_text=None, kit=None, nets=CRITICAL):
     if missing:
         raise WiringError(f"the layout paints no metal for {', '.join(missing)}")
     caps = capacitance(shapes, kit, nets)
+    inside = cell_couplings(plan, kit, nets)
     wires = {}
     for net in nets:
         ground, couplings, areas = caps[net]
@@ -416,20 +541,31 @@ def estimate(design, netlist_text=None, kit=None, nets=CRITICAL):
             if each == net and layer in METALS:
                 lengths[layer] += max(r.width, r.height) / 1000
         ohm, far_ohm, farthest = resistance(shapes, kit, net, terminals(plan, net))
+        own = {key: value for key, value in inside[net].items() if key[1] not in SUPPLIES}
+        to_supplies = sum(value for key, value in inside[net].items() if key[1] in SUPPLIES)
         wires[net] = Wire(net, dict(lengths), {layer: area for layer, area in areas.items() if area},
-                          float(ground) / 1000, float(sum(couplings.values())) / 1000, ohm,
-                          {other: float(value) / 1000 for other, value in sorted(couplings.items())}, far_ohm, farthest)
+                          float(ground) / 1000 + to_supplies, float(sum(couplings.values())) / 1000 + sum(own.values()),
+                          ohm, {other: float(value) / 1000 for other, value in sorted(couplings.items())}, far_ohm,
+                          farthest, dict(sorted(own.items())), gate_resistance(plan, kit, net))
+    for supply, devices in supplies.items():
+        wires[supply] = Wire(supply, {}, {}, 0.0, 0.0, 0.0,
+                             sources={device: supply_resistance(plan, shapes, kit, supply, device) for device in devices})
     return wires
 
 
 # The search's netlist
 
-def render(design, wires=None, source="designs/miller_opamp.json"):
+def render(design, wires=None, source="designs/miller_opamp.json", threshold_ff=THRESHOLD_FF, junctions=True):
     """The op-amp's netlist with a pi of each estimated net: the net's drivers on one side of its resistance and
-    every load on the other, half the capacitance to vss on each side. The resistance sits between the driving
-    terminals and the loads because the Miller capacitor's current and the load current both flow through the
-    output wiring between m6 and the capacitor, which is what extraction adds to the compensation. Without
-    wires the netlist is render_netlist's, byte for byte."""
+    every load on the other, its capacitance to vss split between the two sides. The resistance sits between
+    the driving terminals and the loads because the Miller capacitor's current and the load current both flow
+    through the output wiring between m6 and the capacitor, which is what extraction adds to the compensation.
+
+    A coupling of threshold_ff or more to another net is a capacitor between the two nets, half on each side
+    of the pi, or between the device's terminals where it lies inside a kit cell; a smaller one goes to vss.
+    The gates on a critical net and the sources on a supply of the wires sit behind their own resistors, and
+    with junctions every transistor carries the area and perimeter of its diffusion. Without wires the
+    netlist is render_netlist's, byte for byte."""
     text = netlist_file.render_netlist(design, source)
     if not wires:
         return text
@@ -437,36 +573,89 @@ def render(design, wires=None, source="designs/miller_opamp.json"):
     if not lines[0].startswith(f"* {CELL}:"):
         raise WiringError(f"the netlist's title line is not the {CELL} one: {lines[0]!r}")
     lines[0] = f"* {CELL}: the search's netlist with estimated wiring, never signed off;" + lines[0][len(f"* {CELL}:"):]
-    unknown = sorted(set(wires) - set(DRIVERS))
+    nets = {net: wire for net, wire in wires.items() if net not in SUPPLIES}
+    supplies = {net: wire for net, wire in wires.items() if net in SUPPLIES}
+    unknown = sorted(set(nets) - set(DRIVERS))
     if unknown:
         raise WiringError(f"no drivers known for net {', '.join(unknown)}")
+    areas = diffusion(layout_plan(design, text)) if junctions else {}
     moved = defaultdict(int)
+    terminal = defaultdict(dict)  # device: {net: node of its terminal on the net}
+    resistors = []
     for k, line in enumerate(lines):
         words = line.split(" ")
         if not words[0].startswith("x"):
             continue
+        device = words[0][1:]
         if len(words) < 6 or not words[5].endswith("_g5v0d10v5"):
-            inputs = [net for net in wires if DRIVERS[net] is None and net in words[1:]]
+            inputs = [net for net in nets if DRIVERS[net] is None and net in words[1:]]
             if inputs:
                 raise WiringError(f"{words[0]}: only transistor gates can load the input {inputs[0]}")
+            for node in words[1:3]:
+                terminal[device].setdefault(node, node)
             continue
         drain, gate, source_node = words[1:4]
-        if gate in wires and DRIVERS[gate] is None:
+        if gate in nets and DRIVERS[gate] is None:
             words[2] = f"{gate}_load"
             moved[gate] += 1
         for position, node in ((1, drain), (3, source_node)):
-            if node in wires and DRIVERS[node] == gate:
+            if node in nets and DRIVERS[node] == gate:
                 words[position] = f"{node}_drive"
                 moved[node] += 1
+        for position, node in ((1, drain), (2, gate), (3, source_node)):
+            terminal[device].setdefault(node, words[position])
+        if gate in nets and device in nets[gate].gates:
+            resistors.append((f"rgate_{device}", words[2], f"{device}_gate", nets[gate].gates[device]))
+            words[2] = f"{device}_gate"
+        for position in (3, 1):
+            supply = words[position]
+            if supply in supplies and device in supplies[supply].sources:
+                resistors.append((f"rsupply_{device}", supply, f"{device}_{supply}", supplies[supply].sources[device]))
+                words[position] = f"{device}_{supply}"
+                break
+        if device in areas:
+            words += [f"{key}={value:.5g}" for key, value in areas[device].items()]
         lines[k] = " ".join(words)
-    elements = ["", "* estimated wiring: the drivers' side, the resistance, the loads' side"]
-    for net, wire in wires.items():
+    for supply, wire in supplies.items():
+        placed = {name[len("rsupply_"):] for name, *_ in resistors if name.startswith("rsupply_")}
+        missing = sorted(set(wire.sources) - placed)
+        if missing:
+            raise WiringError(f"no source of {', '.join(missing)} on {supply} in the netlist")
+
+    sides = {}  # net: (drivers' side, loads' side)
+    for net in nets:
         if not moved[net]:
             raise WiringError(f"no device drives or loads net {net} in the netlist")
-        near, far = (net, f"{net}_load") if DRIVERS[net] is None else (f"{net}_drive", net)
-        half = wire.c_ff / 2
+        sides[net] = (net, f"{net}_load") if DRIVERS[net] is None else (f"{net}_drive", net)
+    elements = ["", "* estimated wiring: the drivers' side, the resistance, the loads' side"]
+    couplings, done = [], set()
+    for net, wire in nets.items():
+        ground = wire.c_ground_ff
+        for other, value in wire.couplings.items():
+            if value < threshold_ff:
+                ground += value
+            elif frozenset((net, other)) not in done:
+                done.add(frozenset((net, other)))
+                for side, name in enumerate(("drive", "load")):
+                    near = sides[other][side] if other in sides else other
+                    couplings.append(f"cwire_{net}_{other}_{name} {sides[net][side]} {near} {value / 2:.4g}f")
+        for (device, other), value in wire.inside.items():
+            if value < threshold_ff:
+                ground += value
+            elif (device, frozenset((net, other))) not in done:
+                done.add((device, frozenset((net, other))))
+                nodes = terminal[device]
+                if net not in nodes or other not in nodes:
+                    raise WiringError(f"{device} has no terminals on {net} and {other} in the netlist")
+                couplings.append(f"ccell_{device}_{net}_{other} {nodes[net]} {nodes[other]} {value:.4g}f")
+        near, far = sides[net]
         elements += [f"rwire_{net} {near} {far} {wire.r_ohm:.4g}",
-                     f"cwire_{net}_drive {near} vss {half:.4g}f", f"cwire_{net}_load {far} vss {half:.4g}f"]
+                     f"cwire_{net}_drive {near} vss {ground / 2:.4g}f", f"cwire_{net}_load {far} vss {ground / 2:.4g}f"]
+    if couplings:
+        elements += ["* couplings between nets, of the routing and inside the kit's cells", *couplings]
+    if resistors:
+        elements += ["* gate poly and the supplies in the signal's sources",
+                     *(f"{name} {a} {b} {ohm:.4g}" for name, a, b, ohm in resistors)]
     end = next(k for k, line in enumerate(lines) if line.startswith(f".ends {CELL}"))
     return "\n".join(lines[:end] + elements + lines[end:])
 
@@ -568,6 +757,73 @@ def extracted_nets(text, nets=CRITICAL):
     return result
 
 
+# a schematic device in the flat extracted netlist: its kind, its gate's net and the net of one channel terminal
+SIGNATURES = {"m1": ("pfet", "inp", "x1"), "m2": ("pfet", "inn", "x2"), "m5": ("pfet", "vbp", "tail"),
+              "m6": ("nfet", "x1", "outp"), "m7": ("nfet", "x2", "outn"), "m8": ("pfet", "vbp", "outp"),
+              "m9": ("pfet", "vbp", "outn")}
+
+
+def extracted_devices(text, signatures=SIGNATURES, sourced=SOURCED):
+    """{device: figures} of the fingers that extraction gives each device: the diffusion areas (um2) and
+    perimeters (um) on each net, the least resistor on each finger's gate terminal, least and most (ohm), and
+    for the devices of sourced the resistance from the supply's port to their source terminals joined."""
+    devices, _, resistors, _ = read_extracted(text)
+    result = {}
+    for name, (kind, gate, channel) in signatures.items():
+        fingers = [(nodes, model, values) for nodes, model, values in _parameters(text)
+                   if model.endswith(f"{kind}_g5v0d10v5") and net_of(nodes[1]) == gate
+                   and channel in (net_of(nodes[0]), net_of(nodes[2]))]
+        if not fingers:
+            raise WiringError(f"the extracted netlist has no finger of {name} ({kind}, gate {gate}, channel {channel})")
+        diffusion = defaultdict(lambda: [0.0, 0.0])
+        for nodes, _, values in fingers:
+            for node, area, perimeter in ((nodes[0], "ad", "pd"), (nodes[2], "as", "ps")):
+                diffusion[net_of(node)][0] += values[area]
+                diffusion[net_of(node)][1] += values[perimeter]
+        gates = []
+        for nodes, _, _ in fingers:
+            touching = [ohm for a, b, ohm in resistors if nodes[1] in (a, b)]
+            if not touching:
+                raise WiringError(f"{name}: no resistor on the gate terminal {nodes[1]}")
+            gates.append(min(touching))
+        found = {"fingers": len(fingers),
+                 "diffusion": {net: {"area_um2": round(area, 4), "perimeter_um": round(perimeter, 4)}
+                               for net, (area, perimeter) in sorted(diffusion.items())},
+                 "gate_finger_ohm": [round(min(gates), 3), round(max(gates), 3)]}
+        for supply, names in sourced.items():
+            if name in names:
+                network = Network()
+                for a, b, ohm in resistors:
+                    if net_of(a) == supply and net_of(b) == supply:
+                        network.add(a, b, ohm)
+                ends = sorted({node for nodes, _, _ in fingers for node in (nodes[0], nodes[2]) if net_of(node) == supply})
+                try:
+                    found[f"{supply}_ohm"] = round(network.resistances([supply], ends)[0], 3)
+                except WiringError as error:
+                    raise WiringError(f"extracted {supply} to {name}: {error}") from None
+        result[name] = found
+    return result
+
+
+def _parameters(text):
+    """[(nodes, model, {parameter: float})] of the transistors of the extracted netlist."""
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xX" or "_g5v0d10v5" not in line:
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        try:
+            values = {key: float(value) for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
+        except ValueError:
+            raise WiringError(f"unreadable device parameters {line.strip()!r}") from None
+        missing = [key for key in ("ad", "as", "pd", "ps") if key not in values]
+        if missing:
+            raise WiringError(f"{words[0]}: no {', '.join(missing)}")
+        found.append((plain[:-1], plain[-1], values))
+    return found
+
+
 def fixture(path, commit, command):
     try:
         text = Path(path).read_text()
@@ -584,6 +840,7 @@ def fixture(path, commit, command):
                       "transistors whose gate is on the net named in drivers, or the port where that is null",
         "drivers": DRIVERS,
         "nets": extracted_nets(text),
+        "devices": extracted_devices(text),
     }
 
 
@@ -611,9 +868,12 @@ def main(argv=None):
         return
     wires = estimate(design_file.load(args.design))
     print(f"{'net':6} {'ground fF':>10} {'coupling fF':>12} {'R ohm':>8} {'farthest ohm':>13}  farthest load")
-    for net, wire in wires.items():
+    for net in CRITICAL:
+        wire = wires[net]
         print(f"{net:6} {wire.c_ground_ff:10.2f} {wire.c_coupling_ff:12.2f} {wire.r_ohm:8.1f} {wire.r_farthest_ohm:13.1f}  "
               f"{wire.farthest}")
+    for supply in SOURCED:
+        print(f"{supply} in the sources: " + ", ".join(f"{device} {ohm:.1f} ohm" for device, ohm in wires[supply].sources.items()))
 
 
 if __name__ == "__main__":
