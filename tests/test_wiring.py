@@ -289,9 +289,9 @@ def test_the_wired_netlist_holds_one_pi_per_net(design, wires):
         assert {c[1] for c in capacitors} == set(resistors[0][1:3])
         assert all(c[2] == "vss" for c in capacitors)
     # the drivers sit on the far side of the resistance from the loads
-    assert re.search(r"(?m)^xm6 outp_drive m6_gate m6_vss vss ", text)
-    assert re.search(r"(?m)^xm1 x1_drive m1_gate tail vdd ", text)
-    assert re.search(r"(?m)^xmz1 x1 vz z1_drive vss ", text)
+    assert re.search(r"(?m)^xm6 outp__drive x1__m6 vss__m6 vss ", text)
+    assert re.search(r"(?m)^xm1 x1__drive inp__m1 tail vdd ", text)
+    assert re.search(r"(?m)^xmz1 x1 vz z1__drive vss ", text)
     assert re.search(r"(?m)^xcc1 z1 outp ", text)
     assert netlist.ports_of(text) == design["ports"]
 
@@ -346,7 +346,7 @@ def test_the_wired_netlist_keeps_the_device_order_and_plain_names(design, wires)
     for supply, devices in wiring.SOURCED.items():
         for name in devices:
             (found,) = [e for e in elements_of(text) if e[0] == f"rsupply_{name}"]
-            assert found[1:3] == [supply, f"{name}_{supply}"]
+            assert found[1:3] == [supply, f"{supply}__{name}"]
     assert "ad=34.8 as=46.4 pd=246.96 ps=329.28" in next(line for line in text.splitlines() if line.startswith("xm1 "))
 
 

@@ -596,22 +596,22 @@ def render(design, wires=None, source="designs/miller_opamp.json", threshold_ff=
             continue
         drain, gate, source_node = words[1:4]
         if gate in nets and DRIVERS[gate] is None:
-            words[2] = f"{gate}_load"
+            words[2] = f"{gate}__load"
             moved[gate] += 1
         for position, node in ((1, drain), (3, source_node)):
             if node in nets and DRIVERS[node] == gate:
-                words[position] = f"{node}_drive"
+                words[position] = f"{node}__drive"
                 moved[node] += 1
         for position, node in ((1, drain), (2, gate), (3, source_node)):
             terminal[device].setdefault(node, words[position])
         if gate in nets and device in nets[gate].gates:
-            resistors.append((f"rgate_{device}", words[2], f"{device}_gate", nets[gate].gates[device]))
-            words[2] = f"{device}_gate"
+            resistors.append((f"rgate_{device}", words[2], f"{gate}__{device}", nets[gate].gates[device]))
+            words[2] = f"{gate}__{device}"
         for position in (3, 1):
             supply = words[position]
             if supply in supplies and device in supplies[supply].sources:
-                resistors.append((f"rsupply_{device}", supply, f"{device}_{supply}", supplies[supply].sources[device]))
-                words[position] = f"{device}_{supply}"
+                resistors.append((f"rsupply_{device}", supply, f"{supply}__{device}", supplies[supply].sources[device]))
+                words[position] = f"{supply}__{device}"
                 break
         if device in areas:
             words += [f"{key}={value:.5g}" for key, value in areas[device].items()]
@@ -626,7 +626,7 @@ def render(design, wires=None, source="designs/miller_opamp.json", threshold_ff=
     for net in nets:
         if not moved[net]:
             raise WiringError(f"no device drives or loads net {net} in the netlist")
-        sides[net] = (net, f"{net}_load") if DRIVERS[net] is None else (f"{net}_drive", net)
+        sides[net] = (net, f"{net}__load") if DRIVERS[net] is None else (f"{net}__drive", net)
     elements = ["", "* estimated wiring: the drivers' side, the resistance, the loads' side"]
     couplings, done = [], set()
     for net, wire in nets.items():
