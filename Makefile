@@ -10,7 +10,7 @@ CONFIG := signoff/miller_opamp.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: size test venv tables start agreement papers netlist benches layout unit signoff clean
+.PHONY: size test venv tables start agreement papers netlist benches layout unit signoff judge clean
 .DELETE_ON_ERROR:
 
 # sizing is the main job; every later step reads the committed design file
@@ -45,6 +45,12 @@ build/tables/.built: src/hibit/equations/devices.py signoff/miller_opamp.limits.
 # the start point is a source like the design file, so only this target rewrites it
 start: venv tables
 	$(PY) -m hibit.equations.start
+
+# every row of a design file at every condition on the schematic with its wiring estimated; SCHEDULER=tcp://host:port
+# sends the runs to a dask.distributed cluster
+JUDGED ?= $(DESIGN)
+judge: venv tables
+	$(PY) -m hibit.cli judge $(JUDGED) $(if $(SCHEDULER),--scheduler $(SCHEDULER)) $(JUDGE_FLAGS)
 
 agreement: venv tables
 	$(PY) -m hibit.equations.agreement

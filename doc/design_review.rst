@@ -121,6 +121,134 @@ Second review
      - The ac, loop and noise rows and the saturation margin are also judged at vicm of 0.6 V and 1.2 V.
      - Sign-off rows ``*_icm`` at 28 conditions each.
 
+Later reviews of the plan
+-------------------------
+
+The plan's revisions after the first and third landings were reviewed again (findings 9 to 24 of the design
+review). Each row gives the case in short and what covers it today; "not built yet" names its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 9
+     - serious
+     - Two settling runs a condition made a fully judged candidate cost 84 runs, so a first population and one
+       finite-difference gradient took about 2,600 runs before a second generation.
+     - One integrator run a condition, its held phase giving the final value. Runs counted by role. SciPy
+       evaluates the active worst conditions only.
+     - The integrator bench (one run a condition in sign-off). ``tests/test_judge.py``: a full judgement is 84
+       fast-deck runs and 28 settling runs, counted by role. The search, SciPy and the study are not built yet
+       (``hibit:optimiser``, ``hibit:fault:best_corner``).
+   * - 10
+     - serious
+     - The constant-gm reference spread the supply current 4.2 times over the conditions, so no sizing met
+       settling at the cold corners and 2.0 mA at the hot ones.
+     - A VGS/R reference, with the nulling devices' resistance tracking 1/gm6, and the CMFB and start-up rows
+       judged again.
+     - Attempts A3 and A4 below and sign-off's supply_current row (1.25 to 1.84 mA extracted,
+       ``doc/corner_report.md``). The reference's own choices (rb, mb5) are not in the search's vector yet:
+       rb is solved for 30 uA at tt, 27 C.
+   * - 11
+     - serious
+     - The integrator at 28 conditions with its faults would take CI past 60 minutes on 2 cores.
+     - One run a condition; each bench's time per condition in ``doc/ci_times.md``; cheaper runs, never fewer
+       conditions.
+     - ``doc/ci_times.md``. The 2-core run of ffd550a took 60 min 5 s, a listed miss.
+   * - 12
+     - serious
+     - A short sizing whose cheap settling model misses the doublet returns a design that fails anyway, so the
+       best-corner fault would pass whatever its patch did.
+     - Sign-off also runs the fault's command on the clean copy; the settling equations model kick, slew and
+       doublet.
+     - The settling model against the integrator bench in ``tests/test_equations_ngspice.py``. The fault is
+       not built yet (``hibit:fault:best_corner``).
+   * - 13
+     - moderate
+     - A screened candidate dominating a fully judged one pushed it out, then failed at the 28 conditions.
+     - Every would-be survivor is judged at all 28 conditions first.
+     - Not built yet (``hibit:optimiser``).
+   * - 14
+     - serious
+     - A per-row shift from the landed layout does not follow a candidate's wiring, which weighs ten times more
+       in the feedback factor at the kT/C bound of Cs.
+     - The generator's placement gives each critical net's metal without Magic, and the search's netlist
+       carries its R and C. Finalists calibrate it.
+     - ``hibit.wiring`` and ``tests/test_wiring.py``: the landed layout's estimate against its extraction net
+       by net (total capacitance 0.87 to 0.98 of the extracted on every critical net, resistance 1.36 to
+       1.75 times under it). ``doc/sizing_runs.md`` for the judged figures. The finalists' calibration is not
+       built yet (``hibit:optimiser``).
+   * - 15
+     - serious
+     - A settling shift in percentage points can put the schematic bound under zero or admit a failing design.
+     - The shift is a ratio k of logarithms, the bound 0.0005^k; a bound without room stops the sizing.
+     - Not built yet (``hibit:optimiser``).
+   * - 16
+     - serious
+     - The best-corner fault's short sizing returns nothing on the clean copy while no design meets every row
+       after extraction.
+     - The short sizing runs on the schematic with the estimated wiring, its extraction roles at zero.
+     - Not built yet (``hibit:fault:best_corner``).
+   * - 17
+     - serious
+     - A store keyed by candidate and condition hands a finalist's schematic figure to its extracted check;
+       runs in flight at a kill would be stored as failures.
+     - Runs keyed by a hash of the rendered deck, the netlist, the models, the condition, the input common mode
+       and the simulator's version, written by a rename, stored only when they ended on their own.
+     - ``hibit.optimise.store``; ``tests/test_judge.py``: stored runs are not run again, a run ended by a
+       signal runs again and is not stored, a judgement killed part-way (its process group ended by SIGKILL)
+       resumes with the same figures and reruns only what was missing, on a counting stub. Shifts and
+       screening sets rebuilt from the store are not built yet (``hibit:optimiser``).
+   * - 18
+     - moderate
+     - SciPy's default step is far below the layout grid, so every stepped deck equals the base deck.
+     - Variables scaled to grid steps, a derivative-free method, each trial deck checked to differ.
+     - Not built yet (``hibit:optimiser``).
+   * - 19
+     - serious
+     - Settling read at one instant 12 ns into the phase rewards a ring that crosses its final value there.
+     - error_pct is the worst error from 12 ns to the end of the integrating phase.
+     - R26 below, with its tests.
+   * - 20
+     - serious
+     - A search judged at vicm 0.9 V alone pushes the tail's unit back down, losing saturation_margin_icm,
+       which binds at vicm 1.2 V.
+     - The constraints are every row that sign-off judges, each at its own input common modes.
+     - ``hibit.optimise.judge`` reads the rows from the locked limits file and the project's rows of
+       ``signoff/miller_opamp.toml`` (24 rows at 28 conditions, the icm rows at 0.6 V and 1.2 V);
+       ``tests/test_judge.py`` checks the margins and input common modes. The start-up and cmfb rows run in
+       each finalist's extracted judgement, which is not built yet (``hibit:optimiser``).
+   * - 21
+     - serious
+     - With no finalist meeting every row after extraction the sizing had no outcome.
+     - ``make size`` exits non-zero naming the rows and conditions and leaves the design file untouched.
+     - Not built yet (``hibit:optimiser``).
+   * - 22
+     - serious
+     - A quartered Miller capacitor fell off the 10 nm grid, so the fault copy's layout stopped and the fault
+       counted as not caught.
+     - Faulted sizes snap down onto the grid; every patch is applied to a copy and placed in a unit test.
+     - ``tests/test_faults.py``.
+   * - 23
+     - serious
+     - A wall-clock time-out decides a run by machine load, so a resumed sizing would differ.
+     - No wall clock decides a run; a guard far above the slowest deck only stops the sizing.
+     - ``hibit.optimise.judge``: each deck ends by the operating-point ladder of ``op.sp.j2`` with its
+       transient point cut to 1 us, and the guard sits at 3,400 s, ten times the slowest deck measured;
+       ``tests/test_judge.py`` runs a stub that sleeps past a short guard and expects the error naming the
+       deck. ngspice has no option that caps the number of transient time points, so the integrator's
+       transient ends at its stop time or at ngspice's own "timestep too small".
+   * - 24
+     - serious
+     - The schematic settling bound 0.0005^k can fall under what the bench resolves (0.01 %).
+     - A bound under 0.01 % counts as no room; k only where the waveforms share their shape.
+     - Not built yet (``hibit:optimiser``).
+
 Found while building
 --------------------
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from hibit import ROOT, design as design_file, spec
-from hibit.optimise import judge, store, vector
+from hibit.optimise import judge, store
 
 STUB = ROOT / "tests" / "cases" / "stub_ngspice.py"
 COMMAND = (sys.executable, str(STUB))
@@ -226,9 +226,11 @@ def test_dask_and_the_process_pool_agree(tmp_path):
 
     # a few conditions of two rows, so that both decks run on both executors
     rows = [dataclasses.replace(row(name), conditions=row(name).conditions[:4]) for name in ("phase_margin", "settling")]
-    mapper = vector.Mapper()
     landed = design_file.load()
-    candidates = [landed, mapper.design(vector.nearest(landed, mapper) | {"tail_ua": 250.0, "cs_pf": 0.5})]
+    other = json.loads(json.dumps(landed))
+    other["integrator"] = {"cs_pf": 0.5, "cf_pf": 1.0}
+    other["devices"]["m5"]["w"] = 176.0
+    candidates = [landed, other]
     with concurrent.futures.ProcessPoolExecutor(2) as pool:
         pooled = [worsts(stub_judge(tmp_path / "pool", pool, rows).judge(each)) for each in candidates]
     with distributed.LocalCluster(n_workers=2, threads_per_worker=1, processes=True, dashboard_address=None) as cluster:
@@ -236,3 +238,11 @@ def test_dask_and_the_process_pool_agree(tmp_path):
             spread = [worsts(stub_judge(tmp_path / "dask", client.get_executor(), rows).judge(each)) for each in candidates]
     assert spread == pooled
     assert pooled[0] != pooled[1]
+
+
+def test_the_command_line_fails_on_a_missing_or_garbled_design(tmp_path, capsys):
+    assert judge.main([str(tmp_path / "none.json")]) == 1
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"cell": "miller_opamp", "devices": {')
+    assert judge.main([str(garbled)]) == 1
+    assert "not JSON" in capsys.readouterr().err

@@ -34,7 +34,12 @@ def cmd_layout(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="hibit")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["judge"]:
+        from .optimise import judge
+
+        return judge.main(argv[1:])
+    parser = argparse.ArgumentParser(prog="hibit", epilog="hibit judge [DESIGN] --help: the judgement of a design")
     parser.add_argument("--design", default=str(design_file.PATH))
     commands = parser.add_subparsers(dest="command", required=True)
     one = commands.add_parser("netlist", help="render build/netlist/miller_opamp.spice")
@@ -49,6 +54,7 @@ def main(argv=None):
     one.add_argument("--out", default=str(ROOT / "build/layout/miller_opamp.tcl"))
     one.add_argument("--tcl-only", action="store_true", help="write the script and leave Magic out")
     one.set_defaults(run=cmd_layout)
+    commands.add_parser("judge", help="judge a design file at every condition on the schematic with estimated wiring")
     args = parser.parse_args(argv)
     try:
         args.run(args)

@@ -424,7 +424,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("--scheduler", default=None, help="address of a dask.distributed scheduler")
     parser.add_argument("--store", default=str(store_module.FOLDER))
-    parser.add_argument("--out", default=None, help="write the table to this file too")
+    parser.add_argument("--out", default=None, help="write the table to this file too (default "
+                        "build/size/judge/NAME_wired.txt or NAME_schematic.txt)")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
@@ -455,9 +456,11 @@ def main(argv=None):
         print(f"  failed: {failure}")
     print(f"wiring {'estimated' if not args.no_wiring else 'left out'}; "
           f"{'feasible' if judgement.feasible else 'infeasible'}; {time.monotonic() - started:.0f} s")
-    if args.out:
-        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.out).write_text(text + "\n")
+    out = Path(args.out or store_module.FOLDER / "judge" /
+               f"{Path(args.design).stem}_{'schematic' if args.no_wiring else 'wired'}.txt")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text + "\n")
+    print(f"wrote {out}")
     return 0
 
 

@@ -216,16 +216,22 @@ def nearest(landed, mapper):
             ("pair_gm_id", devices["m1"]["nf"],
              lambda value: mapper.pair_fingers(choices, value)),
             ("second_gm_id", devices["m6"]["nf"], lambda value: mapper.second_fingers(choices, value))):
+        # the fingers grow with gm/ID, so each end of the interval is found by bisection
         low, high = bounds()[NAMES.index(name)]
-        steps = [low + (high - low) * index / 400 for index in range(401)]
-        hits = []
-        for value in steps:
-            try:
-                if fingers_of(value) == count:
-                    hits.append(value)
-            except VectorError:
-                continue
-        if not hits:
+
+        def first_reaching(target):
+            if fingers_of(high) < target:
+                return high
+            if fingers_of(low) >= target:
+                return low
+            below, above = low, high
+            for _ in range(40):
+                middle = (below + above) / 2
+                below, above = (below, middle) if fingers_of(middle) >= target else (middle, above)
+            return above
+
+        start_at, end_at = first_reaching(count), first_reaching(count + 1)
+        if fingers_of(start_at) != count:
             raise VectorError(f"no {name} in its bounds gives the landed {count} fingers")
-        vector[name] = round((hits[0] + hits[-1]) / 2, 3)
+        vector[name] = round((start_at + end_at) / 2, 3)
     return vector
