@@ -757,6 +757,32 @@ Found at review
        design moves, since all its crossings lie between -130 and -110 deg.
      - ``tests/test_loop_bench.py``: a behavioural model with its inputs swapped reads -120.0 deg on the loop
        and ac benches (240 deg without the fold), and the two-pole model still reads 60.0 deg on both.
+   * - R28
+     - moderate
+     - The fast deck, compared with the separate benches at four conditions, agreed within 0.13 deg and 0.8 %
+       everywhere but at ss_lowrc, 3.0 V, -40 C with vicm 1.2 V, where the separate loop bench read the loop's
+       unity-gain frequency 0.76 % high. Its first solve stops 1.55 uA of supply current short of the point, which
+       the default tolerance allows, so the solve from the moved guesses differs from it by more than the 1 uA
+       that ``op.sp.j2`` accepts, and the bench runs unpinned from the loose point with gmin stepping in each ac
+       run. With reltol 1e-6 the loop bench agrees with the fast deck.
+     - Not fixed: the check compares with the loose first solve, and changing it changes every sign-off bench.
+     - ``tests/test_fast_bench.py`` lists the case as a miss with its figures.
+   * - R29
+     - serious
+     - The wiring estimate with every coupling lumped to vss moved the loop's phase margin at ff, 3.6 V, -40 C
+       only from 64.72 to 61.93 deg against 55.32 extracted. Removing parts of the extracted netlist showed the
+       rest: x1's and x2's metal inside the pair's cells, the resistance of vss and vdd in the sources, the
+       diffusion areas that the schematic never passes (the kit's model then takes none), the gate poly of the
+       pair, and the Miller capacitors' own top plate over outp, which adds to Cc, so lumping it to vss was wrong.
+     - The estimate carries each of them from the generator's plan and ``sky130A.tech``: couplings of 0.5 fF
+       or more as capacitors between the nets, the cells' diffusion columns and MIM top plates, ad/as/pd/ps of
+       every transistor, the gate poly of m1, m2, m6 and m7 and the supply metal in the sources of m5 to m9. No
+       factor was fitted to the extraction.
+     - ``tests/test_wiring.py`` (each element set once, the couplings, diffusion sums, gate and supply
+       resistances against the extracted fingers) and ``doc/sizing_runs.md``, where the phase margin and
+       settling of the three netlists stand side by side. Settling at the hot corners does not follow the
+       extraction: the supply resistance, lumped per device where the extraction shares its paths, moves
+       ss, 3.0 V, 85 C by five times when it is removed.
 
 Attempts at the settling row, each judged by ``hibit.runner`` runs of the integrator, ac and loop benches on the
 schematic at the 28 conditions (2026-12-23), unless the row says extracted:

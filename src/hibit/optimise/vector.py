@@ -45,8 +45,8 @@ VARIABLES = (
              "length of the pair; 0.5 um is the kit's least thick-oxide length, and above 2 um the pair's gate "
              "capacitance in the integrator's feedback factor grows faster than its gain"),
     Variable("tail_ua", 120.0, 600.0, "uA",
-             "tail current at tt, 27 C; the reference sets it, so it spreads about 1.8 times over the conditions, "
-             "and 600 uA with the least second stage already takes about half of the 2.0 mA row"),
+             "tail current at tt, 27 C, over the equations' start ladder of 4 to 20 units of the 30 uA reference; "
+             "at 600 uA with the least second-stage ratio the block draws about 1.8 mA at tt, the supply row's aim"),
     Variable("second_gm_id", 6.0, 16.0, "1/V",
              "gm/ID of m6 at tt, 27 C; 6 is deep strong inversion, where the second pole gains little per current, "
              "and at 16 the output devices are wide enough to load their own pole"),
@@ -56,8 +56,8 @@ VARIABLES = (
              "current of one side of the second stage over the tail current; under 0.8 the outputs slew slower "
              "than the first stage, and 3.2 with the widest tail is over the supply row"),
     Variable("cc_pf", 0.5, 1.8, "pF",
-             "Miller capacitor of each side at the typical corner; the hand attempts ran from 0.4 to 1.6 pF, and the "
-             "layout generator draws MIM squares of at most 30 um a side (1.82 pF)"),
+             "Miller capacitor of each side at the typical corner; the hand attempts ran from 1.0 to 1.4 pF (22 to "
+             "26 um a side), and the layout generator draws MIM squares of at most 30 um a side (1.82 pF)"),
     Variable("nulling_ratio", 1.8, 4.6, "",
              "Rz times gm6 of the nulling devices; under 1.8 the zero sits too far right to cancel the second "
              "pole, above 4.6 it moves into the band below the unity-gain frequency"),
@@ -235,3 +235,34 @@ def nearest(landed, mapper):
             raise VectorError(f"no {name} in its bounds gives the landed {count} fingers")
         vector[name] = round((start_at + end_at) / 2, 3)
     return vector
+
+
+def main(argv=None):
+    """Print the variables with their bounds and reasons, and the vector nearest the landed design with the
+    largest relative difference of each device's sizes, as markdown."""
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python -m hibit.optimise.vector")
+    parser.add_argument("--design", default=str(design_file.PATH))
+    args = parser.parse_args(argv)
+    landed = design_file.load(args.design)
+    mapper = Mapper()
+    found = nearest(landed, mapper)
+    print("| variable | low | high | unit | nearest the landed design | reason |")
+    print("|---|---|---|---|---|---|")
+    for variable, (low, high) in zip(VARIABLES, bounds()):
+        print(f"| {variable.name} | {low:g} | {high:g} | {variable.unit} | {found[variable.name]:g} | {variable.reason} |")
+    differences = {name: value for name, value in distance(mapper.design(found), landed).items() if value > 0}
+    print()
+    if differences:
+        print("Mapped sizes that differ from the landed design's: " +
+              ", ".join(f"{name} {100 * value:.2f} %" for name, value in sorted(differences.items())) + ".")
+    else:
+        print("Every mapped size equals the landed design's.")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(main())
