@@ -39,7 +39,7 @@ def runs_stored(folder):
 
 @pytest.fixture(autouse=True)
 def stub_environment(monkeypatch):
-    for name in ("STUB_COUNT", "STUB_SLEEP", "STUB_KILL_AT", "STUB_SIGNAL_AT", "STUB_FAIL_TEMP"):
+    for name in ("STUB_COUNT", "STUB_SLEEP", "STUB_KILL_AT", "STUB_SIGNAL_AT", "STUB_FAIL_TEMP", "STUB_NO_RAW"):
         monkeypatch.delenv(name, raising=False)
 
 
@@ -147,6 +147,17 @@ def test_a_missing_figure_fails_the_run(tmp_path):
     assert all("noise_psd_1k_nv_rthz" in failure for failure in judgement.failed)
     assert judgement.outcomes["dc_gain"].violation == math.inf
     assert judgement.outcomes["settling"].violation < math.inf
+
+
+def test_a_missing_raw_file_fails_the_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("STUB_NO_RAW", "1")
+    with concurrent.futures.ProcessPoolExecutor(2) as pool:
+        judgement = stub_judge(tmp_path, pool).judge(design_file.load())
+    # the integrator deck writes run.raw, the fast deck nothing
+    assert len(judgement.failed) == 28
+    assert all("no raw file" in failure for failure in judgement.failed)
+    assert judgement.outcomes["settling"].violation == math.inf
+    assert judgement.outcomes["phase_margin"].violation < math.inf
 
 
 def test_stored_runs_are_not_run_again(tmp_path, monkeypatch):

@@ -227,6 +227,9 @@ def execute(job):
         said = error[0].strip() if error else f"exit {done.returncode}"
         return {"ok": False, "error": said, "seconds": seconds, "log_tail": tail}
     try:
+        # every raw file that the deck writes must be there and whole, as in sign-off's runs
+        for name in runner.WRITE.findall(job["deck"].partition("\n")[2]):
+            runner.read_raw(folder / name)
         figures = _parse(job["parser"], output, job["netlist"])
     except runner.RunError as failure:
         return {"ok": False, "error": str(failure), "seconds": seconds, "log_tail": tail}
