@@ -1,15 +1,19 @@
 """What the layout generator guarantees by itself, without Magic."""
 
 import copy
+import itertools
 import json
+import random
 import re
+from dataclasses import replace
 
 import pytest
 
 from hibit import design as design_file, netlist
 from hibit.layout import LayoutError, generate, tcl_script
-from hibit.layout import generator
+from hibit.layout import generator, geometry
 from hibit.layout.generator import devices_of
+from hibit.optimise import vector
 
 
 @pytest.fixture(scope="module")
@@ -189,3 +193,139 @@ def test_nulling_transistors_are_mirror_images(drawn):
     for (net, side, x, y), (other, other_side, there, height) in zip(a, b):
         assert (net, side, y) == (other, other_side, height) and abs(x - there) <= 10, net
     assert {p.net for p in units["mz1"].pins() if p.side == "down"} == {"z1"}
+
+
+# Design vectors of the search
+
+SIZE_CORNERS = {  # the pair's and m6's widths go with their currents
+    "pair": ({"pair_gm_id": 8.0, "tail_ua": 120.0}, {"pair_gm_id": 18.0, "tail_ua": 600.0}),
+    "pair_l": ({"pair_l": 0.5}, {"pair_l": 2.0}),
+    "second": ({"second_gm_id": 6.0, "second_ratio": 0.8}, {"second_gm_id": 16.0, "second_ratio": 3.2}),
+    "second_l": ({"second_l": 0.5}, {"second_l": 1.0}),
+    "cc": ({"cc_pf": 0.5}, {"cc_pf": 1.8}),
+}
+# at these sizes the stubs of cc1's plates and those of m6 and mz1 leave channel 4 no track order
+KNOTTED = {"pair_gm_id": 8.0, "pair_l": 0.5, "tail_ua": 120.0, "second_gm_id": 6.0, "second_l": 0.5,
+           "second_ratio": 0.8, "cc_pf": 0.5, "nulling_ratio": 3.2, "unit_pmos_w": 22.0, "cs_pf": 1.042}
+
+
+@pytest.fixture(scope="module")
+def mapper():
+    return vector.Mapper()
+
+
+def middle():
+    return {name: (low + high) / 2 for name, (low, high) in zip(vector.NAMES, vector.bounds())}
+
+
+def search_vectors():
+    rng = random.Random(31)
+    found = [{name: low + (high - low) * rng.random() for name, (low, high) in zip(vector.NAMES, vector.bounds())}
+             for _ in range(60)]
+    for corner in itertools.product(*SIZE_CORNERS.values()):
+        point = middle()
+        for part in corner:
+            point.update(part)
+        found.append(point)
+    return found
+
+
+def plan_of(mapper, point):
+    made = mapper.design(point)
+    return made, generator.layout_plan(made, netlist.render_netlist(made))
+
+
+def gap_beside(plan, name):
+    """(gap left of the group, gap right of it) between the groups' outer edges in their row."""
+    row = next(row for row in plan["rows"] if any(group.name == name for group in row.groups))
+    index = next(i for i, group in enumerate(row.groups) if group.name == name)
+    group, left, right = row.groups[index], row.groups[index - 1], row.groups[index + 1]
+    return group.outer.x0 - left.outer.x1, right.outer.x0 - group.outer.x1
+
+
+def test_every_search_vector_places(mapper):
+    misses = []
+    for point in search_vectors():
+        try:
+            _, plan = plan_of(mapper, point)
+        except LayoutError as error:
+            misses.append(f"{error} at {point}")
+            continue
+        # the link keeps a pitch from other nets' stubs, and the quiet nets keep their free pitches
+        x, low, high = plan["links"]["tail"]
+        for k in range(low, high + 1):
+            sides = {low: {"down"}, high: {"up"}}.get(k, {"up", "down"})
+            near = [p for p in plan["channel_pins"][k] if p.net != "tail" and p.side in sides and abs(p.x - x) < 700]
+            assert not near, (point, k, near)
+        for row in plan["rows"]:
+            levels = sorted(set(row.tracks.values()))
+            for net in generator.QUIET & set(row.tracks):
+                i = levels.index(row.tracks[net])
+                for j in (i - 1, i + 1):
+                    if 0 <= j < len(levels):
+                        assert abs(levels[j] - levels[i]) >= 3 * generator.PITCH, (point, net)
+        for net in ("x1", "x2", "z1", "z2"):
+            assert sum(net in row.tracks for row in plan["rows"]) == 1, (point, net)
+    assert not misses, misses
+
+
+def test_the_landed_design_takes_no_room(drawn):
+    _, plan = drawn
+    assert gap_beside(plan, "pair_b") == (generator.GROUP_GAP, generator.GROUP_GAP)
+
+
+def test_a_long_pair_widens_both_gaps_beside_pair_b(mapper):
+    # pair_b's offset of l + 0.29 um leaves the link room up to l = 1.73 um
+    made, plan = plan_of(mapper, middle() | {"pair_l": 1.74})
+    left, right = gap_beside(plan, "pair_b")
+    assert left == right == generator.GROUP_GAP + generator.ROOM_STEP
+    with pytest.raises(generator.NoRoom):
+        generator.planned(made, netlist.render_netlist(made), {"pair_b": 0})
+    _, plan = plan_of(mapper, middle() | {"pair_l": 1.73})
+    assert gap_beside(plan, "pair_b") == (generator.GROUP_GAP, generator.GROUP_GAP)
+    # the longest pair takes the least room that clears the link
+    made, plan = plan_of(mapper, middle() | {"pair_l": 2.0})
+    room = gap_beside(plan, "pair_b")[0] - generator.GROUP_GAP
+    assert room == gap_beside(plan, "pair_b")[1] - generator.GROUP_GAP > generator.ROOM_STEP
+    with pytest.raises(generator.NoRoom):
+        generator.planned(made, netlist.render_netlist(made), {"pair_b": room - generator.ROOM_STEP})
+
+
+def test_a_link_without_room_fails(mapper, monkeypatch):
+    monkeypatch.setattr(generator, "ROOM_STEPS", 1)
+    with pytest.raises(LayoutError, match="no room for the link of tail beside group pair_a, even with 100 nm more"):
+        plan_of(mapper, middle() | {"pair_l": 2.0})
+
+
+def test_a_knotted_channel_moves_the_top_plate_terminal(mapper):
+    _, plan = plan_of(mapper, KNOTTED)
+    units = {u.name: u for row in plan["rows"] for u in row.units}
+    cc1 = units["cc1"]
+    plain = geometry.mim(cc1.cell.params["w"], cc1.cell.params["l"], ("z1", "outp"))
+    moved = next(p.x for p in cc1.cell.pins if p.role == "top") - next(p.x for p in plain.pins if p.role == "top")
+    assert moved and abs(moved) <= cc1.cell.params["w"] // 2 - 400
+    k = next(k for k, row in enumerate(plan["rows"]) if cc1 in row.units)
+    pins = plan["channel_pins"][k] + plan["extra"][k]
+    top = next(p for p in pins if p.role == "top" and p.net == "z1")
+    assert all(abs(p.x - top.x) >= generator.PITCH for p in pins if p.net != top.net)
+    # where the plate's centre put it, the channel has no track order
+    before = [replace(p, x=p.x - moved) if p is top else p for p in pins]
+    with pytest.raises(LayoutError, match=f"channel {k}: no track order"):
+        generator.track_order(before, k)
+
+
+def test_a_miller_capacitor_over_30_um_fails(design, text):
+    for side, places in ((30.0, True), (30.01, False)):
+        large = copy.deepcopy(design)
+        for name in ("cc1", "cc2"):
+            large["devices"][name].update(w=side, l=side)
+        if places:
+            generator.layout_plan(large, text)
+        else:
+            with pytest.raises(LayoutError, match="cc1: cap_mim_m3_1 side 30.01 um is outside the generator's 2 to 30 um"):
+                generator.layout_plan(large, text)
+
+
+def test_the_largest_miller_capacitor_of_the_bounds_is_drawn(mapper):
+    made = mapper.design(middle() | {"cc_pf": vector.bounds()[vector.NAMES.index("cc_pf")][1]})
+    assert made["devices"]["cc1"]["w"] <= geometry.MIM_MAX / 1000

@@ -14,9 +14,14 @@ terminals that DOWN names, downward into the channel below; the tracks of a chan
 upward and a downward stub never meet. Diffusion columns of one net at one end of a device share a metal2
 strap and one stub. Most nets that appear in more than one channel have a vertical metal3 trunk at the left
 of the rows, which their tracks reach; a net in LINKS is joined by a short link beside the pair instead, and
-the first-stage nets x1, x2, z1 and z2 stay in one channel each. Port slot i is the left end of a
-track of the net design["ports"][i], run out to the left edge, and it is labelled with the i-th name of the
-.subckt line: a swapped .subckt line puts a name on another port's metal, which LVS then refuses.
+the first-stage nets x1, x2, z1 and z2 stay in one channel each. Port slot i is the left end of a track of the
+net design["ports"][i], run out to the left edge, and it is labelled with the i-th name of the .subckt line: a
+swapped .subckt line puts a name on another port's metal, which LVS then refuses.
+
+pair_b stands a finger pitch right of pair_a, so with a long pair the ring ties of load_a and pair_a can leave
+the link of tail no room. The gaps on both sides of pair_b then widen in steps of 100 nm until it fits. A MIM's
+top plate leaves from the middle of the plate; only when that leaves its channel no track order does the
+terminal move along the plate, to the nearest place a pitch clear of the other nets' stubs.
 
 The nulling transistors mz1 and mz2 stand on either side of pair_a, mz2 drawn as the mirror image of mz1. Their
 sources (z1, z2) drop to the channel under pair_a and their drains rise to the channel between the pair rows,
@@ -80,6 +85,11 @@ DOWN = {
 DRAIN_INSIDE = {"m1", "m2", "m3", "m4", "m5"}  # drain on the inner columns, which are one fewer
 GATE_LEFT = {("stage_b", "m7")}  # gate stub at the left end of the strap, towards the pair, as m6's is
 LINKS = {"tail": "pair_a"}  # metal3 link in the gap left of the group, instead of a trunk
+# The group over a link's group, whose gaps on both sides widen in steps when the link finds no room. pair_b stands
+# a finger pitch right of pair_a, so a long pair brings load_a's ring tie within two pitches of pair_a's.
+LINK_ROOM = {"tail": "pair_b"}
+ROOM_STEP = 100
+ROOM_STEPS = 20
 QUIET = {"x1", "x2", "z1", "z2", "tail"}  # two free pitches on each side of their tracks
 APART = {frozenset(pair) for pair in [("b1", "vbn"), ("b2", "vbn")]}  # two free pitches between them when the order makes them neighbours
 SPLIT = {"m8": 2, "m9": 2}  # units of a device split over rows, when its fingers divide evenly
@@ -118,6 +128,12 @@ STRAP_CLEAR = 540  # from a metal2 strap's centre line to another net's via stac
 
 class LayoutError(design_file.DesignError):
     pass
+
+
+class NoRoom(LayoutError):
+    def __init__(self, message, group):
+        super().__init__(message)
+        self.group = group
 
 
 @dataclass
@@ -410,6 +426,18 @@ def ring_of(group):
 
 def layout_plan(design, netlist_text):
     """Everything the script draws: rows, tracks, trunks and slots, in nm."""
+    room = defaultdict(int)
+    while True:
+        try:
+            return planned(design, netlist_text, room)
+        except NoRoom as error:
+            if room[error.group] >= ROOM_STEPS * ROOM_STEP:
+                raise LayoutError(f"{error}, even with {room[error.group]} nm more on either side of {error.group}") from None
+            room[error.group] += ROOM_STEP
+
+
+def planned(design, netlist_text, room):
+    """The plan with the gaps on either side of each group in room widened by its value."""
     ports = netlist_file.ports_of(netlist_text, CELL)
     meant = list(design["ports"])
     if len(ports) != len(meant) or sorted(ports) != sorted(meant):
@@ -421,13 +449,15 @@ def layout_plan(design, netlist_text):
             raise LayoutError(f"port {port} reaches no device")
     rows = build_units(design, devices)
     for row in rows:
-        x = 0
+        x, previous = 0, None
         for group in row.groups:
             group.ring_net = ring_net(group, devices)
             group.content = place_units(group)
             group.ring, group.outer = ring_of(group)
+            if previous:
+                x = previous.outer.x1 + GROUP_GAP + room.get(previous.name, 0) + room.get(group.name, 0)
             group.shift(x - group.outer.x0, -group.outer.y0)  # bottoms aligned
-            x = group.outer.x1 + GROUP_GAP
+            previous = group
             row.outer = group.outer if row.outer is None else row.outer.union(group.outer)
 
     # Channel k runs above row k; it takes the terminals of row k that leave upward and those of row k + 1 that
@@ -486,7 +516,7 @@ def layout_plan(design, netlist_text):
         steps = [step for distance in range(0, GROUP_GAP // 2, 5) for step in (-distance, distance)]
         x = next((centre + step for step in steps if clear(centre + step)), None)
         if x is None:
-            raise LayoutError(f"no room for the link of {net} beside group {name}")
+            raise NoRoom(f"no room for the link of {net} beside group {name}", LINK_ROOM[net])
         links[net] = (x, low, high)
         extra[low].append(Pin(net, x, 0, side="down"))
         extra[high].append(Pin(net, x, 0, side="up"))
@@ -497,7 +527,17 @@ def layout_plan(design, netlist_text):
         row.shift(0, y - row.outer.y0)
         pins = channel_pins[k] + extra[k]
         shared = shared_twins(pins, set(trunks) | set(links) | set(meant), axis)
-        order = track_order([replace(p, net=shared.get(p.net, p.net)) for p in pins], k)
+        try:
+            order = track_order([replace(p, net=shared.get(p.net, p.net)) for p in pins], k)
+        except LayoutError:
+            # the stubs of a MIM's two plates can tie the order in a knot with those of the row above
+            passing = [x for x, low, high in links.values() if low < k < high]
+            if not free_top_plates(row, pins, passing):
+                raise
+            channel_pins[k] = channel_of(rows, k)
+            pins = channel_pins[k] + extra[k]
+            shared = shared_twins(pins, set(trunks) | set(links) | set(meant), axis)
+            order = track_order([replace(p, net=shared.get(p.net, p.net)) for p in pins], k)
         first = row.outer.y1 + 600
         row.tracks, track = {}, first
         for index, net in enumerate(order):
@@ -553,11 +593,35 @@ def shared_twins(pins, joined, axis):
 
 def gather(rows):
     """The terminals of each channel, as they stand now."""
-    channels = []
-    for k, row in enumerate(rows):
-        above = rows[k + 1].pins() if k + 1 < len(rows) else []
-        channels.append([p for p in row.pins() if p.side == "up"] + [p for p in above if p.side == "down"])
-    return channels
+    return [channel_of(rows, k) for k in range(len(rows))]
+
+
+def channel_of(rows, k):
+    above = rows[k + 1].pins() if k + 1 < len(rows) else []
+    return [p for p in rows[k].pins() if p.side == "up"] + [p for p in above if p.side == "down"]
+
+
+def free_top_plates(row, pins, passing):
+    """Moves the terminal of each MIM top plate in the row that stands within a pitch of another net's stub (or of
+    a link passing through the channel) along its plate, to the nearest place a pitch clear of them all. Returns
+    whether any moved."""
+    moved = False
+    for u in row.units:
+        if u.cell.kind != "cap":
+            continue
+        top = next(p for p in u.cell.pins if p.role == "top")
+        others = [p.x for p in pins if p.net != top.net] + passing
+        x = top.x + u.x
+        if all(abs(x - other) >= PITCH for other in others):
+            continue
+        # the metal4 from the plate to its via3 stays 200 nm inside the plate
+        reach = u.cell.params["w"] // 2 - 400
+        steps = [step for distance in range(5, reach + 1, 5) for step in (-distance, distance)]
+        dx = next((step for step in steps if all(abs(x + step - other) >= PITCH for other in others)), None)
+        if dx is not None:
+            u.cell = replace(u.cell, pins=[replace(p, x=p.x + dx) if p is top else p for p in u.cell.pins])
+            moved = True
+    return moved
 
 
 def offset_pair(rows):

@@ -164,6 +164,11 @@ class Mapper:
         found = first_sizing.devices(choices)
         found["rb"]["l"] = self.resistor(choices)
 
+        # first_sizing puts each nulling finger on the 5 nm grid, but the layout generator draws fingers on 10 nm
+        for name in ("mz1", "mz2"):
+            nulling = found[name]
+            nulling["w"] = round(nulling["nf"] * round(nulling["w"] / nulling["nf"], 2), 3)
+
         # the loads keep the landed current density, so the common-mode loop's share through m12 stays put
         width = LOAD_SHARE * choices["tail_units"] * LOAD_UNIT_W
         count = max(1, round(width / LOAD_UNIT_W))
