@@ -420,6 +420,33 @@ def table(judgement):
     return "\n".join(lines)
 
 
+def summary(judgement):
+    """The judgement as plain data: each row's worst figure, where, its bounds and every condition's figure."""
+    rows = {}
+    for name, outcome in judgement.outcomes.items():
+        condition, vicm = outcome.at
+        row = outcome.row
+        rows[name] = {"figure": f"{row.bench}.{row.figure}", "aim": [row.low, row.high], "limits": list(row.limits),
+                      "worst": None if not math.isfinite(outcome.worst) else outcome.worst,
+                      "at": None if condition is None else condition.name, "vicm": vicm,
+                      "violation": None if outcome.violation == math.inf else outcome.violation,
+                      "values": {f"{where.name} vicm={at:g}": value for (where, at), value in outcome.values.items()}}
+    return {"feasible": judgement.feasible, "runs": dict(judgement.runs), "reused": dict(judgement.reused),
+            "failed": judgement.failed, "rows": rows}
+
+
+def _commit():
+    """The commit of the tree, marked when it holds changes that are not committed."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hibit judge")
     parser.add_argument("design", nargs="?", default=str(design_file.PATH))
@@ -463,7 +490,11 @@ def main(argv=None):
                f"{Path(args.design).stem}_{'schematic' if args.no_wiring else 'wired'}.txt")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text + "\n")
-    print(f"wrote {out}")
+    record = summary(judgement) | {"design": args.design, "commit": _commit(), "wiring": not args.no_wiring,
+                                   "workers": args.workers or runner.cores(), "scheduler": args.scheduler,
+                                   "seconds": round(time.monotonic() - started, 1)}
+    out.with_suffix(".json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"wrote {out} and {out.with_suffix('.json')}")
     return 0
 
 

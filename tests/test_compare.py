@@ -1,0 +1,102 @@
+import math
+
+import pytest
+
+from hibit import design as design_file, wiring
+from hibit.optimise import compare, judge
+
+ROWS = {row.name: row for row in judge.load_rows()[0]}
+HEAD = "row,where,value,unit,netlist\n"
+
+
+@pytest.fixture(scope="module")
+def wired():
+    design = design_file.load()
+    return wiring.render(design, wiring.estimate(design))
+
+
+def test_values_are_read_by_condition_and_input_common_mode(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEAD + "dc_gain,tt temp=-40 vdd=3.0,76.3,dB,layout\n"
+                    "dc_gain_icm,ss temp=85 vdd=3.6 vicm=1.2,66.1,dB,layout\narea,miller_opamp,1,um2,layout\n")
+    found = compare.read_values(path, 0.9)
+    assert found == {"dc_gain": {"tt_3V_-40C vicm=0.9": 76.3}, "dc_gain_icm": {"ss_3.6V_85C vicm=1.2": 66.1}}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "not sign-off's values.csv"),
+    (HEAD + "dc_gain,tt temp=-40 vdd=3.0,high,dB,layout\n", "not a number"),
+    (HEAD + "dc_gain,tt temp=-40 vdd=3.0,76.3,dB,schematic\n", "not from the extracted netlist"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(compare.CompareError, match=message):
+        compare.read_values(path, 0.9)
+
+
+def test_missing_inputs_fail(tmp_path):
+    with pytest.raises(compare.CompareError, match="no values file"):
+        compare.read_values(tmp_path / "none.csv", 0.9)
+    with pytest.raises(compare.CompareError, match="no judgement"):
+        compare.read_judged(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{")
+    with pytest.raises(compare.CompareError, match="not JSON"):
+        compare.read_judged(garbled)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"a": 61.0, "b": 56.0}, (56.0, "b")), ({"a": 56.0, "b": 61.0}, (56.0, "a")),
+    ({"a": 61.0, "b": None}, (None, "b")), ({"a": math.nan, "b": 61.0}, (None, "a")),
+])
+def test_worst_in_both_orders_and_with_a_missing_figure(values, expected):
+    assert compare.worst(ROWS["phase_margin"], values) == expected
+
+
+@pytest.mark.parametrize("part", [*compare.PARTS, "supply metal", "gate poly", "diffusion areas"])
+def test_each_part_comes_out_alone(wired, part):
+    text = compare.without(wired, part)
+    before, after = wired.split("\n"), text.split("\n")
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert changed or len(after) < len(before)
+    if part == "outputs":
+        assert not [line for line in after if line.startswith(("cwire_", "ccell_")) and
+                    {node.split("__")[0] for node in line.split()[1:3]} & {"outp", "outn"}]
+        assert "rwire_outp outp__drive outp 1e-3" in after
+        assert any(line.startswith("cwire_x1_") for line in after)
+    if part == "diffusion areas":
+        assert " ad=" not in text and " ad=" in wired
+    if part == "supply metal":
+        assert all(line.endswith(" 1e-3") for line in after if line.startswith("rsupply_"))
+        assert not all(line.endswith(" 1e-3") for line in after if line.startswith("rgate_"))
+
+
+def test_a_netlist_without_the_part_fails():
+    plain = wiring.render(design_file.load())
+    with pytest.raises(compare.CompareError, match="no supply metal"):
+        compare.without(plain, "supply metal")
+
+
+def judged(values):
+    return {"rows": {name: {"values": {f"{where} vicm=0.9": value for (name_, where), value in values.items()
+                                       if name_ == name}} for name in ("phase_margin", "settling")}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_findings_give_the_share_and_the_part_nearest_the_extraction(order):
+    keys = list(compare.FOCUS)
+    extracted_values = {key: 55.0 if key[0] == "phase_margin" else 0.1 for key in keys}
+    extracted = {"settling": {}, "phase_margin": {}}
+    for (name, where), value in extracted_values.items():
+        extracted[name][f"{where} vicm=0.9"] = value
+    schematic = judged({key: 65.0 if key[0] == "phase_margin" else 0.4 for key in keys})
+    wired = judged({key: 60.0 if key[0] == "phase_margin" else 0.2 for key in keys})
+    near, far = {key: 0.11 for key in keys}, {key: 0.3 for key in keys}
+    parts = [("outputs", near), ("inputs", far)][::order]
+    found = {"all of it": {key: 0.2 for key in keys}} | dict(parts)
+    text = compare.findings(schematic, wired, extracted, found, 0.9)
+    assert "goes 0.50 of the way" in text
+    # ln(4) on the schematic, ln(2) with the estimate, ln(1.1) without the outputs' part
+    assert f"{math.log(4):.2f} on the schematic and {math.log(2):.2f} with the estimate" in text
+    assert f"Taking out the estimate of the outputs brings it to {math.log(1.1):.2f}" in text
