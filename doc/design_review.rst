@@ -779,10 +779,16 @@ Found at review
        every transistor, the gate poly of m1, m2, m6 and m7 and the supply metal in the sources of m5 to m9. No
        factor was fitted to the extraction.
      - ``tests/test_wiring.py`` (each element set once, the couplings, diffusion sums, gate and supply
-       resistances against the extracted fingers) and ``doc/sizing_runs.md``, where the phase margin and
-       settling of the three netlists stand side by side. Settling at the hot corners does not follow the
-       extraction: the supply resistance, lumped per device where the extraction shares its paths, moves
-       ss, 3.0 V, 85 C by five times when it is removed.
+       resistances against the extracted fingers) and ``doc/sizing_runs.md``, where the three netlists stand
+       side by side. The phase margin at ff, 3.6 V, -40 C goes the whole way and 0.8 deg past it. Settling at
+       the four hot conditions comes only a little nearer: at ss, 85 C it overshoots (0.075 % against 0.174 %
+       extracted at 3.0 V) and at ff_highrc, 3.6 V, 85 C it does not move. Taking out one part at a time, the
+       diffusion areas, the outputs' pi or the supply metal each move those four figures by two to five
+       times, and the diffusion areas equal the extracted ones device by device, so what is left lies in how
+       the parts are lumped (one pi from the drains to every load of the outputs, where the extraction has
+       8.2 ohm joined but 231 ohm to the farthest load; supply resistance per device, where the extraction
+       shares the paths) rather than in the size of one part. The estimate also reads the tail's saturation
+       margin at vicm 1.2 V 17 mV above the extracted 60.9 mV, so that row needs its own shift in the search.
 
 Attempts at the settling row, each judged by ``hibit.runner`` runs of the integrator, ac and loop benches on the
 schematic at the 28 conditions (2026-12-23), unless the row says extracted:

@@ -99,4 +99,4 @@ def test_findings_give_the_share_and_the_part_nearest_the_extraction(order):
     assert "goes 0.50 of the way" in text
     # ln(4) on the schematic, ln(2) with the estimate, ln(1.1) without the outputs' part
     assert f"{math.log(4):.2f} on the schematic and {math.log(2):.2f} with the estimate" in text
-    assert f"Taking out the estimate of the outputs brings it to {math.log(1.1):.2f}" in text
+    assert f"Taking out the estimate of the outputs brings it to {math.log(1.1):.2f}, the nearest" in text

@@ -237,7 +237,8 @@ def findings(schematic, wired, extracted, found, vicm):
                  f"(the mean of |ln(figure / extracted)|) is {plain_distance:.2f} on the schematic and {whole:.2f} "
                  f"with the estimate, so the estimate {'brings settling nearer' if whole < plain_distance else 'does not bring settling nearer'} "
                  f"the extraction. Taking out the estimate of the {best} brings it to {parts[best]:.2f}, the "
-                 f"nearest of the parts, so that part carries most of the difference that is left.")
+                 f"nearest of the parts. That names the part whose effect on settling differs most from what the "
+                 f"extraction does, which need not be a part drawn too large (the design review's R29).")
     return "\n\n".join(lines) + "\n"
 
 
