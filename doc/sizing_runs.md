@@ -69,7 +69,7 @@ Mapped sizes that differ from the landed design's: rb by 1.48 %.
 
 ## What each part of the estimate carries
 
-The same figures on the wired netlist with one part of the estimate taken out at a time: a pair of nets (its resistance shorted and every estimated capacitor on it removed), the supply metal in the sources, the gate poly, or the diffusion areas. Runs: full 7, settling 28; taken from the store: full 1, guesses 3, settling 4.
+The same figures on the wired netlist with one part of the estimate taken out at a time: a pair of nets (its resistance shorted and every estimated capacitor on it removed), the supply metal in the sources, the gate poly, or the diffusion areas. Runs: ; taken from the store: full 8, guesses 3, settling 32.
 
 | taken out | phase_margin ff_3.6V_-40C | settling ff_highrc_3V_85C | settling ff_highrc_3.6V_85C | settling ss_3V_85C | settling ss_3.6V_85C |
 |---|---|---|---|---|---|
@@ -86,4 +86,4 @@ The same figures on the wired netlist with one part of the estimate taken out at
 
 On the phase margin at ff_3.6V_-40C the estimate goes 1.09 of the way from the schematic's 64.72 deg to the extracted 55.32 deg (54.51 deg).
 
-On settling at the four hot conditions above, the mean distance from the extracted figures (the mean of |ln(figure / extracted)|) is 0.95 on the schematic and 0.82 with the estimate, so the estimate brings settling nearer the extraction. Taking out the estimate of the diffusion areas brings it to 0.24, the nearest of the parts, so that part carries most of the difference that is left.
+On settling at the four hot conditions above, the mean distance from the extracted figures (the mean of |ln(figure / extracted)|) is 0.95 on the schematic and 0.82 with the estimate, so the estimate brings settling nearer the extraction. Taking out the estimate of the diffusion areas brings it to 0.24, the nearest of the parts. That names the part whose effect on settling differs most from what the extraction does, which need not be a part drawn too large (the design review's R29).
