@@ -257,3 +257,20 @@ def test_the_command_line_fails_on_a_missing_or_garbled_design(tmp_path, capsys)
     garbled.write_text('{"cell": "miller_opamp", "devices": {')
     assert judge.main([str(garbled)]) == 1
     assert "not JSON" in capsys.readouterr().err
+
+
+def inside(chosen, past=False):
+    """A figure just inside the row's aim, or just past it."""
+    bound, sense = (chosen.low, 1) if chosen.low is not None else (chosen.high, -1)
+    step = 1e-6 * max(1.0, abs(bound)) * (-1 if past else 1)
+    return bound + sense * step
+
+
+@pytest.mark.parametrize("name", [None, *(each.name for each in ROWS)])
+def test_a_candidate_just_inside_every_margin_is_feasible_and_one_just_past_any_is_not(name):
+    outcomes = {}
+    for each in ROWS:
+        value = inside(each, past=each.name == name)
+        outcomes[each.name] = judge.worst_of(each, {(each.conditions[0], 0.9): value})
+    judgement = judge.Judgement("case", outcomes, {}, {}, [], 0.0)
+    assert judgement.feasible == (name is None)

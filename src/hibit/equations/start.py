@@ -77,22 +77,28 @@ def shortfall(figures, goals):
     return total
 
 
+def vgs_at(mos, gm_id, width, length, vds, vsb, low=0.5, high=2.5):
+    """The VGS at which one finger has the asked gm/ID, by bisection between low and high; None outside them."""
+    def at(vgs):
+        return mos.lookup("gm_id", w=width, l=length, vgs=vgs, vds=vds, vsb=vsb)
+
+    if not at(high) < gm_id < at(low):
+        return None
+    for _ in range(50):
+        middle = (low + high) / 2
+        low, high = (middle, high) if at(middle) > gm_id else (low, middle)
+    return low
+
+
 def pair_fingers(choices, tables, condition, gm_id):
     """Fingers of the pair (10 um each) that put it at the asked gm/ID with half the tail current at tt, and the
     gate capacitance of one side in pF."""
     mos = tables.mos("pfet")
     width, length = choices["pair_finger_w"], choices["pair_l"]
     vds, vsb = 1.3, 1.0
-
-    def at(vgs):
-        return mos.lookup("gm_id", w=width, l=length, vgs=vgs, vds=vds, vsb=vsb)
-
-    low, high = 0.5, 2.5
-    if not at(high) < gm_id < at(low):
+    low = vgs_at(mos, gm_id, width, length, vds, vsb)
+    if low is None:
         raise StartError(f"gm/ID {gm_id} is outside the pair's range at {condition.name}")
-    for _ in range(50):
-        middle = (low + high) / 2
-        low, high = (middle, high) if at(middle) > gm_id else (low, middle)
     per_finger = mos.lookup("id", w=width, l=length, vgs=low, vds=vds, vsb=vsb)
     current = choices["tail_units"] * choices["reference_ua"] * 1e-6 / 2
     fingers = max(2, 2 * round(current / per_finger / 2))

@@ -123,17 +123,10 @@ class Mapper:
     def fingers(self, kind, gm_id, length, current, vds, vsb, what):
         """Fingers of 10 um that put a device at the asked gm/ID at tt with its current, unrounded."""
         mos = self.tables.mos(kind)
-
-        def at(vgs):
-            return mos.lookup("gm_id", w=FINGER_W, l=length, vgs=vgs, vds=vds, vsb=vsb)
-
-        low, high = 0.3, 2.5
-        if not at(high) < gm_id < at(low):
+        vgs = start.vgs_at(mos, gm_id, FINGER_W, length, vds, vsb, low=0.3)
+        if vgs is None:
             raise VectorError(f"{what} at gm/ID {gm_id:g} is outside the device tables")
-        for _ in range(50):
-            middle = (low + high) / 2
-            low, high = (middle, high) if at(middle) > gm_id else (low, middle)
-        return current / mos.lookup("id", w=FINGER_W, l=length, vgs=low, vds=vds, vsb=vsb)
+        return current / mos.lookup("id", w=FINGER_W, l=length, vgs=vgs, vds=vds, vsb=vsb)
 
     def pair_fingers(self, choices, gm_id):
         """Fingers of each side of the pair at half the tail current, at its bias of the start point (|VDS| 1.3 V,
