@@ -176,6 +176,7 @@ class Judgement:
     reused: collections.Counter
     failed: list
     seconds: float
+    run_seconds: dict = dataclasses.field(default_factory=dict)  # role: (runs, total, longest) of its stored runs
 
     @property
     def feasible(self):
@@ -368,6 +369,10 @@ class Judge:
             if not entry["ok"]:
                 failed.append(f"{jobs[where]['name']}: {entry['error']}")
         self.failed += len(failed)
+        spent = collections.defaultdict(list)
+        for where, entry in entries.items():
+            spent[ROLES[where[0]]].append(entry.get("seconds", math.nan))
+        run_seconds = {role: (len(found), round(sum(found), 2), max(found)) for role, found in spent.items()}
         outcomes = {}
         for row in self.rows:
             values = {}
@@ -378,7 +383,7 @@ class Judge:
                     values[condition, vicm] = entry["figures"].get(row.key) if entry["ok"] else None
             outcomes[row.name] = worst_of(row, values)
         return Judgement(name, outcomes, self.runs - before_runs, self.reused - before_reused, failed,
-                         time.monotonic() - started)
+                         time.monotonic() - started, run_seconds)
 
 
 # the command line
@@ -432,7 +437,7 @@ def summary(judgement):
                       "violation": None if outcome.violation == math.inf else outcome.violation,
                       "values": {f"{where.name} vicm={at:g}": value for (where, at), value in outcome.values.items()}}
     return {"feasible": judgement.feasible, "runs": dict(judgement.runs), "reused": dict(judgement.reused),
-            "failed": judgement.failed, "rows": rows}
+            "failed": judgement.failed, "run_seconds": judgement.run_seconds, "rows": rows}
 
 
 def _commit():
