@@ -88,7 +88,7 @@ def _cell(value, where):
 
 def _runs(found):
     runs = ", ".join(f"{role} {count}" for role, count in sorted(found["runs"].items())) or "none"
-    each = "; ".join(f"{role} runs took {total:g} s of processor time, the longest {longest:g} s"
+    each = "; ".join(f"the {role} runs took {total:g} s one after the other, the longest {longest:g} s"
                      for role, (count, total, longest) in sorted(found.get("run_seconds", {}).items()))
     return (f"{runs} runs, {sum(found['reused'].values())} taken from the store, {len(found['failed'])} failed, "
             f"{found['seconds']:g} s on {found['workers']} workers, commit {found['commit']}" +

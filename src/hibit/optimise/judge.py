@@ -176,7 +176,7 @@ class Judgement:
     reused: collections.Counter
     failed: list
     seconds: float
-    run_seconds: dict = dataclasses.field(default_factory=dict)  # role: (runs, total, longest) of its stored runs
+    run_seconds: dict = dataclasses.field(default_factory=dict)  # role: (runs, total, longest) in s of wall time
 
     @property
     def feasible(self):
