@@ -274,3 +274,8 @@ def test_a_candidate_just_inside_every_margin_is_feasible_and_one_just_past_any_
         outcomes[each.name] = judge.worst_of(each, {(each.conditions[0], 0.9): value})
     judgement = judge.Judgement("case", outcomes, {}, {}, [], 0.0)
     assert judgement.feasible == (name is None)
+
+
+def test_a_scheduler_that_does_not_answer_fails_clearly():
+    with pytest.raises(judge.JudgeError, match="no dask scheduler answers at tcp://127.0.0.1:9"):
+        judge.executor_for("tcp://127.0.0.1:9", timeout=2)

@@ -388,12 +388,15 @@ class Judge:
 
 # the command line
 
-def executor_for(scheduler=None, workers=None):
+def executor_for(scheduler=None, workers=None, timeout=60):
     """A local process pool, or a dask.distributed cluster's executor for a scheduler address."""
     if scheduler:
         from dask.distributed import Client
 
-        client = Client(scheduler)
+        try:
+            client = Client(scheduler, timeout=timeout)
+        except (OSError, TimeoutError) as error:
+            raise JudgeError(f"no dask scheduler answers at {scheduler} ({error})") from None
         return client.get_executor(), client
     return concurrent.futures.ProcessPoolExecutor(workers or runner.cores()), None
 
@@ -468,8 +471,12 @@ def main(argv=None):
     except design_file.DesignError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    rows, left = load_rows()
-    executor, client = executor_for(args.scheduler, args.workers)
+    try:
+        rows, left = load_rows()
+        executor, client = executor_for(args.scheduler, args.workers)
+    except JudgeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     try:
         with executor:
             judge = Judge(executor, store_module.Store(args.store), rows, wiring_estimate=not args.no_wiring)
