@@ -26,7 +26,7 @@ def row(name):
 
 def stub_judge(tmp_path, executor, rows=ROWS, **extra):
     return judge.Judge(executor, store.Store(tmp_path / "store"), rows, wiring_estimate=False, command=COMMAND,
-                       parsers=PARSERS, inner_guesses=False, work=tmp_path / "work", report=lambda *_: None, **extra)
+                       parsers=PARSERS, inner_guesses=False, work=tmp_path / "work", **extra)
 
 
 def worsts(judgement):

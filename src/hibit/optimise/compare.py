@@ -200,7 +200,7 @@ def sensitivity(workers=None):
     rows = {row.name: row for row in judge.load_rows()[0]}
     found, used = {}, 0
     with concurrent.futures.ProcessPoolExecutor(workers or judge.runner.cores()) as pool:
-        checker = judge.Judge(pool, rows=[rows[name] for name, _ in FOCUS], report=lambda *_: None)
+        checker = judge.Judge(pool, rows=[rows[name] for name, _ in FOCUS])
         inner = checker.inner(design)
         for part in ("all of it", *PARTS, "supply metal", "gate poly", "diffusion areas"):
             text = wired if part == "all of it" else without(wired, part)

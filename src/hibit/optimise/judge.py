@@ -19,7 +19,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from .. import ROOT, conditions, design as design_file, fast, guesses, netlist, runner, spec, wiring
+from .. import ROOT, conditions, design as design_file, fast, guesses, netlist, runner, saturation, spec, wiring
 from ..equations import start
 from ..layout import generator
 from . import store as store_module
@@ -203,6 +203,14 @@ def _parse(parser, output, netlist_text):
     return {name: found[name] for name in names}
 
 
+def _reader(parser):
+    """The parser's name with the source of the code that reads its figures, so that a changed reader runs again."""
+    sources = [Path(__file__).read_text()]
+    if parser == "fast":
+        sources += [Path(fast.__file__).read_text(), Path(saturation.__file__).read_text()]
+    return parser + ":" + hashlib.sha256("\n".join(sources).encode()).hexdigest()
+
+
 def execute(job):
     """Run one deck in this worker's own folder. Returns the run's entry, or a note of a signal or the guard."""
     folder = Path(job["work"]) / f"worker_{os.getpid()}"
@@ -241,7 +249,7 @@ class Judge:
     """Judges design files over their rows' conditions through an executor, with every run stored."""
 
     def __init__(self, executor, store=None, rows=None, wiring_estimate=True, command=NGSPICE, parsers=None,
-                 guard_s=GUARD_S, work=None, inner_guesses=True, report=print):
+                 guard_s=GUARD_S, work=None, inner_guesses=True):
         self.executor = executor
         self.store = store or store_module.Store()
         self.rows = rows if rows is not None else load_rows()[0]
@@ -251,7 +259,6 @@ class Judge:
         self.guard_s = guard_s
         self.work = Path(work or self.store.folder.parent / "work")
         self.inner_guesses = inner_guesses
-        self.report = report
         self.runs = collections.Counter()
         self.reused = collections.Counter()
         self.failed = 0
@@ -304,7 +311,8 @@ class Judge:
                     found[where] = {"deck": deck, "netlist": netlist_text, "condition": condition,
                                     "command": self.command, "parser": self.parsers[row.deck], "guard": self.guard_s,
                                     "work": str(self.work), "name": f"{row.deck} at {condition.name}, vicm {vicm:g} V",
-                                    "key": store_module.key(deck, netlist_text, condition, vicm, self.command)}
+                                    "key": store_module.key(deck, netlist_text, condition, vicm, self.command,
+                                                            _reader(self.parsers[row.deck]))}
         return found
 
     def run(self, jobs):

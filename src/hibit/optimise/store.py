@@ -54,12 +54,12 @@ def simulator_version(command):
     return found
 
 
-def key(deck, netlist, condition, vicm, command):
-    """A hash of the rendered deck, the netlist, the models, the condition, the input common mode and the
-    simulator's version."""
+def key(deck, netlist, condition, vicm, command, reader=""):
+    """A hash of the rendered deck, the netlist, the models, the condition, the input common mode, the
+    simulator's version and what reads the figures from its log."""
     parts = {"deck": deck, "netlist": netlist, "models": models_hash(condition),
              "condition": [condition.corner, condition.process, condition.rc, condition.vdd, condition.temp],
-             "vicm": vicm, "command": list(command), "version": simulator_version(tuple(command))}
+             "vicm": vicm, "command": list(command), "version": simulator_version(tuple(command)), "reader": reader}
     return hashlib.sha256(json.dumps(parts, sort_keys=True).encode()).hexdigest()
 
 
