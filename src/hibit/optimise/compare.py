@@ -20,6 +20,7 @@ OUT = ROOT / "doc" / "sizing_runs.md"
 # the figures that show whether the estimate earns its place: (row, condition name)
 FOCUS = (("phase_margin", "ff_3.6V_-40C"), ("settling", "ff_highrc_3V_85C"), ("settling", "ff_highrc_3.6V_85C"),
          ("settling", "ss_3V_85C"), ("settling", "ss_3.6V_85C"))
+BINDING = ("dc_gain", "gbw", "phase_margin", "input_noise", "supply_current", "settling")
 WHERE = re.compile(r"(\S+) temp=(\S+) vdd=(\S+)(?: vicm=(\S+))?$")
 
 
@@ -126,11 +127,26 @@ def render(schematic, wired, extracted, run):
         cells.append(_cell(*worst(row, extracted[row.name])))
         lines.append(f"| {row.name} | {row.bench}.{row.figure} | {limit} | " + " | ".join(cells) + " |")
 
+    lines += ["", "## The binding rows at every condition", "",
+              "Each binding row at each of its conditions, inputs at the design's vicm: schematic / estimated "
+              "wiring / extracted.", ""]
+    vicm = design_file.load()["vicm"]
+    binding = [row for row in rows if row.name in BINDING]
+    lines += ["| condition | " + " | ".join(f"{row.name} ({row.bench}.{row.figure})" for row in binding) + " |",
+              "|---|" + "---|" * len(binding)]
+    for condition in binding[0].conditions:
+        key = f"{condition.name} vicm={vicm:g}"
+        cells = []
+        for row in binding:
+            figures = [schematic["rows"][row.name]["values"].get(key), wired["rows"][row.name]["values"].get(key),
+                       extracted[row.name].get(key)]
+            cells.append(" / ".join("failed" if value is None else f"{value:.4g}" for value in figures))
+        lines.append(f"| {condition.name} | " + " | ".join(cells) + " |")
+
     lines += ["", "## How far the estimate moves the figures that wiring changes most", "",
               "The share is (estimated wiring - schematic) / (extracted - schematic): 1 is the whole way to the "
               "extracted figure, a negative share is the wrong way.", "",
               "| row | condition | schematic | estimated wiring | extracted | share |", "|---|---|---|---|---|---|"]
-    vicm = design_file.load()["vicm"]
     for name, where in FOCUS:
         key = f"{where} vicm={vicm:g}"
         figures = [schematic["rows"][name]["values"].get(key), wired["rows"][name]["values"].get(key),
