@@ -7,6 +7,7 @@ run; STUB_FAIL_TEMP makes a run at that temperature exit 1 as a deck without a g
 STUB_NO_RAW leaves out the raw file that a deck's write asks for.
 """
 
+import fcntl
 import hashlib
 import os
 import re
@@ -30,9 +31,14 @@ def main(argv):
     text = Path("run.sp").read_text()
     count = 0
     if os.environ.get("STUB_COUNT"):
-        with open(os.environ["STUB_COUNT"], "a") as handle:
+        # runs in parallel each take their own place in the count
+        with open(os.environ["STUB_COUNT"], "a+") as handle:
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            handle.seek(0)
+            count = len(handle.read().splitlines()) + 1
             handle.write("run\n")
-        count = len(Path(os.environ["STUB_COUNT"]).read_text().splitlines())
+            handle.flush()
+            fcntl.flock(handle, fcntl.LOCK_UN)
     if os.environ.get("STUB_SLEEP"):
         time.sleep(float(os.environ["STUB_SLEEP"]))
     if os.environ.get("STUB_KILL_AT") and count >= int(os.environ["STUB_KILL_AT"]):
