@@ -124,8 +124,8 @@ Second review
 Later reviews of the plan
 -------------------------
 
-The plan's revisions after the first and third landings were reviewed again (findings 9 to 24 of the design
-review). Each row gives the case in short and what covers it today; "not built yet" names its pending row.
+The plan's revisions after each of the first three landings had a round of design review, findings 9 to 24.
+Each row gives the case in short and what covers it today, and "not built yet" names its pending row.
 
 .. list-table::
    :header-rows: 1
