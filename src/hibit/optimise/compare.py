@@ -12,7 +12,7 @@ import re
 import sys
 from pathlib import Path
 
-from .. import ROOT, conditions, design as design_file
+from .. import ROOT, conditions, design as design_file, runner
 from . import judge, store, vector
 
 JUDGED = store.FOLDER / "judge"
@@ -160,16 +160,7 @@ def render(schematic, wired, extracted, run):
     lines += ["", "## The design vector", "",
               "The variables of the search with their bounds, and the vector nearest the landed design "
               "(`python -m hibit.optimise.vector`).", ""]
-    landed = design_file.load()
-    mapper = vector.Mapper()
-    found = vector.nearest(landed, mapper)
-    lines += ["| variable | low | high | unit | nearest the landed design | reason |", "|---|---|---|---|---|---|"]
-    for variable, (low, high) in zip(vector.VARIABLES, vector.bounds()):
-        lines.append(f"| {variable.name} | {low:g} | {high:g} | {variable.unit} | {found[variable.name]:g} | "
-                     f"{variable.reason} |")
-    differences = {name: value for name, value in vector.distance(mapper.design(found), landed).items() if value}
-    lines += ["", "Mapped sizes that differ from the landed design's: " + (
-        ", ".join(f"{name} by {100 * value:.2f} %" for name, value in sorted(differences.items())) or "none") + "."]
+    lines += vector.table(design_file.load(), vector.Mapper())
     return "\n".join(lines) + "\n"
 
 
@@ -215,7 +206,7 @@ def sensitivity(workers=None):
     focus = [(name, chosen[where]) for name, where in FOCUS]
     rows = {row.name: row for row in judge.load_rows()[0]}
     found, used = {}, 0
-    with concurrent.futures.ProcessPoolExecutor(workers or judge.runner.cores()) as pool:
+    with concurrent.futures.ProcessPoolExecutor(workers or runner.cores()) as pool:
         checker = judge.Judge(pool, rows=[rows[name] for name, _ in FOCUS])
         inner = checker.inner(design)
         for part in ("all of it", *PARTS, "supply metal", "gate poly", "diffusion areas"):

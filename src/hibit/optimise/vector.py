@@ -235,28 +235,28 @@ def nearest(landed, mapper):
     return vector
 
 
+def table(landed, mapper):
+    """Markdown lines: the variables with their bounds, reasons and the vector nearest the landed design, then the
+    mapped sizes that differ from the landed design's."""
+    found = nearest(landed, mapper)
+    lines = ["| variable | low | high | unit | nearest the landed design | reason |", "|---|---|---|---|---|---|"]
+    for variable, (low, high) in zip(VARIABLES, bounds()):
+        lines.append(f"| {variable.name} | {low:g} | {high:g} | {variable.unit} | {found[variable.name]:g} | "
+                     f"{variable.reason} |")
+    differences = {name: value for name, value in distance(mapper.design(found), landed).items() if value}
+    lines += ["", "Mapped sizes that differ from the landed design's: " + (
+        ", ".join(f"{name} by {100 * value:.2f} %" for name, value in sorted(differences.items())) or "none") + "."]
+    return lines
+
+
 def main(argv=None):
-    """Print the variables with their bounds and reasons, and the vector nearest the landed design with the
-    largest relative difference of each device's sizes, as markdown."""
+    """Print the variables' table."""
     import argparse
 
     parser = argparse.ArgumentParser(prog="python -m hibit.optimise.vector")
     parser.add_argument("--design", default=str(design_file.PATH))
     args = parser.parse_args(argv)
-    landed = design_file.load(args.design)
-    mapper = Mapper()
-    found = nearest(landed, mapper)
-    print("| variable | low | high | unit | nearest the landed design | reason |")
-    print("|---|---|---|---|---|---|")
-    for variable, (low, high) in zip(VARIABLES, bounds()):
-        print(f"| {variable.name} | {low:g} | {high:g} | {variable.unit} | {found[variable.name]:g} | {variable.reason} |")
-    differences = {name: value for name, value in distance(mapper.design(found), landed).items() if value > 0}
-    print()
-    if differences:
-        print("Mapped sizes that differ from the landed design's: " +
-              ", ".join(f"{name} {100 * value:.2f} %" for name, value in sorted(differences.items())) + ".")
-    else:
-        print("Every mapped size equals the landed design's.")
+    print("\n".join(table(design_file.load(args.design), Mapper())))
     return 0
 
 
