@@ -27,14 +27,15 @@ def read(path):
         raise ReportError(f"{path}: not sign-off's values.csv")
     table = {}
     for line in lines:
-        match = re.fullmatch(r"(\S+) temp=(\S+) vdd=(\S+)", line["where"])
+        match = re.fullmatch(r"(\S+) temp=(\S+) vdd=(\S+)(?: vicm=(\S+))?", line["where"])
         if not match:
             continue
         try:
             value = float(line["value"])
         except ValueError:
             raise ReportError(f"{path}: {line['row']} at {line['where']} is not a number") from None
-        key = (match[1], float(match[3]), float(match[2]))
+        # (corner, vdd, temp), with the input common mode last where the row names one
+        key = (match[1], float(match[3]), float(match[2])) + ((float(match[4]),) if match[4] else ())
         table.setdefault(line["row"], {})[key] = (value, line["unit"], line["netlist"])
     return table
 

@@ -5,14 +5,13 @@ figures side by side: writes doc/sizing_runs.md.
 """
 
 import argparse
-import csv
 import json
 import math
 import re
 import sys
 from pathlib import Path
 
-from .. import ROOT, conditions, design as design_file, runner
+from .. import ROOT, conditions, design as design_file, report, runner
 from . import judge, store, vector
 
 JUDGED = store.FOLDER / "judge"
@@ -21,7 +20,6 @@ OUT = ROOT / "doc" / "sizing_runs.md"
 FOCUS = (("phase_margin", "ff_3.6V_-40C"), ("settling", "ff_highrc_3V_85C"), ("settling", "ff_highrc_3.6V_85C"),
          ("settling", "ss_3V_85C"), ("settling", "ss_3.6V_85C"))
 BINDING = ("dc_gain", "gbw", "phase_margin", "input_noise", "supply_current", "settling")
-WHERE = re.compile(r"(\S+) temp=(\S+) vdd=(\S+)(?: vicm=(\S+))?$")
 
 
 class CompareError(ValueError):
@@ -43,27 +41,18 @@ def read_judged(path):
 
 def read_values(path, design_vicm):
     """{row: {'condition vicm=v': value}} of sign-off's values.csv, on the extracted netlist only."""
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"{path}: no values file")
-    with open(path, newline="") as stream:
-        lines = list(csv.DictReader(stream))
-    if not lines or not {"row", "where", "value", "netlist"} <= lines[0].keys():
-        raise CompareError(f"{path}: not sign-off's values.csv")
+    try:
+        found = report.read(path)
+    except report.ReportError as error:
+        raise CompareError(str(error)) from None
     table = {}
-    for line in lines:
-        match = WHERE.fullmatch(line["where"])
-        if not match:
-            continue
-        if line["netlist"] != "layout":
-            raise CompareError(f"{path}: {line['row']} at {line['where']} is not from the extracted netlist")
-        try:
-            value = float(line["value"])
-        except ValueError:
-            raise CompareError(f"{path}: {line['row']} at {line['where']} is not a number") from None
-        corner, temp, vdd, vicm = match.groups()
-        name = conditions.Condition(corner, "", "", float(vdd), float(temp)).name
-        table.setdefault(line["row"], {})[f"{name} vicm={float(vicm or design_vicm):g}"] = value
+    for row, values in found.items():
+        for key, (value, _, netlist) in values.items():
+            corner, vdd, temp, *vicm = key
+            if netlist != "layout":
+                raise CompareError(f"{path}: {row} at {corner}, {vdd:g} V, {temp:g} C is not from the extracted netlist")
+            name = conditions.Condition(corner, "", "", vdd, temp).name
+            table.setdefault(row, {})[f"{name} vicm={(vicm[0] if vicm else design_vicm):g}"] = value
     return table
 
 
