@@ -131,11 +131,12 @@ poly of the pair and of m6 and m7, and the supply metal in the sources of m5 to 
 Magic. `tests/test_wiring.py` compares it with the landed layout's extraction net by net.
 
 Every run is stored under `build/size/runs/`, keyed by a hash of the rendered deck, the netlist, the model files,
-the condition, the input common mode and the simulator's version, and written by a rename. Runs that ended on
-their own are stored, failures with their log; a run ended by a signal is run again. A judgement started again
-takes every stored run from the store. No time limit decides a run: each deck ends by its own operating-point
-ladder, and a guard of 3,400 s, ten times the slowest deck measured, only stops the judgement with the deck's name.
-The runs go through a local process pool, one ngspice thread each, or a dask.distributed cluster.
+the condition, the input common mode, the simulator's version and the code that reads its figures, and written by a
+rename. Runs that ended on their own are stored, failures with their log; a run ended by a signal is run again. A
+judgement started again takes every stored run from the store. No time limit decides a run: each deck ends by its
+own operating-point ladder, and a guard of 3,400 s, ten times the slowest deck measured, only stops the judgement
+with the deck's name. The runs go through a local process pool, one ngspice thread each, or a dask.distributed
+cluster.
 
 ## Files
 
