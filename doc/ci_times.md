@@ -1,9 +1,49 @@
 # CI step times
 
-CI runs on the machine where the work is done, which has 8 cores today. The whole `.ci/run` of commit ffd550a on a
+CI runs on the machine where the work is done, which has 8 cores today. The whole `.ci/run` of commit 2f3c4b6 on a
 fresh clone (a copy of shared beside it, an empty HOME, CI=true, all 8 cores, the rest of the machine idle, on
-2026-12-25) took 24 min 42 s of wall time and ended in SIGNOFF OPEN, exit 0. Every process pool takes the cores
-that the process may use (`os.sched_getaffinity`), the device tables included.
+2026-12-25) took 20 min 41 s of wall time and ended in SIGNOFF OPEN, exit 0, with none of its 420 runs at the
+transient operating point. Against ffd550a below, the unit tests hold the judgement, the design vector, the wiring
+estimate, the fast deck and the sizing comparison (803 passed, 3 listed misses). CI runs no judgement on ngspice;
+the judgement's tests run a stub in its place, and the fast deck is compared with the benches at four conditions.
+
+| step | seconds |
+|---|---|
+| device tables (8 workers) | 82 |
+| unit tests (803 passed, 3 listed misses) | 232 |
+| netlist, benches, layout and LEF | 2 |
+| `signoff run signoff/miller_opamp.toml` | 895 |
+| of which spec (31 rows, 30 passed) | 517 |
+| of which faults (4 planted copies; ports_swapped, miller_quarter and tail_halved caught, pair_width_halved a listed miss) | 377 |
+| whole `make test` | 1241 |
+
+The whole `.ci/run` of the same commit on a fresh clone under `taskset -c 0,1` (2 cores, set up as above, started
+after the 8-core run had ended, with short runs of the sizing comparison on up to 4 workers, not kept off its two
+cores, during its first 15 minutes) took 53 min 31 s of wall time and ended in SIGNOFF OPEN, exit 0, with none of its 420 runs at the
+transient operating point, within the budget of 60 minutes on 2 cores.
+
+| step | seconds |
+|---|---|
+| device tables (2 workers) | 305 |
+| unit tests (803 passed, 3 listed misses) | 250 |
+| netlist, benches, layout and LEF | 1 |
+| `signoff run signoff/miller_opamp.toml` | 2627 |
+| of which spec (31 rows, 30 passed) | 1956 |
+| of which faults (4 planted copies, the same three caught) | 670 |
+| whole `make test` | 3211 |
+
+The sign-off step took 401 s less than in the 2-core run of ffd550a below, though its decks are the same byte for
+byte; the slowest integrator run read 64 s against 76 s there. The two runs differ in the machine's other load,
+which was not measured, so the 2-core margin of this run is not a margin to plan on.
+
+A judgement of the landed design with `make judge` (84 fast decks and 28 integrator runs on the schematic) took
+13 to 14 s of wall time on 8 workers at commit 1957816; its fast decks took 45 to 49 s one after the other, the
+longest 0.9 s, and its integrator runs 45 to 48 s, the longest 2.6 s (`doc/sizing_runs.md`).
+
+The whole `.ci/run` of commit ffd550a on a fresh clone (a copy of shared beside it, an empty HOME, CI=true, all 8
+cores, the rest of the machine idle, on 2026-12-25) took 24 min 42 s of wall time and ended in SIGNOFF OPEN, exit
+0. Every process pool takes the cores that the process may use (`os.sched_getaffinity`), the device tables
+included.
 
 | step | seconds |
 |---|---|
