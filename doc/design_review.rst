@@ -159,7 +159,8 @@ Each row gives the case in short and what covers it today, and "not built yet" n
      - The integrator at 28 conditions with its faults would take CI past 60 minutes on 2 cores.
      - One run a condition; each bench's time per condition in ``doc/ci_times.md``; cheaper runs, never fewer
        conditions.
-     - ``doc/ci_times.md``. The 2-core run of ffd550a took 60 min 5 s, a listed miss.
+     - ``doc/ci_times.md``. The 2-core run of 2f3c4b6 took 53 min 31 s, that of ffd550a 60 min 5 s; the two differ
+       by the machine's other load more than by their decks.
    * - 12
      - serious
      - A short sizing whose cheap settling model misses the doublet returns a design that fails anyway, so the
