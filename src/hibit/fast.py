@@ -17,7 +17,7 @@ def render(design, vicm=None):
     text = netlist.render_bench("fast", design)
     if vicm is None:
         return text
-    return f"{text.rstrip()}\n.param vicm={vicm:g}\n"
+    return netlist.at_vicm(text, vicm)
 
 
 def figures(log, netlist_text, where="log"):

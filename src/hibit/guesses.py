@@ -90,7 +90,7 @@ def solve(design, folder=None):
         spice = netlist.write(work / "miller_opamp.spice", text)
         for vdd, vicm in points(design["vicm"]):
             # the last .param wins, so the inputs move to this point's vicm
-            path = netlist.write(work / f"guesses_{vicm:g}.sp", f"{deck.rstrip()}\n.param vicm={vicm:g}\n")
+            path = netlist.write(work / f"guesses_{vicm:g}.sp", netlist.at_vicm(deck, vicm))
             condition = conditions.Condition(typical.corner, typical.process, typical.rc, vdd, TEMP)
             where = f"{vdd:g} V and vicm {vicm:g} V"
             try:

@@ -39,6 +39,11 @@ def ports_of(text, cell="miller_opamp"):
     raise ValueError(f"no .subckt {cell} line")
 
 
+def at_vicm(deck, vicm):
+    """The deck with its inputs moved to vicm by a last .param, which wins over the deck's own."""
+    return f"{deck.rstrip()}\n.param vicm={vicm:g}\n"
+
+
 def render_bench(name, design, **extra):
     template = environment().get_template(f"benches/{name}.sp.j2")
     if name == "integrator":

@@ -86,8 +86,8 @@ def run(deck, folder, netlist, condition, seed=1, limit_steps=None):
     (folder / ".spiceinit").write_text(SPICEINIT)
     if not Path(deck).exists():
         raise RunError(f"{deck}: no deck")
-    body = Path(deck).read_text()
-    (folder / "run.sp").write_text(compose(body, netlist, condition, seed))
+    text = Path(deck).read_text()
+    (folder / "run.sp").write_text(compose(text, netlist, condition, seed))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)})
     output = done.stdout + done.stderr
@@ -95,7 +95,7 @@ def run(deck, folder, netlist, condition, seed=1, limit_steps=None):
     if done.returncode != 0 or ERRORS.search(output):
         line = ERRORS.search(output)
         raise RunError(f"ngspice failed at {condition.name}: {line[0].strip() if line else f'exit {done.returncode}'}; see {folder}/run.out")
-    raw = {name: read_raw(folder / name) for name in WRITE.findall(body.partition("\n")[2])}
+    raw = {name: read_raw(folder / name) for name in WRITE.findall(text.partition("\n")[2])}
     return Values(values(output), raw)
 
 

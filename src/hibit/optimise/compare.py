@@ -119,7 +119,8 @@ def render(schematic, wired, extracted, run):
     lines += ["", "## The binding rows at every condition", "",
               "Each binding row at each of its conditions, inputs at the design's vicm: schematic / estimated "
               "wiring / extracted.", ""]
-    vicm = design_file.load()["vicm"]
+    landed = design_file.load()
+    vicm = landed["vicm"]
     binding = [row for row in rows if row.name in BINDING]
     lines += ["| condition | " + " | ".join(f"{row.name} ({row.bench}.{row.figure})" for row in binding) + " |",
               "|---|" + "---|" * len(binding)]
@@ -149,7 +150,7 @@ def render(schematic, wired, extracted, run):
     lines += ["", "## The design vector", "",
               "The variables of the search with their bounds, and the vector nearest the landed design "
               "(`python -m hibit.optimise.vector`).", ""]
-    lines += vector.table(design_file.load(), vector.Mapper())
+    lines += vector.table(landed, vector.Mapper())
     return "\n".join(lines) + "\n"
 
 

@@ -8,6 +8,7 @@ import argparse
 import collections
 import concurrent.futures
 import dataclasses
+import functools
 import hashlib
 import json
 import math
@@ -203,6 +204,7 @@ def _parse(parser, output, netlist_text):
     return {name: found[name] for name in names}
 
 
+@functools.lru_cache(maxsize=None)
 def _reader(parser):
     """The parser's name with the source of the code that reads its figures, so that a changed reader runs again."""
     sources = [Path(__file__).read_text()]
@@ -296,7 +298,7 @@ class Judge:
     def jobs(self, design, netlist_text, inner):
         """{(deck, condition, vicm): job} of every run that the rows need."""
         found, decks = {}, {"integrator": netlist.render_bench("integrator", design)}
-        fast_deck = netlist.render_bench("fast", design, inner=inner).rstrip()
+        fast_deck = netlist.render_bench("fast", design, inner=inner)
         for row in self.rows:
             for condition in row.conditions:
                 for vicm in row.vicms:
@@ -305,7 +307,7 @@ class Judge:
                     if where in found:
                         continue
                     if row.deck == "fast":
-                        deck = decks.setdefault(vicm, f"{fast_deck}\n.param vicm={vicm:g}\n")
+                        deck = decks.setdefault(vicm, netlist.at_vicm(fast_deck, vicm))
                     else:
                         deck = decks["integrator"]
                     found[where] = {"deck": deck, "netlist": netlist_text, "condition": condition,
