@@ -98,8 +98,7 @@ def evaluate(text, defined, seen=()):
 # the waveform and its shape
 
 def error_wave(raw_path, deck_text):
-    """The error over the integrating phase after the step, as a share of the step, with the phase's start, the
-    window and the phase's end put in by interpolation."""
+    """The error over the integrating phase after the step as a share of the step, its three instants interpolated."""
     times = timing(deck_text)
     begin = times["start"] + times["edge"] / 2
     window, end = begin + times["window"], begin + times["phase"]
@@ -108,7 +107,7 @@ def error_wave(raw_path, deck_text):
         time, vod = np.abs(plot["time"]), plot["outp"] - plot["outn"]
     except KeyError as error:
         raise ShapeError(f"{raw_path}: no vector {error}") from None
-    if len(time) < 2 or np.any(np.diff(time) <= 0):
+    if np.any(np.diff(time) <= 0):
         raise ShapeError(f"{raw_path}: no rising time axis")
     if time[0] > begin or time[-1] < end:
         raise ShapeError(f"{raw_path}: the run does not cover {1e9 * begin:g} ns to {1e9 * end:g} ns")
@@ -123,8 +122,7 @@ def error_wave(raw_path, deck_text):
 
 
 def describe(wave, resolution=RESOLUTION):
-    """The side of the final value at the worst instant of the window, the crossings of the final value over the
-    phase that reach past the resolution, and the worst error in the window."""
+    """The side of the final value at the window's worst instant, the crossings past the resolution, the worst error."""
     inside = wave.error[wave.time >= wave.window]
     if not inside.size:
         raise ShapeError("no sample in the window")
@@ -150,11 +148,11 @@ def same_shape(a, b):
 
 def settle(deck_text, netlist_path, condition, folder):
     """(shape, the bench's own error_pct) of one integrator run."""
-    deck = netlist.write(Path(folder) / "integrator.sp", deck_text)
-    found = runner.run(deck, Path(folder) / "run", netlist_path, condition)
+    deck = netlist.write(folder / "integrator.sp", deck_text)
+    found = runner.run(deck, folder / "run", netlist_path, condition)
     if not math.isfinite(found.get("error_pct", math.nan)):
         raise ShapeError(f"the integrator run at {condition.name} printed no error_pct; see {folder}/run/run.out")
-    return describe(error_wave(Path(folder) / "run" / "run.raw", deck_text)), found["error_pct"]
+    return describe(error_wave(folder / "run" / "run.raw", deck_text)), found["error_pct"]
 
 
 def main(argv=None):
