@@ -10,12 +10,16 @@ CONFIG := signoff/miller_opamp.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: size test venv tables start agreement papers netlist benches layout unit signoff judge clean
+.PHONY: size test venv tables start agreement papers netlist benches layout unit signoff judge shifts clean
 .DELETE_ON_ERROR:
 
-# sizing is the main job; every later step reads the committed design file
+# sizing is the main job; every later step reads the committed design file. The search writes build/size/search
+# and doc/pareto.csv; until its finalists are extracted the design file still comes from the hand first sizing.
+SEED ?= 1
+BUDGET ?=
 size: venv tables
 	$(PY) -m hibit.equations.start
+	$(PY) -m hibit.optimise.search --seed $(SEED) $(if $(BUDGET),--budget $(BUDGET)) $(if $(SCHEDULER),--scheduler $(SCHEDULER))
 	$(PY) -m hibit.first_sizing
 	$(PY) tests/faults/make_patches.py
 	$(MAKE) signoff
@@ -51,6 +55,11 @@ start: venv tables
 JUDGED ?= $(DESIGN)
 judge: venv tables
 	$(PY) -m hibit.cli judge $(JUDGED) $(if $(SCHEDULER),--scheduler $(SCHEDULER)) $(JUDGE_FLAGS)
+
+# the per-row shifts between the wired schematic and the extracted netlist of the committed design, from a sign-off
+# run's values.csv (VALUES) named in words (RUN); make judge and signoff extract come first
+shifts: venv tables
+	$(PY) -m hibit.optimise.shifts --values $(VALUES) --run "$(RUN)"
 
 agreement: venv tables
 	$(PY) -m hibit.equations.agreement

@@ -279,3 +279,13 @@ def test_a_candidate_just_inside_every_margin_is_feasible_and_one_just_past_any_
 def test_a_scheduler_that_does_not_answer_fails_clearly():
     with pytest.raises(judge.JudgeError, match="no dask scheduler answers at tcp://127.0.0.1:9"):
         judge.executor_for("tcp://127.0.0.1:9", timeout=2)
+
+
+def test_a_designs_runs_keep_their_keys_when_its_guesses_come_from_the_store(tmp_path):
+    # the guesses' nodes come back from the store in another order than the solve gives them
+    landed = design_file.load()
+    with concurrent.futures.ProcessPoolExecutor(2) as executor:
+        solved = judge.Judge(executor, store.Store(tmp_path / "store"), ROWS, work=tmp_path / "work").prepare(landed)
+        stored = judge.Judge(executor, store.Store(tmp_path / "store"), ROWS, work=tmp_path / "work").prepare(landed)
+    assert solved.error is None and stored.error is None
+    assert [job["key"] for job in solved.jobs.values()] == [job["key"] for job in stored.jobs.values()]

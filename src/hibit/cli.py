@@ -39,7 +39,12 @@ def main(argv=None):
         from .optimise import judge
 
         return judge.main(argv[1:])
-    parser = argparse.ArgumentParser(prog="hibit", epilog="hibit judge [DESIGN] --help: the judgement of a design")
+    if argv[:1] == ["search"]:
+        from .optimise import search
+
+        return search.main(argv[1:])
+    parser = argparse.ArgumentParser(prog="hibit", epilog="hibit judge [DESIGN] --help: the judgement of a design; "
+                                     "hibit search --help: the sizing's search")
     parser.add_argument("--design", default=str(design_file.PATH))
     commands = parser.add_subparsers(dest="command", required=True)
     one = commands.add_parser("netlist", help="render build/netlist/miller_opamp.spice")
@@ -55,6 +60,7 @@ def main(argv=None):
     one.add_argument("--tcl-only", action="store_true", help="write the script and leave Magic out")
     one.set_defaults(run=cmd_layout)
     commands.add_parser("judge", help="judge a design file at every condition on the schematic with estimated wiring")
+    commands.add_parser("search", help="NSGA-II over the design vector on the schematic with estimated wiring")
     args = parser.parse_args(argv)
     try:
         args.run(args)

@@ -26,6 +26,8 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
+from scipy import sparse
+from scipy.sparse import linalg as sparse_linalg
 
 from . import ROOT, design as design_file, netlist as netlist_file
 from .layout import generator, geometry
@@ -321,19 +323,33 @@ class Network:
             raise WiringError(f"no resistive path from the drivers to {', '.join(map(str, cut[:5]))}")
         nodes = sorted(reached, key=str)
         number = {node: k for k, node in enumerate(nodes)}
-        matrix = np.zeros((len(nodes), len(nodes)))
+        entries = defaultdict(float)
         for a, b, ohm in self.resistors:
             a, b = self.find(a), self.find(b)
             if a != b and a in number:
                 for node, other in ((a, b), (b, a)):
-                    matrix[number[node], number[node]] += 1 / ohm
-                    matrix[number[node], number[other]] -= 1 / ohm
+                    entries[number[node], number[node]] += 1 / ohm
+                    entries[number[node], number[other]] -= 1 / ohm
+        places = list(entries)
+        matrix = sparse.csr_matrix(([entries[place] for place in places],
+                                    ([row for row, _ in places], [column for _, column in places])),
+                                   shape=(len(nodes), len(nodes)))
         free = [number[node] for node in nodes if node != ground]
         if not free:
             return 0.0, 0.0, loads[0]
-        inverse = np.linalg.inv(matrix[np.ix_(free, free)])
-        diagonal = dict(zip(free, np.diag(inverse)))
-        each = {load: float(diagonal.get(number[self.find(load)], 0.0)) for load in loads}
+        # the network is sparse, so each load's resistance to the drivers comes from a sparse factorisation
+        # rather than a dense inverse
+        position = {index: k for k, index in enumerate(free)}
+        factor = sparse_linalg.splu(matrix[free][:, free].tocsc())
+        each = {}
+        for load in loads:
+            index = number[self.find(load)]
+            if index not in position:
+                each[load] = 0.0
+                continue
+            unit = np.zeros(len(free))
+            unit[position[index]] = 1.0
+            each[load] = float(factor.solve(unit)[position[index]])
         # joined loads: the loads at 1 V over the drivers at 0 V, and the current that flows
         held = {number[self.find(load)] for load in loads} - {number[ground]}
         if not held:
@@ -342,8 +358,10 @@ class Network:
         voltage = np.zeros(len(nodes))
         voltage[list(held)] = 1.0
         if rest:
-            voltage[rest] = np.linalg.solve(matrix[np.ix_(rest, rest)], -matrix[np.ix_(rest, list(held))] @ np.ones(len(held)))
-        current = float(matrix[number[ground]] @ voltage)
+            inside = matrix[rest][:, rest].tocsc()
+            driven = -(matrix[rest][:, sorted(held)] @ np.ones(len(held)))
+            voltage[rest] = sparse_linalg.splu(inside).solve(np.asarray(driven, float))
+        current = float((matrix[number[ground]] @ voltage)[0])
         farthest = max(loads, key=lambda load: each[load])
         return -1 / current, each[farthest], farthest
 

@@ -257,6 +257,72 @@ def render_sensitivity(found, used):
     return "\n".join(lines) + "\n"
 
 
+def read_search(folder):
+    folder = Path(folder)
+    try:
+        summary = json.loads((folder / "summary.json").read_text())
+        candidates = [json.loads(line) for line in (folder / "candidates.jsonl").read_text().splitlines()]
+    except FileNotFoundError as error:
+        raise CompareError(f"{folder}: no search ({error.filename})") from None
+    except json.JSONDecodeError as error:
+        raise CompareError(f"{folder}: not a search's record ({error})") from None
+    for key in ("commit", "seed", "budget", "used", "seconds", "workers", "aims", "chosen", "front"):
+        if key not in summary:
+            raise CompareError(f"{folder}: the search's summary holds no {key}")
+    return summary, candidates
+
+
+def _aim(low, high):
+    if low is not None and high is not None:
+        return f"{low:.4g} to {high:.4g}"
+    return f">= {low:.4g}" if low is not None else f"<= {high:.4g}"
+
+
+def render_search(summary, candidates, aim_runs=2000, aim_seconds=1800):
+    """The record of one search: its run, its budget by role and the chosen point's worst figures beside the landed
+    design's."""
+    used = sum(summary["used"].values())
+    budget = ", ".join(f"{role} {count}" for role, count in summary["budget"].items())
+    spent = ", ".join(f"{role} {summary['used'].get(role, 0)}" for role in summary["budget"])
+    landed = next((each for each in candidates if each["origin"] == "landed design"), None)
+    chosen = next((each for each in candidates if each["index"] == summary["chosen"]), None)
+    if landed is None or chosen is None or "rows" not in landed or "rows" not in chosen:
+        raise CompareError("the search's record holds no judged landed design or chosen point")
+    met = summary["feasible"] and used <= aim_runs and summary["seconds"] <= aim_seconds
+    lines = [f"## The search of commit {summary['commit']}, seed {summary['seed']}", "",
+             f"`python -m hibit.optimise.search {' '.join(summary.get('arguments', []))}` on {summary['workers']} "
+             f"workers, with a store that held {sum(summary['taken_from_store'].values())} of its runs beforehand "
+             f"or from its own earlier use.", "",
+             f"- budget by role: {budget}; used: {spent} ({used} runs)",
+             f"- ngspice runs: {sum(summary['ngspice_runs'].values())} made, "
+             f"{sum(summary['taken_from_store'].values())} taken from the store, {summary['failed_runs']} failed",
+             f"- wall time {summary['seconds']:g} s; population {summary['population']}, offspring "
+             f"{summary['offspring']}, first sample {summary['initial']}; {summary['generations']} generations, "
+             f"{summary['candidates']} candidates of which {summary['fully_judged']} judged in full",
+             f"- the front holds {summary['front']} design{'s' if summary['front'] != 1 else ''}; "
+             f"{'a feasible point was found' if summary['feasible'] else 'no design is feasible'}; "
+             f"the search stopped because {summary['stopped']}",
+             f"- the aim (a point feasible at every condition with margins and shifts in at most {aim_runs} runs and "
+             f"{aim_seconds // 60} minutes on 8 cores) was {'met' if met else 'not met'}", "",
+             f"The chosen point is candidate {chosen['index']} ({chosen['origin']}, generation {chosen['generation']}), "
+             f"{'the lowest worst-condition current of the feasible front' if summary['feasible'] else 'the least violating design'}. "
+             "Each row's worst figure on the schematic with the wiring estimate, at its worst condition, against the "
+             "aim that the search held (the limit with its margin and shift):", "",
+             "| row | aim | chosen point | landed design |", "|---|---|---|---|"]
+
+    def cell(entry, name):
+        worst, at, vicm, violation = entry["rows"][name]
+        if worst is None or violation is None:
+            return "failed"
+        shown = f"{worst:.4g} ({at}, vicm {vicm:g})"
+        return shown if violation <= 0 else f"**{shown}**"
+
+    for name, (low, high) in summary["aims"].items():
+        lines.append(f"| {name} | {_aim(low, high)} | {cell(chosen, name)} | {cell(landed, name)} |")
+    lines += ["", "A figure in bold misses its aim.", ""]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hibit.optimise.compare")
     parser.add_argument("--schematic", default=str(JUDGED / "miller_opamp_schematic.json"))
@@ -264,6 +330,7 @@ def main(argv=None):
     parser.add_argument("--values", required=True, help="sign-off's values.csv of the landed design")
     parser.add_argument("--run", required=True, help="the sign-off run that made the values, named in the file")
     parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--search", action="append", default=[], help="a search's folder to record, in order")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
     try:
@@ -273,6 +340,8 @@ def main(argv=None):
         found, used = sensitivity(args.workers)
         text = render(schematic, wired, extracted, args.run) + render_sensitivity(found, used)
         text += "\n## What the comparison shows\n\n" + findings(schematic, wired, extracted, found, vicm)
+        for folder in args.search:
+            text += "\n" + render_search(*read_search(folder))
     except (CompareError, judge.JudgeError, design_file.DesignError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

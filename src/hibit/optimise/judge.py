@@ -170,6 +170,14 @@ def worst_of(row, values):
 
 
 @dataclasses.dataclass
+class Prepared:
+    name: str
+    design: dict
+    jobs: dict  # (deck, condition, vicm): job
+    error: str | None
+
+
+@dataclasses.dataclass
 class Judgement:
     name: str
     outcomes: dict
@@ -274,11 +282,7 @@ class Judge:
         """The schematic's inner-node guesses of the design, stored like any run."""
         if not self.inner_guesses:
             return {}
-        text = netlist.render_netlist(design)
-        typical = conditions.typical()
-        parts = {"netlist": text, "guesses": Path(guesses.__file__).read_text(),
-                 "models": store_module.models_hash(typical), "version": store_module.simulator_version(NGSPICE)}
-        name = "guesses_" + hashlib.sha256(json.dumps(parts, sort_keys=True).encode()).hexdigest()
+        name = self.guesses_key(design)
         entry = self.store.get(name)
         if entry is None:
             self.runs["guesses"] += 3
@@ -293,7 +297,7 @@ class Judge:
             self.reused["guesses"] += 3
         if not entry["ok"]:
             raise JudgeError(f"inner guesses: {entry['error']}")
-        return {node: tuple(line) for node, line in entry["planes"].items()}
+        return {node: tuple(line) for node, line in sorted(entry["planes"].items())}
 
     def jobs(self, design, netlist_text, inner):
         """{(deck, condition, vicm): job} of every run that the rows need."""
@@ -360,40 +364,116 @@ class Judge:
             self.runs[ROLES[where[0]]] += 1
             entries[where] = entry
 
-    def judge(self, design, name="design"):
+    def guesses_key(self, design):
+        """The store's name for the design's inner-node guesses, or None where the judgement solves none."""
+        if not self.inner_guesses:
+            return None
+        parts = {"netlist": netlist.render_netlist(design), "guesses": Path(guesses.__file__).read_text(),
+                 "models": store_module.models_hash(conditions.typical()),
+                 "version": store_module.simulator_version(NGSPICE)}
+        return "guesses_" + hashlib.sha256(json.dumps(parts, sort_keys=True).encode()).hexdigest()
+
+    def prepare(self, design, name="design"):
+        """The design's runs, with its wired netlist and inner guesses, before any of them runs."""
+        return self.prepare_many([(design, name)])[0]
+
+    def prepare_many(self, chosen):
+        """[Prepared] of [(design, name)]: the wiring estimates and inner guesses are made in the executor's
+        workers, the guesses taken from the store where it holds them."""
+        keys = [self.guesses_key(design) for design, _ in chosen]
+        stored = [None if key is None else self.store.get(key) for key in keys]
+        futures = [self.executor.submit(_prepared_parts, design, self.wiring, key is not None and entry is None,
+                                        str(self.work))
+                   for (design, _), key, entry in zip(chosen, keys, stored)]
+        found = []
+        for (design, name), key, entry, future in zip(chosen, keys, stored, futures):
+            netlist_text, solved, error = future.result()
+            inner = {}
+            if key is not None:
+                if entry is None:
+                    entry = solved
+                    self.store.put(key, entry)
+                    self.runs["guesses"] += 3
+                else:
+                    self.reused["guesses"] += 3
+                if not entry["ok"]:
+                    error = error or f"inner guesses: {entry['error']}"
+                else:
+                    inner = {node: tuple(line) for node, line in sorted(entry["planes"].items())}
+            if error:
+                found.append(Prepared(name, design, {}, f"{name}: {error}"))
+            else:
+                found.append(Prepared(name, design, self.jobs(design, netlist_text, inner), None))
+        return found
+
+    def evaluate(self, prepared, only=None):
+        """The judgement of a prepared design over every condition of its rows, or over the (deck, condition,
+        vicm) places in only, where each row must keep at least one."""
+        return self.evaluate_many([(prepared, only)])[0]
+
+    def evaluate_many(self, chosen):
+        """Judgements of [(prepared, only)], their runs sent to the executor together."""
         started = time.monotonic()
-        failed = []
-        try:
-            netlist_text = self.netlist(design)
-            inner = self.inner(design)
-        except (generator.LayoutError, wiring.WiringError, JudgeError) as error:
-            failed.append(f"{name}: {error}")
-            outcomes = {row.name: Outcome(row, {}, math.nan, (None, None), math.inf) for row in self.rows}
-            self.failed += 1
-            return Judgement(name, outcomes, collections.Counter(), collections.Counter(), failed,
-                             time.monotonic() - started)
         before_runs, before_reused = collections.Counter(self.runs), collections.Counter(self.reused)
-        jobs = self.jobs(design, netlist_text, inner)
+        jobs = {}
+        for index, (prepared, only) in enumerate(chosen):
+            for where, job in prepared.jobs.items():
+                if only is None or where in only:
+                    jobs[(*where, index)] = job
         entries = self.run(jobs)
-        for where, entry in entries.items():
-            if not entry["ok"]:
-                failed.append(f"{jobs[where]['name']}: {entry['error']}")
-        self.failed += len(failed)
-        spent = collections.defaultdict(list)
-        for where, entry in entries.items():
-            spent[ROLES[where[0]]].append(entry.get("seconds", math.nan))
-        run_seconds = {role: (len(found), round(sum(found), 2), max(found)) for role, found in spent.items()}
-        outcomes = {}
-        for row in self.rows:
-            values = {}
-            for condition in row.conditions:
-                for vicm in row.vicms:
-                    vicm = design["vicm"] if vicm is None else vicm
-                    entry = entries[row.deck, condition, vicm]
-                    values[condition, vicm] = entry["figures"].get(row.key) if entry["ok"] else None
-            outcomes[row.name] = worst_of(row, values)
-        return Judgement(name, outcomes, self.runs - before_runs, self.reused - before_reused, failed,
-                         time.monotonic() - started, run_seconds)
+        judgements = []
+        for index, (prepared, _) in enumerate(chosen):
+            name = prepared.name
+            if prepared.error:
+                self.failed += 1
+                outcomes = {row.name: Outcome(row, {}, math.nan, (None, None), math.inf) for row in self.rows}
+                judgements.append(Judgement(name, outcomes, collections.Counter(), collections.Counter(),
+                                            [prepared.error], 0.0))
+                continue
+            mine = {where[:3]: entry for where, entry in entries.items() if where[3] == index}
+            failed = [f"{jobs[(*where, index)]['name']}: {entry['error']}" for where, entry in mine.items()
+                      if not entry["ok"]]
+            self.failed += len(failed)
+            spent = collections.defaultdict(list)
+            for where, entry in mine.items():
+                spent[ROLES[where[0]]].append(entry.get("seconds", math.nan))
+            run_seconds = {role: (len(found), round(sum(found), 2), max(found)) for role, found in spent.items()}
+            outcomes = {}
+            for row in self.rows:
+                values = {}
+                for condition in row.conditions:
+                    for vicm in row.vicms:
+                        vicm = prepared.design["vicm"] if vicm is None else vicm
+                        entry = mine.get((row.deck, condition, vicm))
+                        if entry is not None:
+                            values[condition, vicm] = entry["figures"].get(row.key) if entry["ok"] else None
+                outcomes[row.name] = worst_of(row, values)
+            judgements.append(Judgement(name, outcomes, collections.Counter(), collections.Counter(), failed,
+                                        time.monotonic() - started, run_seconds))
+        # a single judgement keeps the runs that it made itself
+        if len(chosen) == 1:
+            judgements[0].runs = self.runs - before_runs
+            judgements[0].reused = self.reused - before_reused
+        return judgements
+
+    def judge(self, design, name="design"):
+        return self.evaluate(self.prepare(design, name))
+
+
+def _prepared_parts(design, wired, solve, work):
+    """(netlist text, guesses entry, error) of a design, made in a worker."""
+    try:
+        text = wiring.render(design, wiring.estimate(design)) if wired else netlist.render_netlist(design)
+    except (generator.LayoutError, wiring.WiringError) as error:
+        return None, None, str(error)
+    if not solve:
+        return text, None, None
+    Path(work).mkdir(parents=True, exist_ok=True)
+    try:
+        planes = guesses.solve(design, folder=work)
+        return text, {"ok": True, "planes": {node: list(line) for node, line in planes.items()}}, None
+    except guesses.GuessError as error:
+        return text, {"ok": False, "error": str(error)}, None
 
 
 # the command line

@@ -155,6 +155,24 @@ def settle(deck_text, netlist_path, condition, folder):
     return describe(error_wave(folder / "run" / "run.raw", deck_text)), found["error_pct"]
 
 
+def compare(design, name, extracted):
+    """(condition, {'wired' or 'extracted': (shape, the bench's error_pct)}) of the design's integrator run at the
+    named condition of the settling row, on its wired schematic and on the extracted netlist."""
+    named = {condition.name: condition for condition in conditions.binding(spec.load(), "settling")}
+    if name not in named:
+        raise ShapeError(f"{name} is not a condition of the settling row ({', '.join(named)})")
+    if not Path(extracted).is_file():
+        raise ShapeError(f"{extracted}: no extracted netlist")
+    condition = named[name]
+    folder = WORK / condition.name
+    wired = netlist.write(folder / "wired" / "miller_opamp.spice", wiring.render(design, wiring.estimate(design)))
+    deck_text = netlist.render_bench("integrator", design)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        runs = {kind: pool.submit(settle, deck_text, path, condition, folder / kind)
+                for kind, path in (("wired", wired), ("extracted", Path(extracted)))}
+        return condition, {kind: future.result() for kind, future in runs.items()}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hibit.optimise.shape")
     parser.add_argument("condition", help="a condition of the settling row, such as ss_3V_85C")
@@ -162,19 +180,7 @@ def main(argv=None):
     parser.add_argument("--out", default=None, help="write the printed lines to this file too")
     args = parser.parse_args(argv)
     try:
-        named = {condition.name: condition for condition in conditions.binding(spec.load(), "settling")}
-        if args.condition not in named:
-            raise ShapeError(f"{args.condition} is not a condition of the settling row ({', '.join(named)})")
-        if not Path(args.extracted).is_file():
-            raise ShapeError(f"{args.extracted}: no extracted netlist")
-        condition, design = named[args.condition], design_file.load()
-        folder = WORK / condition.name
-        wired = netlist.write(folder / "wired" / "miller_opamp.spice", wiring.render(design, wiring.estimate(design)))
-        deck_text = netlist.render_bench("integrator", design)
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            runs = {name: pool.submit(settle, deck_text, path, condition, folder / name)
-                    for name, path in (("wired", wired), ("extracted", Path(args.extracted)))}
-            found = {name: future.result() for name, future in runs.items()}
+        condition, found = compare(design_file.load(), args.condition, Path(args.extracted))
     except (ShapeError, runner.RunError, design_file.DesignError, spec.SpecError, wiring.WiringError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

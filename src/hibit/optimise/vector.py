@@ -100,10 +100,10 @@ def check(vector):
 class Mapper:
     """Device sizes of design vectors from the device tables at tt, 27 C."""
 
-    def __init__(self, tables_folder=None):
+    def __init__(self, tables_folder=None, resistor=None):
         self.typical = conditions.typical()
         self.tables = device_tables.load(self.typical, tables_folder)
-        self._resistor = None
+        self._resistor = resistor
 
     def choices(self, vector):
         """The first sizing's choices with the vector's, each length on the kit's 5 nm grid."""
@@ -223,7 +223,7 @@ def nearest(landed, mapper):
             if fingers_of(low) >= target:
                 return low
             below, above = low, high
-            for _ in range(40):
+            for _ in range(24):
                 middle = (below + above) / 2
                 below, above = (below, middle) if fingers_of(middle) >= target else (middle, above)
             return above
