@@ -38,7 +38,7 @@ OUT = store_module.FOLDER / "search"
 PARETO = ROOT / "doc" / "pareto.csv"
 START = ROOT / "designs" / "miller_opamp.start.json"
 ROLES = ("screening", "full", "settling", "guesses")
-BUDGET = {"screening": 400, "full": 900, "settling": 550, "guesses": 150}
+BUDGET = {"screening": 450, "full": 950, "settling": 480, "guesses": 120}
 GUESS_RUNS = 3
 SCREEN_LEAST = 4
 # stands in for an infinite violation or objective, which pymoo's sorting cannot rank
@@ -450,7 +450,7 @@ def parse_budget(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hibit search")
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--budget", default="", help="runs by role, e.g. screening=500,full=850,settling=500,guesses=150")
+    parser.add_argument("--budget", default="", help="runs by role, e.g. screening=450,full=950,settling=480,guesses=120")
     parser.add_argument("--population", type=int, default=8)
     parser.add_argument("--offspring", type=int, default=8)
     parser.add_argument("--initial", type=int, default=16, help="the first sample, of which the population is chosen")
@@ -502,7 +502,7 @@ def main(argv=None):
     finally:
         if client is not None:
             client.close()
-    progress(f"stopped after generation {search.generation}: {search.stopped}", final=True)
+    progress(f"stopped in generation {search.generation}: {search.stopped}", final=True)
     seconds = round(time.monotonic() - started, 1)
     record = {"commit": judge_module._commit(), "seed": args.seed, "budget": limits, "used": dict(budget.used),
               "ngspice_runs": dict(judge.runs), "taken_from_store": dict(judge.reused), "failed_runs": judge.failed,

@@ -12,7 +12,7 @@ of `pyproject.toml`):
 
 | command | what it does |
 |---|---|
-| `make size` | the main job: builds the device tables, writes the equations' start point (`designs/miller_opamp.start.json`), sizes the op-amp from the committed choices (`designs/miller_opamp.json` is rewritten), builds the netlist, benches, layout and LEF from it, and runs sign-off |
+| `make size` | the main job: builds the device tables, writes the equations' start point (`designs/miller_opamp.start.json`), runs the NSGA-II search (`build/size/search/`, `doc/pareto.csv`; `SEED=` and `BUDGET=` set its seed and its runs by role), sizes the op-amp from the committed choices (`designs/miller_opamp.json` is rewritten by the hand first sizing until the finalists' extraction chooses the design), builds the netlist, benches, layout and LEF from it, and runs sign-off |
 | `make test` | the device tables, the unit tests, then the netlist, benches, layout and LEF from the committed design file, then sign-off; prints the time of each step |
 
 `.ci/run` calls `make test` and prints `signoff/pending`. After sign-off, `make test` runs `python -m hibit.runtimes`,
@@ -26,6 +26,7 @@ pivot threshold, so none should). The design equations have targets of their own
 | `make start` | rewrites `designs/miller_opamp.start.json` from the equations; it is a source like the design file, so no other target rewrites it |
 | `make agreement` | compares every equation figure with ngspice at tt on the schematic, and the faulted figures at their worst conditions, and rewrites `doc/equations_agreement.md` |
 | `make papers` | prints the oversampling ratio and kT/C budget beside the figures of the reference papers, and checks the second paper's coefficient conditions |
+| `make shifts VALUES=... RUN="..."` | measures the per-row shifts of `designs/miller_opamp.shifts.toml` between the judgement of `make judge` and a sign-off run's `values.csv`, with the settling waveforms of both netlists at the condition that sets that row |
 | `make judge` | judges the design file (or `JUDGED=path`) at every condition on the schematic with its wiring estimated and prints each row's worst figure and where it is, every row at every condition, the runs by role and the time; `JUDGE_FLAGS=--no-wiring` leaves the wiring out, `SCHEDULER=tcp://host:port` sends the runs to a dask.distributed cluster |
 
 ## Tools
@@ -138,6 +139,31 @@ own operating-point ladder, and a guard of 3,400 s, ten times the slowest deck m
 with the deck's name. The runs go through a local process pool, one ngspice thread each, or a dask.distributed
 cluster.
 
+The search (`hibit.optimise.search`) is pymoo's NSGA-II over the worst-condition supply current and the
+worst-condition input noise, with every judged row as a constraint. Its first population holds the equations'
+start point and the landed design as their files stand, each with the vector nearest it, and the best of a Latin
+hypercube sample. An offspring is judged first at the screening set: each row's worst place so far (condition and
+input common mode) over the designs judged in full, settling's four worst of the first design, and at least four
+places for each deck. A screened figure can only get worse in full, so each candidate that survival picks and
+that was only screened is judged at every condition before survival is run again, and one that the budget cannot
+judge in full drops out. The population and the front hold only designs judged in full.
+
+The budget is a count of runs by role (screening, full judgement, settling, guesses), charged when the search
+first needs a run, so that a sizing stopped and started again with the same seed takes the same path through the
+store. It prints a line each generation with the runs used of each role and the best feasible current, and at the
+end the runs by role, the front and, when nothing is feasible, the rows and conditions that the least violating
+design misses. It writes `candidates.jsonl`, `pareto.csv`, `chosen.json`, `chosen.txt` and `summary.json` under
+`build/size/search/`, and the front to `doc/pareto.csv`.
+
+What the estimate leaves between the search's netlist and the extraction is a shift of each row, in
+`designs/miller_opamp.shifts.toml` with the runs that measured it (`hibit.optimise.shifts`). A shift only
+tightens: an offset in the figure's unit for an absolute row, a factor for a relative one, and for settling the
+ratio k of the logarithms of the errors at the condition where the extracted error is worst, so that the bound on
+the search's netlist is 0.05 % raised to the power k. k is used only where the two error waveforms have the same
+shape there (`hibit.optimise.shape`: the same side of the final value at the worst instant and the same count of
+crossings). A shift larger than a row's margin, bounds that cross, or a settling bound under the 0.01 % that the
+bench resolves stop the sizing with the row's name before any run.
+
 ## Files
 
 | path | contents |
@@ -157,8 +183,10 @@ cluster.
 | `doc/equations_agreement.md` | the equation figures beside ngspice with the tolerance of each, generated by `python -m hibit.equations.agreement` |
 | `doc/corner_report.md` | the binding rows at all 28 conditions on the extracted netlist, generated by `python -m hibit.report` |
 | `doc/ci_times.md` | the time of each CI step in the clean-clone runs on record, with the slowest run of each bench |
-| `doc/sizing_runs.md` | the judgement of the landed design on the schematic without and with the wiring estimate beside sign-off's extracted figures, row by row |
-| `src/hibit/optimise/` | the sizing search: the design vector, the judgement of a candidate and the store of its runs |
+| `doc/sizing_runs.md` | the judgement of the landed design on the schematic without and with the wiring estimate beside sign-off's extracted figures, row by row, and the searches on record, generated by `python -m hibit.optimise.compare` |
+| `doc/pareto.csv` | the front of the last search, generated by `python -m hibit.optimise.search` |
+| `designs/miller_opamp.shifts.toml` | the per-row shifts of the search, generated by `python -m hibit.optimise.shifts` |
+| `src/hibit/optimise/` | the sizing search: the design vector, the judgement of a candidate, the store of its runs, the shifts, the settling shape check and NSGA-II |
 | `tests/fixtures/extracted_nets.json` | the landed layout's extracted capacitance, resistance and device figures of the critical nets, generated by `python -m hibit.wiring extracted` |
 
 ## Ports
