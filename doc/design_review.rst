@@ -143,7 +143,9 @@ Each row gives the case in short and what covers it today, and "not built yet" n
      - One integrator run a condition, its held phase giving the final value. Runs counted by role. SciPy
        evaluates the active worst conditions only.
      - The integrator bench (one run a condition in sign-off). ``tests/test_judge.py``: a full judgement is 84
-       fast-deck runs and 28 settling runs, counted by role. The search, SciPy and the study are not built yet
+       fast-deck runs and 28 settling runs, counted by role. ``hibit.optimise.search`` charges each run once by
+       its key to its role (screening, full judgement, settling, guesses) and stops when a role's count is spent;
+       ``tests/test_search.py`` checks that no role passes its count. SciPy and the study are not built yet
        (``hibit:optimiser``, ``hibit:fault:best_corner``).
    * - 10
      - serious
@@ -173,7 +175,11 @@ Each row gives the case in short and what covers it today, and "not built yet" n
      - moderate
      - A screened candidate dominating a fully judged one pushed it out, then failed at the 28 conditions.
      - Every would-be survivor is judged at all 28 conditions first.
-     - Not built yet (``hibit:optimiser``).
+     - ``hibit.optimise.search``: survival runs again after each would-be survivor that was only screened is
+       judged in full, and one that the budget cannot judge in full drops out. ``tests/test_search.py``: a
+       screened offspring that dominates a feasible incumbent and misses settling at a condition outside the
+       screening set leaves the incumbent in place, with the budget for its full judgement and without it, and
+       the missed condition joins the screening set.
    * - 14
      - serious
      - A per-row shift from the landed layout does not follow a candidate's wiring, which weighs ten times more
@@ -188,7 +194,12 @@ Each row gives the case in short and what covers it today, and "not built yet" n
      - serious
      - A settling shift in percentage points can put the schematic bound under zero or admit a failing design.
      - The shift is a ratio k of logarithms, the bound 0.0005^k; a bound without room stops the sizing.
-     - Not built yet (``hibit:optimiser``).
+     - ``hibit.optimise.shifts`` and ``designs/miller_opamp.shifts.toml`` (k = 1.1316 at ss, 3.0 V, 85 C, where
+       the wired schematic reads 0.0755 % and the extraction 0.1742 %, so the search's bound is 0.0184 %). A shift
+       only tightens; one larger than its row's margin stops the sizing, since the estimate must then carry its
+       cause. ``tests/test_search.py``: shifts just past and just inside the margins of phase margin, gain, GBW
+       and current, a k just past and just inside the floor, crossing bounds and loosening shifts, and the sizing
+       stopped with the row's name before any run.
    * - 16
      - serious
      - The best-corner fault's short sizing returns nothing on the clean copy while no design meets every row
@@ -203,8 +214,10 @@ Each row gives the case in short and what covers it today, and "not built yet" n
        and the simulator's version, written by a rename, stored only when they ended on their own.
      - ``hibit.optimise.store``; ``tests/test_judge.py``: stored runs are not run again, a run ended by a
        signal runs again and is not stored, a judgement killed part-way (its process group ended by SIGKILL)
-       resumes with the same figures and reruns only what was missing, on a counting stub. Shifts and
-       screening sets rebuilt from the store are not built yet (``hibit:optimiser``).
+       resumes with the same figures and reruns only what was missing, on a counting stub.
+       ``tests/test_search.py``: a sizing on the stub killed by SIGKILL half-way through its later generations
+       and started again ends with the same candidates, front and runs by role as one never stopped, since the
+       search charges its budget by key and replays its screening sets from the store in generation order.
    * - 18
      - moderate
      - SciPy's default step is far below the layout grid, so every stepped deck equals the base deck.
@@ -248,7 +261,11 @@ Each row gives the case in short and what covers it today, and "not built yet" n
      - serious
      - The schematic settling bound 0.0005^k can fall under what the bench resolves (0.01 %).
      - A bound under 0.01 % counts as no room; k only where the waveforms share their shape.
-     - Not built yet (``hibit:optimiser``).
+     - ``hibit.optimise.shape`` compares the integrator's error waveforms of the wired schematic and the
+       extraction (the side of the final value at the worst instant and the crossings of it); at ss, 3.0 V,
+       85 C, which sets k, both approach from under the final value without a crossing, so k is used.
+       ``tests/test_shape.py`` (monotonic against overshoot, rings of different counts, missing and garbled
+       raw files) and ``tests/test_search.py`` (a k whose bound falls under 0.01 % stops the sizing).
 
 Found while building
 --------------------

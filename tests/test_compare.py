@@ -1,3 +1,4 @@
+import json
 import math
 
 import pytest
@@ -100,3 +101,43 @@ def test_findings_give_the_share_and_the_part_nearest_the_extraction(order):
     # ln(4) on the schematic, ln(2) with the estimate, ln(1.1) without the outputs' part
     assert f"{math.log(4):.2f} on the schematic and {math.log(2):.2f} with the estimate" in text
     assert f"Taking out the estimate of the outputs brings it to {math.log(1.1):.2f}, the nearest" in text
+
+
+def search_record(tmp_path, feasible=False, used=1800, seconds=600.0, drop=None):
+    summary = {"commit": "abc1234", "seed": 1, "budget": {"screening": 450, "full": 950},
+               "used": {"screening": used - 900, "full": 900}, "ngspice_runs": {"full": used},
+               "taken_from_store": {"full": 10}, "failed_runs": 0, "stored_before": 0, "seconds": seconds,
+               "workers": 8, "population": 8, "offspring": 8, "initial": 16, "generations": 2, "candidates": 20,
+               "fully_judged": 9, "front": 1, "feasible": feasible, "chosen": 3, "stopped": "the budget ended",
+               "arguments": ["--seed", "1"], "aims": {"phase_margin": [60.0, None], "supply_current": [None, 1.767]}}
+    if drop:
+        summary.pop(drop)
+    rows_landed = {"phase_margin": [54.51, "ff_3.6V_-40C", 0.9, 0.1], "supply_current": [1.80, "ss_3V_85C", 0.9, 0.02]}
+    rows_chosen = {"phase_margin": [61.0, "ff_3V_-40C", 0.9, -0.02], "supply_current": [1.6, "ss_3V_85C", 0.9, -0.1]}
+    lines = [{"index": 1, "origin": "landed design", "generation": 0, "rows": rows_landed},
+             {"index": 3, "origin": "offspring", "generation": 2, "rows": rows_chosen}]
+    (tmp_path / "summary.json").write_text(json.dumps(summary))
+    (tmp_path / "candidates.jsonl").write_text("\n".join(json.dumps(line) for line in lines) + "\n")
+    return tmp_path
+
+
+def test_a_search_record_shows_the_chosen_point_beside_the_landed_design(tmp_path):
+    text = compare.render_search(*compare.read_search(search_record(tmp_path, feasible=True)))
+    assert "| phase_margin | >= 60 | 61 (ff_3V_-40C, vicm 0.9) | **54.51 (ff_3.6V_-40C, vicm 0.9)** |" in text
+    assert "was met" in text and "1800 runs" in text
+
+
+@pytest.mark.parametrize("feasible, used, seconds", [(False, 1800, 600.0), (True, 2001, 600.0), (True, 1800, 1801.0)])
+def test_a_search_past_its_aim_or_without_a_feasible_point_is_said_so(tmp_path, feasible, used, seconds):
+    text = compare.render_search(*compare.read_search(search_record(tmp_path, feasible, used, seconds)))
+    assert "was not met" in text
+
+
+def test_a_missing_or_garbled_search_record_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="no search"):
+        compare.read_search(tmp_path)
+    with pytest.raises(compare.CompareError, match="holds no aims"):
+        compare.read_search(search_record(tmp_path, drop="aims"))
+    (tmp_path / "candidates.jsonl").write_text("{not json\n")
+    with pytest.raises(compare.CompareError, match="not a search's record"):
+        compare.read_search(tmp_path)

@@ -374,7 +374,7 @@ def test_a_sizing_killed_in_mid_generation_and_resumed_ends_as_one_never_stopped
     killed = sizing(tmp_path, "store_killed", "killed", {"STUB_KILL_AT": str((after_first + total) // 2)})
     assert killed.returncode == -signal.SIGKILL
     # runs happen only inside a generation, so a kill by the run count lands in one: here after the first
-    assert "generation 0:" in killed.stderr and "stopped in" not in killed.stderr
+    assert "generation 0:" in killed.stderr and "stopped after" not in killed.stderr
     resumed = sizing(tmp_path, "store_killed", "resumed")
     assert resumed.returncode == 0, resumed.stderr
 

@@ -291,18 +291,19 @@ def render_search(summary, candidates, aim_runs=2000, aim_seconds=1800):
     met = summary["feasible"] and used <= aim_runs and summary["seconds"] <= aim_seconds
     lines = [f"## The search of commit {summary['commit']}, seed {summary['seed']}", "",
              f"`python -m hibit.optimise.search {' '.join(summary.get('arguments', []))}` on {summary['workers']} "
-             f"workers, with a store that held {sum(summary['taken_from_store'].values())} of its runs beforehand "
-             f"or from its own earlier use.", "",
+             f"workers, with a store that held {summary.get('stored_before', 'an unknown number of')} entries "
+             "when it started.", "",
              f"- budget by role: {budget}; used: {spent} ({used} runs)",
              f"- ngspice runs: {sum(summary['ngspice_runs'].values())} made, "
              f"{sum(summary['taken_from_store'].values())} taken from the store, {summary['failed_runs']} failed",
              f"- wall time {summary['seconds']:g} s; population {summary['population']}, offspring "
-             f"{summary['offspring']}, first sample {summary['initial']}; {summary['generations']} generations, "
+             f"{summary['offspring']}, first sample {summary['initial']}; {summary['generations']} "
+             f"generation{'s' if summary['generations'] != 1 else ''} after the first population, "
              f"{summary['candidates']} candidates of which {summary['fully_judged']} judged in full",
              f"- the front holds {summary['front']} design{'s' if summary['front'] != 1 else ''}; "
              f"{'a feasible point was found' if summary['feasible'] else 'no design is feasible'}; "
              f"the search stopped because {summary['stopped']}",
-             f"- the aim (a point feasible at every condition with margins and shifts in at most {aim_runs} runs and "
+             f"- the aim (a point feasible at every condition with margins and shifts in at most {aim_runs:,} runs and "
              f"{aim_seconds // 60} minutes on 8 cores) was {'met' if met else 'not met'}", "",
              f"The chosen point is candidate {chosen['index']} ({chosen['origin']}, generation {chosen['generation']}), "
              f"{'the lowest worst-condition current of the feasible front' if summary['feasible'] else 'the least violating design'}. "

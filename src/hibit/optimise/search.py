@@ -306,6 +306,7 @@ class Search:
             screened = self._judge(children, "screening")
             if not screened:
                 self.stopped = "the budget cannot screen another offspring"
+                self.generation -= 1
                 break
             if sum(self.budget.used.values()) == before:
                 self.stopped = "every offspring of the generation is a design judged before"
@@ -482,6 +483,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     parsers = dict(part.split("=", 1) for part in args.parsers.split(";")) if args.parsers else None
+    stored_before = len(list((Path(args.store) / "runs").glob("*/*.json")))
     try:
         executor, client = judge_module.executor_for(args.scheduler, args.workers)
     except judge_module.JudgeError as error:
@@ -502,10 +504,11 @@ def main(argv=None):
     finally:
         if client is not None:
             client.close()
-    progress(f"stopped in generation {search.generation}: {search.stopped}", final=True)
+    progress(f"stopped after generation {search.generation}: {search.stopped}", final=True)
     seconds = round(time.monotonic() - started, 1)
     record = {"commit": judge_module._commit(), "seed": args.seed, "budget": limits, "used": dict(budget.used),
               "ngspice_runs": dict(judge.runs), "taken_from_store": dict(judge.reused), "failed_runs": judge.failed,
+              "stored_before": stored_before,
               "seconds": seconds, "workers": args.workers or runner.cores(), "scheduler": args.scheduler,
               "population": args.population, "offspring": args.offspring, "initial": args.initial,
               "generations": search.generation, "candidates": len(search.candidates),
