@@ -136,6 +136,7 @@ def test_a_failed_run_makes_the_candidate_infeasible(tmp_path, monkeypatch):
     assert not judgement.feasible
     assert judgement.outcomes["settling"].violation == math.inf
     assert judgement.outcomes["settling"].at[0].temp == 85
+    assert all("error: no good operating point after 3 solves" in failure for failure in judgement.failed)
 
 
 def test_a_missing_figure_fails_the_run(tmp_path):

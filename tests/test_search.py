@@ -365,12 +365,17 @@ def test_a_sizing_killed_in_mid_generation_and_resumed_ends_as_one_never_stopped
     whole = sizing(tmp_path, "store_whole", "whole")
     assert whole.returncode == 0, whole.stderr
     total = len((tmp_path / "count_whole").read_text().splitlines())
-    assert "generation 2" in whole.stderr
+    assert "generation 1:" in whole.stderr
 
     # every run of the whole sizing is new, so its charged runs count the stub's runs: the kill lands half-way
     # through what comes after the first generation
     first = re.search(r"generation 0: runs (.*?);", whole.stderr)[1]
     after_first = sum(int(used) for used in re.findall(r"(\d+)/\d+", first))
+    # the fixed designs' vectors are keyed by their content, so the killed sizing's store may start with them
+    for entry in (tmp_path / "store_whole" / "runs").glob("*/fixed_*.json"):
+        copied = tmp_path / "store_killed" / "runs" / entry.parent.name / entry.name
+        copied.parent.mkdir(parents=True)
+        copied.write_bytes(entry.read_bytes())
     killed = sizing(tmp_path, "store_killed", "killed", {"STUB_KILL_AT": str((after_first + total) // 2)})
     assert killed.returncode == -signal.SIGKILL
     # runs happen only inside a generation, so a kill by the run count lands in one: here after the first

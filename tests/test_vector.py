@@ -3,7 +3,7 @@ import random
 
 import pytest
 
-from hibit import design as design_file
+from hibit import design as design_file, first_sizing
 from hibit.optimise import vector
 
 
@@ -86,3 +86,20 @@ def test_a_wider_pair_current_gives_more_fingers(mapper, nearest):
     assert wide > narrow
     weak = mapper.design(nearest | {"pair_gm_id": 16.0})["devices"]["m1"]["nf"]
     assert weak > mapper.design(nearest)["devices"]["m1"]["nf"]
+
+
+@pytest.mark.parametrize("tail, loads, steer", [(10, 4, 4.5), (14, 4, 5.5), (6, 4, 3.5), (14, 5.6, 4.5)])
+def test_m15_carries_m13s_share_and_half_the_tail_through_m12(tail, loads, steer):
+    # the equations' start point once moved the tail to 14 units and kept m15 at 4.5, and the common-mode loop
+    # then settled 129 mV under vcm in the integrator bench
+    assert first_sizing.steer_units(dict(first_sizing.CHOICES, tail_units=tail, load_units=loads)) == \
+        pytest.approx(steer)
+
+
+@pytest.mark.parametrize("tail_ua", [120.0, 600.0])
+def test_the_mapped_m15_keeps_the_common_mode_balance_at_any_tail(tail_ua, nearest, mapper):
+    made = mapper.design(dict(nearest, tail_ua=tail_ua))["devices"]
+    landed = mapper.design(nearest)["devices"]
+    # m12 mirrors (m15 - m13) into loads drawn at the landed density, so m15 stays at the landed 4.5 units
+    assert made["m15"] == landed["m15"]
+    assert made["m3"]["w"] / landed["m3"]["w"] == pytest.approx(tail_ua / 300.0, rel=0.02)

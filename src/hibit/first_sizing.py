@@ -44,7 +44,6 @@ CHOICES = {
     "load_units": 4,  # m3, m4 each
     "load_l": 2.5,
     "second_units": 16,  # m8, m9 each
-    "steer_units": 4.5,  # m15: m13 takes two units at balance and m12 the rest
     "sink_units": 2,  # m13 (at the density of mb1) and m12 each, which sets the pole at vctl of the common-mode loop
     # m15 is trimmed 2.8 % short, which centres the offset of the switched-capacitor loop over the conditions
     "steer_trim": 0.9722,
@@ -115,13 +114,19 @@ def predict(choices, rb_length, kelvin, vdd, r_corner, c_corner, kn, vtn):
         low, high = (middle, high) if gain(middle) > 1 else (low, middle)
     gbw = middle
     margin = 90 - sum(math.degrees(math.atan(gbw / pole)) for pole in (second_pole, third_pole)) + math.degrees(math.atan(gbw / zero))
-    units = 2 + share + replica_units(choices) + choices["tail_units"] + 2 * choices["second_units"] + choices["steer_units"]
+    units = 2 + share + replica_units(choices) + choices["tail_units"] + 2 * choices["second_units"] + steer_units(choices)
     idd = reference * units + 2e-6
     thermal_noise = 2 * 4 * BOLTZMANN * kelvin * (2 / 3) / gm1 * (1 + choices["load_units"] / choices["tail_units"])
     headroom = vdd - choices["vicm"] - VTP_TT - 0.15
     return {"reference_ua": reference * 1e6, "gbw_mhz": gbw / 1e6, "second_pole_mhz": second_pole / 1e6,
             "zero_mhz": zero / 1e6, "third_pole_mhz": third_pole / 1e6, "pm_deg": margin, "idd_ma": idd * 1e3,
             "thermal_uvrms": math.sqrt(thermal_noise * 500e3) * 1e6, "tail_vsd_v": headroom}
+
+
+def steer_units(choices):
+    """Units of m15. At balance m13 takes its sink units, and m12 the rest, which it mirrors into m3 and m4 at their
+    width over its own, so that they carry half the tail: 4.5 units at the landed tail of 10 and loads of 4."""
+    return choices["sink_units"] * (1 + choices["tail_units"] / (2 * choices["load_units"]))
 
 
 def replica_units(choices):
@@ -179,7 +184,7 @@ def devices(choices):
     nulling = mos("nfet", 2 * snap(second_ratio / choices["nulling_ratio"] * choices["nulling_l"] / 2), choices["nulling_l"], 2)
     miller = {"kind": "cap_mim_m3_1", "w": choices["miller_side_um"], "l": choices["miller_side_um"]}
     found |= {"mz1": nulling, "mz2": dict(nulling), "cc1": miller, "cc2": dict(miller)}
-    found |= {"m15": fingered("pfet", choices["steer_units"] * unit_p * choices["steer_trim"], 2),
+    found |= {"m15": fingered("pfet", steer_units(choices) * unit_p * choices["steer_trim"], 2),
               "m13": mos("nfet", choices["sink_units"] * choices["vbn_diode_w"], 2, choices["sink_units"] * choices["vbn_diode_fingers"]),
               "m12": mos("nfet", choices["sink_units"] * load_unit, choices["load_l"], choices["sink_units"])}
     sense = {"kind": "cap_mim_m3_1", "w": choices["sense_side_um"], "l": choices["sense_side_um"]}

@@ -13,6 +13,7 @@ import hashlib
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -243,7 +244,9 @@ def execute(job):
     tail = "\n".join(output.splitlines()[-30:])
     error = runner.ERRORS.search(output)
     if done.returncode != 0 or error:
-        said = error[0].strip() if error else f"exit {done.returncode}"
+        # the operating-point ladder ends a deck with its own lower-case "error:" line
+        own = re.search(r"^error: .*$", output, re.M)
+        said = error[0].strip() if error else (own[0] if own else f"exit {done.returncode}")
         return {"ok": False, "error": said, "seconds": seconds, "log_tail": tail}
     try:
         # every raw file that the deck writes must be there and whole, as in sign-off's runs

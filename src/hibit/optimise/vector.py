@@ -110,6 +110,8 @@ class Mapper:
         tail_units = vector["tail_ua"] / REFERENCE_UA
         return dict(first_sizing.CHOICES) | {
             "tail_units": tail_units,
+            # the loads keep the landed current density, and m15 follows them
+            "load_units": LOAD_SHARE * tail_units,
             "second_units": tail_units * vector["second_ratio"],
             "pair_finger_w": FINGER_W, "pair_l": _grid(vector["pair_l"]),
             "second_finger_w": FINGER_W, "second_l": _grid(vector["second_l"]),
