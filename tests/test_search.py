@@ -47,10 +47,8 @@ class FakeJudge:
         for design, name in chosen:
             jobs = {}
             for row in self.rows:
-                for condition in row.conditions:
-                    for vicm in row.vicms:
-                        vicm = design["vicm"] if vicm is None else vicm
-                        jobs[row.deck, condition, vicm] = {"key": f"{design['x']}:{row.deck}:{condition.name}:{vicm}"}
+                for condition, vicm in row.places(design["vicm"]):
+                    jobs[row.deck, condition, vicm] = {"key": f"{design['x']}:{row.deck}:{condition.name}:{vicm}"}
             found.append(judge.Prepared(name, design, jobs, None))
         return found
 
@@ -62,11 +60,9 @@ class FakeJudge:
             outcomes = {}
             for row in self.rows:
                 values = {}
-                for condition in row.conditions:
-                    for vicm in row.vicms:
-                        vicm = prepared.design["vicm"] if vicm is None else vicm
-                        if (row.deck, condition, vicm) in places:
-                            values[condition, vicm] = self.figures(prepared.design, row, condition, vicm)
+                for condition, vicm in row.places(prepared.design["vicm"]):
+                    if (row.deck, condition, vicm) in places:
+                        values[condition, vicm] = self.figures(prepared.design, row, condition, vicm)
                 outcomes[row.name] = judge.worst_of(row, values)
             judgements.append(judge.Judgement(prepared.name, outcomes, collections.Counter(), collections.Counter(),
                                               [], 0.0))

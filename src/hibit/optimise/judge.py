@@ -70,6 +70,12 @@ class Row:
     def deck(self):
         return DECKS[self.bench]
 
+    def places(self, design_vicm):
+        """(condition, vicm) of every run of the row, the design's own vicm where the row names none."""
+        for condition in self.conditions:
+            for vicm in self.vicms:
+                yield condition, design_vicm if vicm is None else vicm
+
     @property
     def key(self):
         if self.deck == "fast":
@@ -307,21 +313,19 @@ class Judge:
         found, decks = {}, {"integrator": netlist.render_bench("integrator", design)}
         fast_deck = netlist.render_bench("fast", design, inner=inner)
         for row in self.rows:
-            for condition in row.conditions:
-                for vicm in row.vicms:
-                    vicm = design["vicm"] if vicm is None else vicm
-                    where = (row.deck, condition, vicm)
-                    if where in found:
-                        continue
-                    if row.deck == "fast":
-                        deck = decks.setdefault(vicm, netlist.at_vicm(fast_deck, vicm))
-                    else:
-                        deck = decks["integrator"]
-                    found[where] = {"deck": deck, "netlist": netlist_text, "condition": condition,
-                                    "command": self.command, "parser": self.parsers[row.deck], "guard": self.guard_s,
-                                    "work": str(self.work), "name": f"{row.deck} at {condition.name}, vicm {vicm:g} V",
-                                    "key": store_module.key(deck, netlist_text, condition, vicm, self.command,
-                                                            _reader(self.parsers[row.deck]))}
+            for condition, vicm in row.places(design["vicm"]):
+                where = (row.deck, condition, vicm)
+                if where in found:
+                    continue
+                if row.deck == "fast":
+                    deck = decks.setdefault(vicm, netlist.at_vicm(fast_deck, vicm))
+                else:
+                    deck = decks["integrator"]
+                found[where] = {"deck": deck, "netlist": netlist_text, "condition": condition,
+                                "command": self.command, "parser": self.parsers[row.deck], "guard": self.guard_s,
+                                "work": str(self.work), "name": f"{row.deck} at {condition.name}, vicm {vicm:g} V",
+                                "key": store_module.key(deck, netlist_text, condition, vicm, self.command,
+                                                        _reader(self.parsers[row.deck]))}
         return found
 
     def run(self, jobs):
@@ -444,12 +448,10 @@ class Judge:
             outcomes = {}
             for row in self.rows:
                 values = {}
-                for condition in row.conditions:
-                    for vicm in row.vicms:
-                        vicm = prepared.design["vicm"] if vicm is None else vicm
-                        entry = mine.get((row.deck, condition, vicm))
-                        if entry is not None:
-                            values[condition, vicm] = entry["figures"].get(row.key) if entry["ok"] else None
+                for condition, vicm in row.places(prepared.design["vicm"]):
+                    entry = mine.get((row.deck, condition, vicm))
+                    if entry is not None:
+                        values[condition, vicm] = entry["figures"].get(row.key) if entry["ok"] else None
                 outcomes[row.name] = worst_of(row, values)
             judgements.append(Judgement(name, outcomes, collections.Counter(), collections.Counter(), failed,
                                         time.monotonic() - started, run_seconds))
