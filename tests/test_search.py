@@ -392,3 +392,38 @@ def test_a_sizing_killed_in_mid_generation_and_resumed_ends_as_one_never_stopped
     landed = design_file.load()
     assert first[1]["stage"] == "full"
     assert first[1]["vector"]["tail_ua"] == pytest.approx(vector.nearest(landed, vector.Mapper())["tail_ua"])
+
+
+# duplicates by sizes
+
+class SnappingMapper:
+    """Maps every vector to one of a few designs, as the layout grid does on a small scale."""
+
+    def design(self, chosen):
+        return {"vicm": 0.9, "x": (round(chosen["tail_ua"], -2),), "vector": dict(chosen)}
+
+
+def test_offspring_with_the_sizes_of_a_design_before_are_left_out():
+    from pymoo.core.population import Population
+
+    keys = {(1.0,): "a", (2.0,): "a", (3.0,): "b", (4.0,): "c"}
+    duplicates = search.DesignDuplicates(lambda x: keys[tuple(x)], {"c"})
+    offspring = Population.new("X", np.array([[1.0], [2.0], [3.0], [4.0]]))
+    kept = duplicates.do(offspring)
+    assert kept.get("X").ravel().tolist() == [1.0, 3.0]
+    kept = duplicates.do(offspring, Population.new("X", np.array([[3.0]])))
+    assert kept.get("X").ravel().tolist() == [1.0]
+
+
+def test_a_search_judges_no_design_twice_where_vectors_share_their_sizes():
+    start, x_start = fixed_design(420.0)
+    landed, x_landed = fixed_design(300.0)
+    found = search.Search(FakeJudge(lambda design, row, condition, vicm: traded({"x": [0] * TAIL + [design["x"][0]]},
+                                                                               row, condition, vicm)),
+                          SnappingMapper(), search.Budget({"screening": 5000, "full": 5000, "settling": 5000,
+                                                           "guesses": 0}),
+                          7, 3, 3, 4, (("start point", start, x_start), ("landed design", landed, x_landed)))
+    found.run()
+    offspring = [candidate.design["x"] for candidate in found.candidates if candidate.origin == "offspring"]
+    assert len(offspring) == len(set(offspring))
+    assert found.stopped

@@ -26,6 +26,7 @@ from pathlib import Path
 
 import numpy as np
 from pymoo.algorithms.moo.nsga2 import NSGA2
+from pymoo.core.duplicate import DuplicateElimination
 from pymoo.core.population import Population
 from pymoo.core.problem import Problem
 from pymoo.util.nds.non_dominated_sorting import NonDominatedSorting
@@ -164,6 +165,29 @@ class Screening:
         return len(self.only())
 
 
+class DesignDuplicates(DuplicateElimination):
+    """Offspring whose sizes equal those of another offspring, a parent or any candidate before. Vectors that differ
+    can map to the same device sizes on the layout grid, so a comparison of the vectors alone lets the population
+    fill with one design."""
+
+    def __init__(self, key_of, seen):
+        super().__init__()
+        self.key_of = key_of
+        self.seen = seen
+
+    def _do(self, pop, other, is_duplicate):
+        keys = set(self.seen)
+        if other is not None:
+            keys |= {self.key_of(individual.X) for individual in other}
+        for index, individual in enumerate(pop):
+            key = self.key_of(individual.X)
+            if key in keys:
+                is_duplicate[index] = True
+            else:
+                keys.add(key)
+        return is_duplicate
+
+
 class Search:
     def __init__(self, judge, mapper, budget, seed, population=8, offspring=8, initial=16, fixed=(), progress=None):
         if population < 2 or offspring < 1 or initial < population:
@@ -183,19 +207,33 @@ class Search:
         lows, highs = np.array(vector.bounds()).T
         self.problem = Problem(n_var=len(lows), n_obj=2, n_ieq_constr=len(self.rows), xl=lows, xu=highs)
         self.candidates = []
+        self.seen = set()
+        self.mapped = {}
         self.generation = 0
         self.screening = None
         self.stopped = None
 
     # candidates
 
+    def _map(self, x):
+        """(design or None, error or None, key of its sizes) of a vector, each vector mapped once."""
+        x = tuple(float(value) for value in x)
+        if x not in self.mapped:
+            try:
+                design = self.mapper.design(dict(zip(vector.NAMES, x)))
+                sizes = {name: value for name, value in design.items() if name != "vector"}
+                self.mapped[x] = (design, None, json.dumps(sizes, sort_keys=True))
+            except vector.VectorError as error:
+                self.mapped[x] = (None, str(error), f"unmapped {x}")
+        return self.mapped[x]
+
     def _new(self, x, origin, design=None):
         candidate = Candidate(len(self.candidates), self.generation, origin, np.asarray(x, float), design)
         if design is None:
-            try:
-                candidate.design = self.mapper.design(dict(zip(vector.NAMES, (float(value) for value in x))))
-            except vector.VectorError as error:
-                candidate.error = str(error)
+            candidate.design, candidate.error, key = self._map(x)
+        else:
+            key = json.dumps({name: value for name, value in design.items() if name != "vector"}, sort_keys=True)
+        self.seen.add(key)
         self.candidates.append(candidate)
         return candidate
 
@@ -272,7 +310,8 @@ class Search:
     # the run
 
     def run(self):
-        algorithm = NSGA2(pop_size=self.population, n_offsprings=self.offspring)
+        duplicates = DesignDuplicates(lambda x: self._map(x)[2], self.seen)
+        algorithm = NSGA2(pop_size=self.population, n_offsprings=self.offspring, eliminate_duplicates=duplicates)
         algorithm.setup(self.problem, seed=self.seed)
 
         # the fixed designs first, in full, so that the screening set starts from judged conditions
@@ -302,6 +341,10 @@ class Search:
             offspring = algorithm.mating.do(self.problem, parents, self.offspring, algorithm=algorithm,
                                             random_state=algorithm.random_state)
             children = [self._new(individual.X, "offspring") for individual in offspring]
+            if not children:
+                self.stopped = "the mating found no design that was not judged before"
+                self.generation -= 1
+                break
             before = sum(self.budget.used.values())
             screened = self._judge(children, "screening")
             if not screened:
