@@ -808,6 +808,50 @@ Found at review
        shares the paths) rather than in the size of one part. The estimate also reads the tail's saturation
        margin at vicm 1.2 V 17 mV above the extracted 60.9 mV, so that row needs its own shift in the search.
 
+   * - R30
+     - serious
+     - The equations' start point, with 14 tail units, kept m15 at the landed 4.5 units, so m12 could not mirror
+       half the tail into the loads and the switched-capacitor common-mode loop settled 129 mV under vcm in the
+       integrator bench (tt, 3.0 V, 85 C: outputs at 1.371 V, cmfb 0.951 V against vbn 1.080 V). The ladder of
+       ``op.sp.j2`` rightly found no good operating point at any of the 28 conditions, while the fast deck,
+       whose servo holds the common mode, solved all 84 places. The equations' own ``stages.common_mode`` gave
+       cmfb - vbn of -153 to -77 mV over the conditions and was compared with nothing.
+     - m15 follows the tail and the loads (``first_sizing.steer_units``: the sink units of m13 plus half the
+       tail over the loads' units), which gives the landed 4.5 units and leaves the landed design file byte for
+       byte as it was; the design vector's loads keep the landed density, so its m15 stays at 4.5 units at any
+       tail. The start point was generated again (m15 117.6 um in 12 fingers) and is judged at every condition
+       without a failed run. The start point's shortfall still does not hold cmfb - vbn.
+     - ``tests/test_vector.py``: m15's units at four tails and loads, and the mapped m15 and loads at the
+       bounds of the tail.
+   * - R31
+     - moderate
+     - The inner guesses of a candidate came back from the store with their nodes in another order than a
+       fresh solve gives them, so the fast deck's text and its runs' keys differed, and a sizing started again
+       would have run the fixed designs' 168 fast decks again.
+     - The guesses are sorted by node before the deck is rendered.
+     - ``tests/test_judge.py``: a design's runs keep their keys whether its guesses are solved or read from
+       the store.
+   * - R32
+     - serious
+     - The NSGA-II search on the schematic with the wiring estimate and the shifts found no feasible design.
+       Its run of commit ec4ddb1 (seed 1, budget screening 450, full 950, settling 480, guesses 120) used 1,893
+       runs in 237 s on 8 workers: two generations after the first population, 40 candidates, 13 judged in
+       full. The least violating design is the landed one, which misses phase margin (54.51 deg at ff, 3.6 V,
+       -40 C against 60 deg, short at 8 of 28 conditions), settling (0.1655 % at ff_highrc, 3.6 V, 85 C against
+       the bound 0.0184 % that k = 1.1316 sets, short at 15 of 28), the supply current (1.804 mA at ss_lowrc,
+       3.6 V, 85 C against 1.767 mA after its 1.9 % shift) and the gain (68.35 dB against 69.16 dB after its
+       0.16 dB shift; 66.83 dB at vicm 0.6 V). A run with five times the budget (9,648 runs in 1,122 s, 15
+       generations, 144 candidates, 59 judged in full) found none either. Its least violating design reads
+       0.0295 % of settling with 47.3 deg and 2.53 mA; the best settling of any design it judged in full,
+       0.0293 %, came with 50.2 deg and 2.58 mA, and of the three designs that held 60 deg the best settled to
+       0.79 %.
+     - Not fixed, and no margin or shift is eased. Settling on the search's netlist must fall about nine
+       times at the hot corners while the phase margin at ff, -40 C rises 5.5 deg, the trade of the hand
+       attempts below. The next lever is the one the plan names for this case, the spread of gm1/Cc over the
+       conditions, a change of the circuit; part 3's finalists would also measure how far the shifts of one
+       layout carry to another.
+     - ``doc/sizing_runs.md`` (each run's figures beside the landed design's) and ``doc/pareto.csv``.
+
 Attempts at the settling row, each judged by ``hibit.runner`` runs of the integrator, ac and loop benches on the
 schematic at the 28 conditions (2026-12-23), unless the row says extracted:
 

@@ -146,7 +146,9 @@ hypercube sample. An offspring is judged first at the screening set: each row's 
 input common mode) over the designs judged in full, settling's four worst of the first design, and at least four
 places for each deck. A screened figure can only get worse in full, so each candidate that survival picks and
 that was only screened is judged at every condition before survival is run again, and one that the budget cannot
-judge in full drops out. The population and the front hold only designs judged in full.
+judge in full drops out. The population and the front hold only designs judged in full. An offspring whose device
+sizes equal those of any design made before is left out, since vectors that differ map onto the same sizes on the
+layout grid.
 
 The budget is a count of runs by role (screening, full judgement, settling, guesses), charged when the search
 first needs a run, so that a sizing stopped and started again with the same seed takes the same path through the
