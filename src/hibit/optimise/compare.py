@@ -289,7 +289,8 @@ def render_search(summary, candidates, aim_runs=2000, aim_seconds=1800):
     if landed is None or chosen is None or "rows" not in landed or "rows" not in chosen:
         raise CompareError("the search's record holds no judged landed design or chosen point")
     met = summary["feasible"] and used <= aim_runs and summary["seconds"] <= aim_seconds
-    lines = [f"## The search of commit {summary['commit']}, seed {summary['seed']}", "",
+    lines = [f"## The search of commit {summary['commit']}, seed {summary['seed']}, a budget of "
+             f"{sum(summary['budget'].values()):,} runs", "",
              f"`python -m hibit.optimise.search {' '.join(summary.get('arguments', []))}` on {summary['workers']} "
              f"workers, with a store that held {summary.get('stored_before', 'an unknown number of')} entries "
              "when it started.", "",
