@@ -6,7 +6,6 @@ import re
 import signal
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -349,8 +348,8 @@ def test_a_row_without_figures_fails_the_measurement():
 def sizing(tmp_path, store, out, extra_env=None):
     env = {key: value for key, value in os.environ.items() if not key.startswith("STUB_")}
     env |= {"PYTHONPATH": str(ROOT / "src"), "STUB_COUNT": str(tmp_path / f"count_{out}")} | (extra_env or {})
-    command = [sys.executable, "-m", "hibit.optimise.search", "--seed", "5", "--population", "3", "--offspring", "3",
-               "--initial", "4", "--budget", "screening=130,full=420,settling=200,guesses=0", "--workers", "2",
+    command = [sys.executable, "-m", "hibit.optimise.search", "--seed", "5", "--population", "3", "--offspring", "2",
+               "--initial", "3", "--budget", "screening=190,full=330,settling=150,guesses=0", "--workers", "2",
                "--command", f"{sys.executable} {STUB}", "--parsers", f"fast={FAST_NAMES};integrator=integrator",
                "--no-guesses", "--store", str(tmp_path / store), "--out", str(tmp_path / out), "--pareto", ""]
     return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, start_new_session=True,

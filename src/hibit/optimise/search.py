@@ -13,13 +13,11 @@ holds it, so that a resumed search takes the same path as one that was never sto
 
 import argparse
 import collections
-import csv
 import dataclasses
 import hashlib
 import itertools
 import json
 import math
-import shutil
 import sys
 import time
 from pathlib import Path
