@@ -1,8 +1,29 @@
 # CI step times
 
-CI runs on the machine where the work is done, which has 8 cores today. The whole `.ci/run` of commit 2f3c4b6 on a
-fresh clone (a copy of shared beside it, an empty HOME, CI=true, all 8 cores, the rest of the machine idle, on
-2026-12-25) took 20 min 41 s of wall time and ended in SIGNOFF OPEN, exit 0, with none of its 420 runs at the
+CI runs on the machine where the work is done, which has 8 cores today. The whole `.ci/run` of commit 1239142 on a
+fresh clone (a copy of shared beside it, an empty HOME, CI=true, all 8 cores, with nothing beside it but commands of
+a few seconds, on 2026-12-25) took 26 min 16 s of wall time and ended in SIGNOFF OPEN, exit 0, with none of its 420 runs at the
+transient operating point. Against 2f3c4b6 below, the unit tests hold the search, its shifts and the settling
+shape check (866 passed, 3 listed misses); the test that kills a sizing on the stub in mid-generation and resumes it
+runs three sizings of its own and takes about 80 s. The sign-off decks are the same byte for byte as those of
+2f3c4b6, yet sign-off took 158 s longer and the device tables 35 s longer, so the machine ran about a sixth slower
+than in that run; its other load was not measured.
+
+| step | seconds |
+|---|---|
+| device tables (8 workers) | 117 |
+| unit tests (866 passed, 3 listed misses) | 369 |
+| netlist, benches, layout and LEF | 2 |
+| `signoff run signoff/miller_opamp.toml` | 1053 |
+| of which spec (31 rows, 30 passed) | 641 |
+| of which faults (4 planted copies; ports_swapped, miller_quarter and tail_halved caught, pair_width_halved a listed miss) | 411 |
+| whole `make test` | 1541 |
+
+CI runs no sizing. The search's own runs are in `doc/sizing_runs.md`: at commit ec4ddb1 with 8 workers, its
+default budget of 2,000 runs took 237 s of wall time and five times that budget 1,122 s.
+
+The whole `.ci/run` of commit 2f3c4b6 on a fresh clone (a copy of shared beside it, an empty HOME, CI=true, all 8
+cores, the rest of the machine idle, on 2026-12-25) took 20 min 41 s of wall time and ended in SIGNOFF OPEN, exit 0, with none of its 420 runs at the
 transient operating point. Against ffd550a below, the unit tests hold the judgement, the design vector, the wiring
 estimate, the fast deck and the sizing comparison (803 passed, 3 listed misses). CI runs no judgement on ngspice;
 the judgement's tests run a stub in its place, and the fast deck is compared with the benches at four conditions.
