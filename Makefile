@@ -24,11 +24,21 @@ size: venv tables
 	$(PY) tests/faults/make_patches.py
 	$(MAKE) signoff
 
+# Sign-off reads only the netlist, benches and layout, so it runs beside the device tables and the unit tests,
+# which fill the cores that its serial steps leave idle; its output is printed whole when it ends.
 test: venv
-	@t=$$(date +%s); $(MAKE) --no-print-directory tables || exit $$?; echo "step tables: $$(( $$(date +%s) - t )) s"
-	@t=$$(date +%s); $(MAKE) --no-print-directory unit || exit $$?; echo "step unit: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory netlist benches layout || exit $$?; echo "step build: $$(( $$(date +%s) - t )) s"
-	@t=$$(date +%s); $(MAKE) --no-print-directory signoff || exit $$?; echo "step signoff: $$(( $$(date +%s) - t )) s"
+	@mkdir -p build/test; t=$$(date +%s); \
+	( $(MAKE) --no-print-directory signoff > build/test/signoff.out 2>&1; echo $$? > build/test/signoff.status; \
+	  echo "step signoff: $$(( $$(date +%s) - t )) s" >> build/test/signoff.out ) & \
+	status=0; \
+	$(MAKE) --no-print-directory tables || status=$$?; echo "step tables: $$(( $$(date +%s) - t )) s"; \
+	if [ $$status -eq 0 ]; then u=$$(date +%s); $(MAKE) --no-print-directory unit || status=$$?; \
+	  echo "step unit: $$(( $$(date +%s) - u )) s"; fi; \
+	wait; cat build/test/signoff.out; \
+	signed=$$(cat build/test/signoff.status 2>/dev/null || echo 1); \
+	echo "steps beside sign-off and sign-off together: $$(( $$(date +%s) - t )) s"; \
+	[ $$status -eq 0 ] && [ $$signed -eq 0 ]
 	@$(PY) -m hibit.runtimes
 
 venv: $(VENV)/.installed

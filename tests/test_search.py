@@ -356,7 +356,8 @@ def sizing(tmp_path, store, out, extra_env=None):
                           timeout=900)
 
 
-def test_a_sizing_killed_in_mid_generation_and_resumed_ends_as_one_never_stopped(tmp_path):
+def test_a_sizing_killed_in_mid_generation_and_resumed_ends_as_one_never_stopped(tmp_path, seeded):
+    seeded(tmp_path / "store_whole")
     whole = sizing(tmp_path, "store_whole", "whole")
     assert whole.returncode == 0, whole.stderr
     total = len((tmp_path / "count_whole").read_text().splitlines())

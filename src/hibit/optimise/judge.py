@@ -103,9 +103,10 @@ class Row:
         return max(found)
 
 
-def load_rows(limits=None, config=CONFIG):
+def load_rows(limits=None, config=CONFIG, benches=tuple(DECKS)):
     """(rows judged here, {row: reason} of the rows left to other judgements), from the locked limits file and the
-    project's own rows of the sign-off configuration. The binding rows carry the plan's margins."""
+    project's own rows of the sign-off configuration, for the benches named. The binding rows carry the plan's
+    margins."""
     table = spec.load(limits) if limits else spec.load()
     try:
         project = tomllib.loads(Path(config).read_text()).get("spec", [])
@@ -122,12 +123,12 @@ def load_rows(limits=None, config=CONFIG):
         if entry.get("stretch"):
             left[name] = "a stretch row, not judged by the search"
             continue
-        if bench not in DECKS:
+        if bench not in benches:
             left[name] = f"the {bench} bench runs in each finalist's extracted judgement"
             continue
-        if DECKS[bench] == "fast" and (bench, figure) not in FAST_NAMES:
+        if DECKS.get(bench) == "fast" and (bench, figure) not in FAST_NAMES:
             raise JudgeError(f"row {name}: the fast deck gives no {entry['figure']}")
-        if DECKS[bench] == "integrator" and figure not in INTEGRATOR_NAMES:
+        if DECKS.get(bench) == "integrator" and figure not in INTEGRATOR_NAMES:
             raise JudgeError(f"row {name}: the integrator bench gives no {figure}")
         low, high = entry.get("min"), entry.get("max")
         for bound in (low, high):
@@ -268,8 +269,9 @@ class Judge:
     """Judges design files over their rows' conditions through an executor, with every run stored."""
 
     def __init__(self, executor, store=None, rows=None, wiring_estimate=True, command=NGSPICE, parsers=None,
-                 guard_s=GUARD_S, work=None, inner_guesses=True):
+                 guard_s=GUARD_S, work=None, inner_guesses=True, calibration=None):
         self.executor = executor
+        self.calibration = dict(calibration or {})
         self.store = store or store_module.Store()
         self.rows = rows if rows is not None else load_rows()[0]
         self.wiring = wiring_estimate
@@ -285,7 +287,7 @@ class Judge:
     def netlist(self, design):
         if not self.wiring:
             return netlist.render_netlist(design)
-        return wiring.render(design, wiring.estimate(design))
+        return wiring.render(design, calibrated(wiring.estimate(design), self.calibration))
 
     def inner(self, design):
         """The schematic's inner-node guesses of the design, stored like any run."""
@@ -390,7 +392,7 @@ class Judge:
         keys = [self.guesses_key(design) for design, _ in chosen]
         stored = [None if key is None else self.store.get(key) for key in keys]
         futures = [self.executor.submit(_prepared_parts, design, self.wiring, key is not None and entry is None,
-                                        str(self.work))
+                                        str(self.work), self.calibration)
                    for (design, _), key, entry in zip(chosen, keys, stored)]
         found = []
         for (design, name), key, entry, future in zip(chosen, keys, stored, futures):
@@ -465,10 +467,16 @@ class Judge:
         return self.evaluate(self.prepare(design, name))
 
 
-def _prepared_parts(design, wired, solve, work):
+def calibrated(wires, calibration):
+    """The estimated wires with each calibrated net's capacitance and resistance scaled by its (c, r) factors."""
+    return {net: wire.scaled(*calibration[net]) if net in calibration else wire for net, wire in wires.items()}
+
+
+def _prepared_parts(design, wired, solve, work, calibration=None):
     """(netlist text, guesses entry, error) of a design, made in a worker."""
     try:
-        text = wiring.render(design, wiring.estimate(design)) if wired else netlist.render_netlist(design)
+        text = (wiring.render(design, calibrated(wiring.estimate(design), calibration or {})) if wired
+                else netlist.render_netlist(design))
     except (generator.LayoutError, wiring.WiringError) as error:
         return None, None, str(error)
     if not solve:
