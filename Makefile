@@ -10,19 +10,23 @@ CONFIG := signoff/miller_opamp.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: size test venv tables start agreement papers netlist benches layout unit signoff judge shifts clean
+.PHONY: size first_sizing test venv tables start agreement papers netlist benches layout unit signoff judge shifts clean
 .DELETE_ON_ERROR:
 
-# sizing is the main job; every later step reads the committed design file. The search writes build/size/search
-# and doc/pareto.csv; until its finalists are extracted the design file still comes from the hand first sizing.
+# sizing is the main job; every later step reads the committed design file. The sizing searches, extracts and
+# judges its finalists and writes the design file only when one meets every row after extraction; otherwise it
+# stops naming the rows that bind, and the design file stays the hand first sizing's (make first_sizing).
 SEED ?= 1
 BUDGET ?=
 size: venv tables
 	$(PY) -m hibit.equations.start
-	$(PY) -m hibit.optimise.search --seed $(SEED) $(if $(BUDGET),--budget $(BUDGET)) $(if $(SCHEDULER),--scheduler $(SCHEDULER))
-	$(PY) -m hibit.first_sizing
+	$(PY) -m hibit.optimise.sizing --seed $(SEED) $(if $(BUDGET),--budget $(BUDGET))
 	$(PY) tests/faults/make_patches.py
 	$(MAKE) signoff
+
+first_sizing: venv tables
+	$(PY) -m hibit.first_sizing
+	$(PY) tests/faults/make_patches.py
 
 # Sign-off reads only the netlist, benches and layout, so it runs beside the device tables and the unit tests,
 # which fill the cores that its serial steps leave idle; its output is printed whole when it ends.

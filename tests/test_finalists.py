@@ -276,3 +276,4 @@ def test_a_sizing_with_no_finalist_fails_naming_it_and_leaves_the_design_file(tm
     assert design_out.read_text() == "left as it is\n"
     summary = json.loads((tmp_path / "out" / "summary.json").read_text())
     assert summary["finalists"] == [] and summary["final_used"] == {}
+    assert (tmp_path / "out" / "search" / "pareto.png").stat().st_size > 1000

@@ -22,6 +22,9 @@ def test_fresh_clone_runs_no_sizing(tmp_path):
     assert "signoff run" in listed.stdout
 
 
-def test_size_target_does_size():
+def test_size_target_does_size_and_leaves_the_hand_sizing_to_its_own_target():
     listed = subprocess.run(["make", "-n", "size"], cwd=ROOT, capture_output=True, text=True)
-    assert "first_sizing" in listed.stdout
+    assert "hibit.optimise.sizing" in listed.stdout
+    assert "hibit.first_sizing" not in listed.stdout
+    listed = subprocess.run(["make", "-n", "first_sizing"], cwd=ROOT, capture_output=True, text=True)
+    assert "hibit.first_sizing" in listed.stdout

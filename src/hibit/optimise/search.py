@@ -473,6 +473,40 @@ def write(result, out, pareto, record):
     (out / "summary.json").write_text(json.dumps(record, indent=1, default=_plain) + "\n")
 
 
+def plot(result, path):
+    """Noise against worst-condition current of every fully judged design, the front joined, the chosen point and
+    the landed design marked."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    judged = [each for each in result.search.judged() if all(math.isfinite(v) for v in each.judgement.objectives())]
+    figure, axes = pyplot.subplots(figsize=(5, 3.6), dpi=100)
+    for feasible, colour, label in ((False, "0.7", "judged, short of a row"), (True, "tab:blue", "judged, feasible")):
+        chosen = [each.judgement.objectives() for each in judged if each.feasible is feasible]
+        if chosen:
+            axes.scatter(*zip(*chosen), s=12, color=colour, label=label)
+    front = sorted(each.judgement.objectives() for each in result.front
+                   if all(math.isfinite(v) for v in each.judgement.objectives()))
+    if len(front) > 1:
+        axes.plot(*zip(*front), color="tab:blue", linewidth=1)
+    landed = [each for each in judged if each.origin == "landed design"]
+    if landed:
+        axes.scatter(*landed[0].judgement.objectives(), marker="s", s=40, facecolor="none", edgecolor="k",
+                     label="landed hand design")
+    if result.chosen is not None and result.chosen in judged:
+        axes.scatter(*result.chosen.judgement.objectives(), marker="*", s=120, color="tab:red",
+                     label="chosen" if result.chosen.feasible else "least violating")
+    axes.set_xlabel("worst-condition supply current (mA)")
+    axes.set_ylabel("worst-condition input noise (uVrms)")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def _plain(value):
     if isinstance(value, (np.floating, np.integer)):
         return value.item()

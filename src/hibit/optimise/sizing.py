@@ -351,6 +351,9 @@ def main(argv=None):
                   "generations": search.generation, "candidates": len(search.candidates),
                   "fully_judged": len(search.judged()), "front": len(result.front), "stopped": search.stopped}
         search_module.write(result, out / "search", args.pareto, record)
+        search_module.plot(result, out / "search" / "pareto.png")
+        if args.pareto:
+            search_module.plot(result, Path(args.pareto).with_suffix(".png"))
     summary = {"commit": commit, "seed": args.seed, "search_budget": search_limits, "final_budget": final_limits,
                "final_used": dict(sizing.final.used), "stopped": sizing.stopped, "seconds": seconds,
                "workers": workers, "calibration_in": calibration_run, "rounds": sizing.rounds,

@@ -12,8 +12,8 @@ of `pyproject.toml`):
 
 | command | what it does |
 |---|---|
-| `make size` | the main job: builds the device tables, writes the equations' start point (`designs/miller_opamp.start.json`), runs the NSGA-II search (`build/size/search/`, `doc/pareto.csv`; `SEED=` and `BUDGET=` set its seed and its runs by role), sizes the op-amp from the committed choices (`designs/miller_opamp.json` is rewritten by the hand first sizing until the finalists' extraction chooses the design), builds the netlist, benches, layout and LEF from it, and runs sign-off |
-| `make test` | the device tables, the unit tests, then the netlist, benches, layout and LEF from the committed design file, then sign-off; prints the time of each step |
+| `make size` | the main job: builds the device tables, writes the equations' start point (`designs/miller_opamp.start.json`), runs the sizing (`hibit.optimise.sizing`: the NSGA-II search into `build/size/sizing/search/`, `doc/pareto.csv` and `doc/pareto.png`, then its finalists laid out, extracted and judged by sign-off; `SEED=` and `BUDGET=` set its seed and its runs by role), and, where a finalist meets every row after extraction, writes `designs/miller_opamp.json` with its provenance and runs sign-off on it; otherwise it exits non-zero naming the rows and conditions that bind and leaves the design file as it is |
+| `make test` | the netlist, benches, layout and LEF from the committed design file, then sign-off beside the device tables and the unit tests; prints the time of each step |
 
 `.ci/run` calls `make test` and prints `signoff/pending`. After sign-off, `make test` runs `python -m hibit.runtimes`,
 which prints the slowest run of each bench of the clean design and of each fault copy, and counts the runs that
@@ -27,6 +27,7 @@ pivot threshold, so none should). The design equations have targets of their own
 | `make agreement` | compares every equation figure with ngspice at tt on the schematic, and the faulted figures at their worst conditions, and rewrites `doc/equations_agreement.md` |
 | `make papers` | prints the oversampling ratio and kT/C budget beside the figures of the reference papers, and checks the second paper's coefficient conditions |
 | `make shifts VALUES=... RUN="..."` | measures the per-row shifts of `designs/miller_opamp.shifts.toml` between the judgement of `make judge` and a sign-off run's `values.csv`, with the settling waveforms of both netlists at the condition that sets that row |
+| `make first_sizing` | rewrites `designs/miller_opamp.json` from the hand first sizing (`hibit.first_sizing`), the design file's source until a sizing writes it |
 | `make judge` | judges the design file (or `JUDGED=path`) at every condition on the schematic with its wiring estimated and prints each row's worst figure and where it is, every row at every condition, the runs by role and the time; `JUDGE_FLAGS=--no-wiring` leaves the wiring out, `SCHEDULER=tcp://host:port` sends the runs to a dask.distributed cluster |
 
 ## Tools
@@ -166,6 +167,26 @@ shape there (`hibit.optimise.shape`: the same side of the final value at the wor
 crossings). A shift larger than a row's margin, bounds that cross, or a settling bound under the 0.01 % that the
 bench resolves stop the sizing with the row's name before any run.
 
+The sizing (`hibit.optimise.sizing`, which `make size` runs) goes in rounds. Each round searches with the
+calibration and shifts so far and picks two finalists among the designs judged in full: the lowest current among
+the feasible ones, else the least violating, the second of another pair width where one was judged, so that a
+shift can be checked on two pair widths. Each finalist is built in a folder of its own under
+`build/size/sizing/finalists/` that sign-off reads as a project root (design file, netlist, benches, layout by
+Magic, the configuration and the locked limits), and `signoff run --only spec` extracts it with wire resistance and
+runs every row there, start-up and cmfb included: 336 runs, stored under a hash of everything that decides them
+(`hibit.optimise.finalists`). The finalist's verdict takes the plan's margins on the binding rows and the limits of
+the others, with a missing place counted as a failed run; a finalist that cannot be laid out or extracted is
+infeasible.
+
+Each finalist calibrates the estimate per critical net, extracted over estimated capacitance and resistance, and
+the next round's estimate takes the mean of the round's factors (`designs/miller_opamp.calibration.json` carries
+them into the next sizing). The finalists are judged again on the schematic with the calibrated estimate, and the
+shift that each still shows is measured; a shift enters the table only where two finalists of different pair
+width agree on it within a quarter of the larger, and never where it would pass a row's margin. The rounds end when
+a finalist meets every row after extraction, or when the extraction budget (672 runs, two finalists) cannot pay
+for another. With none, the sizing prints each finalist's missed rows with their conditions and exits non-zero,
+and `designs/miller_opamp.json` stays as it is (design review finding 21).
+
 ## Files
 
 | path | contents |
@@ -186,7 +207,7 @@ bench resolves stop the sizing with the row's name before any run.
 | `doc/corner_report.md` | the binding rows at all 28 conditions on the extracted netlist, generated by `python -m hibit.report` |
 | `doc/ci_times.md` | the time of each CI step in the clean-clone runs on record, with the slowest run of each bench |
 | `doc/sizing_runs.md` | the judgement of the landed design on the schematic without and with the wiring estimate beside sign-off's extracted figures, row by row, and the searches on record, generated by `python -m hibit.optimise.compare` |
-| `doc/pareto.csv` | the front of the last search, generated by `python -m hibit.optimise.search` |
+| `doc/pareto.csv`, `doc/pareto.png` | the front of the last search and its plot (noise against worst-condition current, the landed design and the chosen point marked), generated by `python -m hibit.optimise.sizing` |
 | `designs/miller_opamp.shifts.toml` | the per-row shifts of the search, generated by `python -m hibit.optimise.shifts` |
 | `src/hibit/optimise/` | the sizing search: the design vector, the judgement of a candidate, the store of its runs, the shifts, the settling shape check and NSGA-II |
 | `tests/fixtures/extracted_nets.json` | the landed layout's extracted capacitance, resistance and device figures of the critical nets, generated by `python -m hibit.wiring extracted` |
