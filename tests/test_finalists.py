@@ -106,7 +106,7 @@ def stub_signoff(tmp_path, body):
 
 
 def judged(tmp_path, monkeypatch, body):
-    monkeypatch.setattr(finalists, "build", lambda design, folder, config=None: folder.mkdir(parents=True) or folder)
+    monkeypatch.setattr(finalists, "build", lambda design, folder, config=None: folder.mkdir(parents=True, exist_ok=True) or folder)
     command = stub_signoff(tmp_path, body)
     judge = finalists.Finalists(ROWS, store_module.Store(tmp_path / "store"), 1, tmp_path / "finalists", command)
     return judge, judge.judge(design_file.load(), "landed")
@@ -277,3 +277,43 @@ def test_a_sizing_with_no_finalist_fails_naming_it_and_leaves_the_design_file(tm
     summary = json.loads((tmp_path / "out" / "summary.json").read_text())
     assert summary["finalists"] == [] and summary["final_used"] == {}
     assert (tmp_path / "out" / "search" / "pareto.png").stat().st_size > 1000
+
+
+# the refinement's evaluations at a few places
+
+SIM = """\
+    import os
+    if sys.argv[1] == "sim":
+        bench, corner = sys.argv[3], sys.argv[5]
+        vdd, temp = sys.argv[7].split("=")[1], sys.argv[9].split("=")[1]
+        spec = pathlib.Path(f"build/signoff/miller_opamp.sim.{bench}/spec")
+        (spec / bench / corner).mkdir(parents=True, exist_ok=True)
+        (spec / bench / corner / "run.log").write_text("")
+        value = os.environ.get("STUB_SETTLING", "0.04")
+        (spec / "values.csv").write_text("row,where,value,unit,netlist\\n"
+                                         f"settling,{corner} temp={temp} vdd={vdd},{value},%,layout\\n"
+                                         f"supply_current,{corner} temp={temp} vdd={vdd},1.5,mA,layout\\n")
+        print("Not a sign-off.")
+    """
+
+
+def places_of(condition_names, rows=("settling", "supply_current")):
+    return {(name, condition, vicm) for name in rows for condition, vicm in ROW[name].places(0.9)
+            if condition.name in condition_names}
+
+
+@pytest.mark.parametrize("value, feasible", [("0.04", True), ("0.0501", False), ("garbled", False)])
+def test_a_design_is_evaluated_at_a_few_places_by_signoff_sim(tmp_path, monkeypatch, value, feasible):
+    monkeypatch.setattr(finalists, "build", lambda design, folder, config=None: folder.mkdir(parents=True, exist_ok=True) or folder)
+    monkeypatch.setenv("STUB_SETTLING", value)
+    command = stub_signoff(tmp_path, SIM)
+    judge = finalists.Finalists(ROWS, store_module.Store(tmp_path / "store"), 1, tmp_path / "finalists", command)
+    places = finalists.Places(judge)
+    chosen = places_of({"ss_3V_85C", "ff_3.6V_-40C"})
+    found = places.evaluate(design_file.load(), chosen)
+    assert found.feasible is feasible
+    # settling on the integrator bench and the current on the ac bench, each at two conditions
+    assert found.runs == 4 and found.current == (math.inf if value == "garbled" else 1.5)
+    assert {place[0] for place in found.places} == {"settling", "supply_current"}
+    again = places.evaluate(design_file.load(), chosen)
+    assert again.runs == 0 and again.violation == found.violation

@@ -330,3 +330,84 @@ def agreed_shifts(measured, share=AGREE):
 def pair_width(design):
     device = design["devices"]["m1"]
     return round(device["w"], 3)
+
+
+# the refinement's evaluations after extraction
+
+def judge_at(rows, table, places):
+    """{row: Outcome} over the given (row, condition, vicm) places alone, each missing figure a failed run."""
+    outcomes = {}
+    for row in rows:
+        mine = [(condition, vicm) for name, condition, vicm in places if name == row.name]
+        if not mine:
+            continue
+        found = table.get(row.name, {})
+        values = {}
+        for condition, vicm in mine:
+            value = found.get(f"{condition.name} vicm={vicm:g}")
+            values[condition, vicm] = value if value is not None and math.isfinite(value) else None
+        outcomes[row.name] = judge_module.worst_of(row, values)
+    return outcomes
+
+
+def evaluation(outcomes, runs):
+    """The refinement's Evaluation of outcomes: the worst current, the largest violation, each row's worst place."""
+    from .refine import Evaluation
+
+    current = outcomes.get("supply_current")
+    worst_current = math.inf if current is None or current.violation == math.inf else current.worst
+    violation = max((outcome.violation for outcome in outcomes.values()), default=math.inf)
+    places = frozenset((name, *outcome.at) for name, outcome in outcomes.items() if outcome.at[0] is not None)
+    return Evaluation(worst_current, violation, places, runs)
+
+
+class Places:
+    """Sign-off's figures of a design at a few places, by `signoff sim` of each bench at each condition in the
+    design's own folder, stored like the finalists' judgements."""
+
+    def __init__(self, finalists):
+        self.finalists = finalists
+        self.rows = {row.name: row for row in finalists.rows}
+        self.runs = 0
+
+    def evaluate(self, design, places):
+        name = "trial_" + key(design, self.finalists.config, self.finalists.command)[9:21]
+        folder = self.finalists.folder / name
+        table, runs = {}, 0
+        for bench, condition in sorted({(self.rows[row].bench, condition) for row, condition, _ in places},
+                                       key=lambda pair: (pair[0], pair[1].name)):
+            entry_key = f"sim_{key(design, self.finalists.config, self.finalists.command)}_{bench}_{condition.name}"
+            entry = self.finalists.store.get(entry_key)
+            if entry is None:
+                entry = self._simulate(design, folder, bench, condition)
+                self.finalists.store.put(entry_key, entry)
+                runs += entry.get("runs", 0)
+            if entry["ok"]:
+                for row, values in entry["values"].items():
+                    table.setdefault(row, {}).update(values)
+        self.runs += runs
+        return evaluation(judge_at(self.finalists.rows, table, places), runs)
+
+    def _simulate(self, design, folder, bench, condition):
+        if not (folder / "build" / "gds" / "miller_opamp.gds").is_file():
+            try:
+                build(design, folder, self.finalists.config)
+            except (generator.LayoutError, design_file.DesignError) as error:
+                return {"ok": False, "error": f"layout: {error}", "runs": 0}
+        out = folder / "build" / "signoff" / f"miller_opamp.sim.{bench}"
+        shutil.rmtree(out, ignore_errors=True)
+        argv = [*self.finalists.command, "sim", f"signoff/{Path(self.finalists.config).name}", bench, "--corner",
+                condition.corner, "--at", f"vdd={condition.vdd:g}", "--at", f"temp={condition.temp:g}"]
+        try:
+            done = subprocess.run(argv, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise FinalistError(f"{argv[0]} is not on PATH") from None
+        if done.returncode < 0:
+            raise FinalistError(f"signoff sim in {folder} was ended by signal {-done.returncode}")
+        out = out / "spec"
+        runs = len(list(out.glob("*/*/run.log")))
+        try:
+            values = compare.read_values(out / "values.csv", design["vicm"])
+        except compare.CompareError as error:
+            return {"ok": False, "error": f"signoff sim {bench} at {condition.name}: {error}", "runs": runs}
+        return {"ok": True, "values": values, "runs": runs}

@@ -19,7 +19,8 @@ import time
 from pathlib import Path
 
 from .. import ROOT, design as design_file, runner
-from . import finalists as finalists_module, judge as judge_module, search as search_module, shape
+from . import finalists as finalists_module, judge as judge_module, refine as refine_module, search as search_module
+from . import shape
 from . import shifts as shifts_module, store as store_module
 
 OUT = store_module.FOLDER / "sizing"
@@ -28,7 +29,10 @@ FINAL_ROLES = ("extraction", "refinement", "final_check")
 # two finalists a round, of different pair widths where the search gives them, so that each round can check a
 # shift on two pair widths; one extracted judgement is 336 sign-off runs
 FINALISTS = 2
-FINAL_BUDGET = {"extraction": 672, "refinement": 400, "final_check": 336}
+# the final check pays for the base's and two accepted steps' judgements at every condition
+FINAL_BUDGET = {"extraction": 672, "refinement": 400, "final_check": 1008}
+# a signoff sim of one bench at one condition runs the row's input common modes too
+PLACE_RUNS = 3
 POPULATION = 8
 
 
@@ -166,6 +170,8 @@ class Sizing:
         self.judged = []  # every Finalist, in order
         self.taken = set()
         self.searches = []
+        self.candidate_of = {}
+        self.refinement = None
 
     def _judge(self, rows):
         return judge_module.Judge(self.executor, self.store, rows, calibration=self.calibration, **self.judge_options)
@@ -197,6 +203,7 @@ class Sizing:
                 name = f"round{index}_candidate{candidate.index}"
                 self.progress(f"round {index}: extracting and judging {name} ({candidate.origin}) by sign-off", True)
                 finalist = self.finalists.judge(candidate.design, name)
+                self.candidate_of[finalist.name] = (candidate, search.mapper)
                 self.taken.add(design_text(candidate.design))
                 found.append((candidate, finalist))
                 self.judged.append(finalist)
@@ -269,6 +276,33 @@ class Sizing:
             return same_shape, ("the same shape: " if same_shape else "a different shape, so k is not used: ") + reason
         return same
 
+    def refine(self, chosen):
+        """(design, Finalist) of the refinement of the chosen finalist on the layout grid, judged after extraction
+        at every condition; the chosen finalist itself where no step is taken or the refinement cannot run."""
+        candidate, mapper = self.candidate_of[chosen.name]
+        places = finalists_module.Places(self.finalists)
+        checked = {}
+
+        def check_all(design):
+            finalist = self.finalists.judge(design, f"{chosen.name}_refined_{len(checked)}")
+            checked[refine_module.deck(design)] = finalist
+            return finalists_module.evaluation(finalist.outcomes, finalist.runs)
+
+        limits = {role: self.final.limits[role] - self.final.used[role] for role in refine_module.ROLES}
+        per_check = finalists_module.run_count(self.finalist_rows, chosen.design["vicm"])
+        base = {name: float(value) for name, value in zip(search_module.vector.NAMES, candidate.x)}
+        try:
+            result = refine_module.refine(base, mapper.design, refine_module.deck, places.evaluate, check_all, limits,
+                                          check_cost=per_check, place_cost=PLACE_RUNS)
+        except refine_module.RefineError as error:
+            self.refinement = {"error": str(error)}
+            return chosen.design, chosen
+        for role, count in result.runs.items():
+            self.final.used[role] += count
+        self.refinement = result.summary()
+        finalist = checked.get(refine_module.deck(result.design), chosen)
+        return (result.design if finalist is not chosen else chosen.design), finalist
+
     def chosen(self):
         feasible = [each for each in self.judged if each.feasible]
         return min(feasible, key=lambda each: (each.current(), self.judged.index(each))) if feasible else None
@@ -282,7 +316,7 @@ def provenance(sizing, chosen, seed, commit, seconds, workers):
     return {"seed": seed, "commit": commit, "budget": {"search per round": sizing.search_limits,
                                                        "finalists": sizing.final.limits},
             "runs": dict(search_runs) | dict(sizing.final.used), "rounds": len(sizing.rounds), "front": front,
-            "seconds": seconds, "workers": workers, "finalist": chosen.name,
+            "seconds": seconds, "workers": workers, "finalist": chosen.name, "refinement": sizing.refinement,
             "extracted": {name: [outcome.worst, outcome.at[0].name, outcome.at[1]]
                           for name, outcome in chosen.outcomes.items()}}
 
@@ -384,7 +418,12 @@ def main(argv=None):
         if not sizing.judged:
             print("  no finalist was judged", file=sys.stderr)
         return 1
-    design = dict(chosen.design)
+    try:
+        refined, chosen = sizing.refine(chosen)
+    except finalists_module.FinalistError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    design = dict(refined)
     design["generated"] = "by python -m hibit.optimise.sizing; rerun make size rather than editing this file"
     design["provenance"] = provenance(sizing, chosen, args.seed, commit, seconds, workers)
     Path(args.design_out).write_text(json.dumps(design, indent=1) + "\n")
