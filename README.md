@@ -187,6 +187,16 @@ a finalist meets every row after extraction, or when the extraction budget (672 
 for another. With none, the sizing prints each finalist's missed rows with their conditions and exits non-zero,
 and `designs/miller_opamp.json` stays as it is (design review finding 21).
 
+The lowest-current finalist that meets every row is refined on the layout grid (`hibit.optimise.refine`). Each
+variable is scaled so that one unit is the width of the base's grid cell, the stretch of values that give the same
+deck, so a step of one unit always changes the netlist or the integrator bench, and a trial whose deck equals the
+base's stops the refinement. COBYLA searches that lattice with a radius of three steps at the base's active worst
+places, evaluated by `signoff sim` of each bench at each condition after extraction, and tries each neighbour a
+step away when a pass finds nothing better. A better point is taken only after sign-off judges it at every
+condition; a place where it falls short joins the active set. The refinement's and the checks' runs come out of
+their roles of the budget (400 and 1,008 runs), and the written design carries the refinement's steps, the runs by
+role, the seed, the commit and the chosen finalist's worst figure of every row after extraction.
+
 ## Files
 
 | path | contents |
