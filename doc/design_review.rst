@@ -188,8 +188,10 @@ Each row gives the case in short and what covers it today, and "not built yet" n
        carries its R and C. Finalists calibrate it.
      - ``hibit.wiring`` and ``tests/test_wiring.py``: the landed layout's estimate against its extraction net
        by net (total capacitance 0.87 to 0.98 of the extracted on every critical net, resistance 1.36 to
-       1.75 times under it). ``doc/sizing_runs.md`` for the judged figures. The finalists' calibration is not
-       built yet (``hibit:optimiser``).
+       1.75 times under it). ``doc/sizing_runs.md`` for the judged figures. ``hibit.optimise.finalists``
+       calibrates each critical net from a finalist's extraction and takes a shift only where two finalists of
+       different pair width agree (``tests/test_finalists.py``: the factors, a missing net, agreement in both
+       orders and just past a quarter, the same pair width refused).
    * - 15
      - serious
      - A settling shift in percentage points can put the schematic bound under zero or admit a failing design.
@@ -222,7 +224,11 @@ Each row gives the case in short and what covers it today, and "not built yet" n
      - moderate
      - SciPy's default step is far below the layout grid, so every stepped deck equals the base deck.
      - Variables scaled to grid steps, a derivative-free method, each trial deck checked to differ.
-     - Not built yet (``hibit:optimiser``).
+     - ``hibit.optimise.refine``: each variable's step is the width of the base's grid cell found from the
+       rendered deck, COBYLA runs on that lattice, and a trial deck equal to the base's stops it
+       (``tests/test_refine.py``: one step of every variable changes the deck, with the stub mapper and the
+       real one; a deck blind to a variable fails). No finalist has met every row yet, so the refinement has not
+       run on the extracted netlist.
    * - 19
      - serious
      - Settling read at one instant 12 ns into the phase rewards a ring that crosses its final value there.
@@ -236,12 +242,14 @@ Each row gives the case in short and what covers it today, and "not built yet" n
      - ``hibit.optimise.judge`` reads the rows from the locked limits file and the project's rows of
        ``signoff/miller_opamp.toml`` (24 rows at 28 conditions, the icm rows at 0.6 V and 1.2 V);
        ``tests/test_judge.py`` checks the margins and input common modes. The start-up and cmfb rows run in
-       each finalist's extracted judgement, which is not built yet (``hibit:optimiser``).
+       each finalist's extracted judgement by sign-off (``hibit.optimise.finalists``, all 30 gating rows,
+       336 runs).
    * - 21
      - serious
      - With no finalist meeting every row after extraction the sizing had no outcome.
      - ``make size`` exits non-zero naming the rows and conditions and leaves the design file untouched.
-     - Not built yet (``hibit:optimiser``).
+     - ``hibit.optimise.sizing``; ``tests/test_finalists.py`` runs a sizing on the stub simulator whose budget
+       pays for no finalist and finds the error, the rows' lines and the design file as it was.
    * - 22
      - serious
      - A quartered Miller capacitor fell off the 10 nm grid, so the fault copy's layout stopped and the fault
