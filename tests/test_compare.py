@@ -141,3 +141,59 @@ def test_a_missing_or_garbled_search_record_fails(tmp_path):
     (tmp_path / "candidates.jsonl").write_text("{not json\n")
     with pytest.raises(compare.CompareError, match="not a search's record"):
         compare.read_search(tmp_path)
+
+
+# the sizings' records
+
+def sizing_summary(seed=1):
+    rows = {"settling": [0.174, "ss_3V_85C", 0.9, 1.2], "phase_margin": [61.0, "ff_3.6V_-40C", 0.9, -0.02]}
+    schematic = {"settling": [0.04, "ss_3V_85C", 0.9, -0.1], "phase_margin": [58.0, "ff_3.6V_-40C", 0.9, 0.05]}
+    return {"commit": "abc1234", "seed": seed, "search_budget": {"screening": 450}, "final_budget": {"extraction": 672},
+            "final_used": {"extraction": 336}, "search_used": [{"screening": 400}], "seconds": 100.0, "workers": 8,
+            "stopped": "the extraction budget cannot pay for another finalist", "arguments": ["--seed", str(seed)],
+            "search": [{"generations": 2, "candidates": 40, "fully_judged": 13, "front": 1, "feasible": False,
+                        "stopped": "the budget cannot screen another offspring", "ngspice_runs": {"full": 10},
+                        "taken_from_store": {}, "failed_runs": 0}],
+            "finalists": [{"name": "round1_candidate1", "feasible": False, "error": None, "runs": 336,
+                           "seconds": 2272.0, "verdict": "SIGNOFF FAIL", "current_ma": 1.9, "pair_width_um": 80,
+                           "rows": rows, "origin": "landed design", "candidate": 1, "schematic": schematic}],
+            "rounds": [{"round": 1, "finalists": ["round1_candidate1"],
+                        "calibration": {"round1_candidate1": {"x1": [0.9, 1.5]}}, "agreed_shifts": {}}]}
+
+
+def test_a_sizing_record_shows_each_finalists_figures_with_misses_in_bold():
+    text = compare.render_sizing(sizing_summary())
+    assert "## The sizing of commit abc1234, seed 1" in text
+    assert "| settling | 0.04 (ss_3V_85C, vicm 0.9) | **0.174 (ss_3V_85C, vicm 0.9)** |" in text
+    assert "| phase_margin | **58 (ff_3.6V_-40C, vicm 0.9)** | 61 (ff_3.6V_-40C, vicm 0.9) |" in text
+    assert "runs used by role: screening 400, extraction 336" in text
+    assert "misses settling" in text and "left as it was" in text
+    assert "| round1_candidate1 | 0.9, 1.5 |" in text
+
+
+def test_appending_a_sizing_replaces_its_earlier_record_and_keeps_the_rest(tmp_path):
+    path = tmp_path / "sizing_runs.md"
+    path.write_text("# Sizing runs\n\nThis file is generated.\n\n## The landed design\n\nbody\n")
+    once = compare.append_sizing(path, sizing_summary())
+    path.write_text(once)
+    twice = compare.append_sizing(path, sizing_summary())
+    assert twice == once and twice.count("## The sizing of commit abc1234, seed 1") == 1
+    path.write_text(twice)
+    both = compare.append_sizing(path, sizing_summary(2))
+    assert both.index("seed 1") < both.index("seed 2") and "## The landed design\n\nbody" in both
+    assert "--append --sizing FOLDER" in both.splitlines()[2]
+
+
+def test_a_missing_or_garbled_sizing_record_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="no sizing record"):
+        compare.read_sizing(tmp_path)
+    (tmp_path / "summary.json").write_text("{")
+    with pytest.raises(compare.CompareError, match="not a sizing"):
+        compare.read_sizing(tmp_path)
+    found = sizing_summary()
+    del found["final_used"]
+    (tmp_path / "summary.json").write_text(json.dumps(found))
+    with pytest.raises(compare.CompareError, match="final_used"):
+        compare.read_sizing(tmp_path)
+    with pytest.raises(compare.CompareError, match="no sizing runs document"):
+        compare.append_sizing(tmp_path / "none.md", sizing_summary())

@@ -325,16 +325,141 @@ def render_search(summary, candidates, aim_runs=2000, aim_seconds=1800):
     return "\n".join(lines)
 
 
+def read_sizing(folder):
+    path = Path(folder) / "summary.json"
+    try:
+        summary = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise CompareError(f"{folder}: no sizing record") from None
+    except json.JSONDecodeError as error:
+        raise CompareError(f"{path}: not a sizing's record ({error})") from None
+    for key in ("commit", "seed", "search_budget", "final_budget", "final_used", "search_used", "seconds", "workers",
+                "finalists", "rounds", "stopped", "search"):
+        if key not in summary:
+            raise CompareError(f"{path}: the sizing's summary holds no {key}")
+    return summary
+
+
+def sizing_heading(summary):
+    return f"## The sizing of commit {summary['commit']}, seed {summary['seed']}"
+
+
+def render_sizing(summary):
+    """The record of one sizing: runs by role, time, its finalists' worst figures on the schematic and after
+    extraction, and what it did with the calibration and shifts."""
+    used = {}
+    for each in summary["search_used"]:
+        for role, count in each.items():
+            used[role] = used.get(role, 0) + count
+    used |= summary["final_used"]
+    budget = {**summary["search_budget"], **summary["final_budget"]}
+    feasible = [each for each in summary["finalists"] if each["feasible"]]
+    lines = [sizing_heading(summary), "",
+             f"`python -m hibit.optimise.sizing {' '.join(summary.get('arguments', []))}` on {summary['workers']} "
+             f"workers: {len(summary['rounds'])} round{'s' if len(summary['rounds']) != 1 else ''}, "
+             f"{summary['seconds']:g} s of wall time. It stopped because {summary['stopped']}.", "",
+             "- budget by role (the search's roles each round): " +
+             ", ".join(f"{role} {count}" for role, count in budget.items()),
+             "- runs used by role: " + (", ".join(f"{role} {count}" for role, count in used.items()) or "none")]
+    for index, each in enumerate(summary["search"], 1):
+        lines.append(f"- search of round {index}: {each['generations']} generations, {each['candidates']} "
+                     f"candidates, {each['fully_judged']} judged in full, a front of {each['front']}, "
+                     f"{'a feasible point' if each['feasible'] else 'none feasible'} on the schematic; "
+                     f"{sum(each['ngspice_runs'].values())} ngspice runs made, "
+                     f"{sum(each['taken_from_store'].values())} taken from the store, {each['failed_runs']} failed; "
+                     f"stopped because {each['stopped']}")
+    for each in summary["finalists"]:
+        state = "meets every row after extraction" if each["feasible"] else \
+            (f"infeasible: {each['error']}" if each["error"] else "misses " + ", ".join(
+                name for name, row in each["rows"].items() if row[3] is None or row[3] > 0))
+        lines.append(f"- finalist {each['name']} ({each.get('origin', 'origin not recorded')}, pair "
+                     f"{each['pair_width_um']:g} um): {each['runs']} sign-off runs in {each['seconds']:g} s; {state}")
+    lines.append(f"- outcome: {'the design file was written from ' + feasible[0]['name'] if feasible else 'no finalist meets every row after extraction, so the design file was left as it was'}")
+    lines += ["", "Each row's worst figure of each finalist at its worst condition, on the schematic with the "
+              "wiring estimate (the search's judgement) and after extraction (sign-off's `--only spec` run in the "
+              "finalist's folder). A figure in bold misses the aim of the plan's margin.", ""]
+    names = [each["name"] for each in summary["finalists"]]
+    lines += ["| row | " + " | ".join(f"{name} schematic | {name} extracted" for name in names) + " |",
+              "|---|" + "---|---|" * len(names)]
+
+    def cell(found, name):
+        if name not in found:
+            return "-"
+        worst, at, vicm, violation = found[name]
+        if worst is None or violation is None or not isinstance(worst, (int, float)) or worst != worst:
+            return "failed"
+        shown = f"{worst:.4g} ({at}, vicm {vicm:g})"
+        return shown if violation <= 0 else f"**{shown}**"
+
+    rows = list(summary["finalists"][0]["rows"]) if summary["finalists"] else []
+    for name in rows:
+        lines.append(f"| {name} | " + " | ".join(f"{cell(each.get('schematic', {}), name)} | {cell(each['rows'], name)}"
+                                                   for each in summary["finalists"]) + " |")
+    for record in summary["rounds"]:
+        if record.get("calibration"):
+            lines += ["", f"Round {record['round']}'s calibration, extracted over estimated capacitance and resistance "
+                      "of each critical net:", "", "| finalist | " + " | ".join(
+                          next(iter(record["calibration"].values())).keys()) + " |",
+                      "|---|" + "---|" * len(next(iter(record["calibration"].values())))]
+            for name, nets in record["calibration"].items():
+                lines.append(f"| {name} | " + " | ".join(f"{c:.3g}, {r:.3g}" for c, r in nets.values()) + " |")
+        if "agreed_shifts" in record:
+            agreed = record["agreed_shifts"]
+            lines += ["", f"Shifts that two finalists of different pair width agree on in round {record['round']}: " +
+                      (", ".join(f"{row} {value[0]} {value[1]:g}" for row, value in agreed.items()) or "none") + "."]
+        for key, said in (("refused_shifts", "refused"), ("not_measured", "not measured")):
+            for name, reason in record.get(key, {}).items():
+                lines.append(f"- {said}: {name}: {reason}")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def append_sizing(path, summary):
+    """The sizing runs document with this sizing's record in place of any earlier record of the same sizing."""
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"{path}: no sizing runs document to append to")
+    text = path.read_text()
+    heading = sizing_heading(summary)
+    if heading in text:
+        start = text.index(heading)
+        following = text.find("\n## ", start + len(heading))
+        text = text[:start] + (text[following + 1:] if following >= 0 else "")
+    note = "Each sizing's record is appended by `python -m hibit.optimise.compare --append --sizing FOLDER`."
+    first, _, rest = text.partition("\n\n")
+    lead, _, body = rest.partition("\n\n")
+    if note not in lead:
+        lead = f"{lead} {note}"
+    return f"{first}\n\n{lead}\n\n{body.rstrip()}\n\n{render_sizing(summary)}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hibit.optimise.compare")
     parser.add_argument("--schematic", default=str(JUDGED / "miller_opamp_schematic.json"))
     parser.add_argument("--wired", default=str(JUDGED / "miller_opamp_wired.json"))
-    parser.add_argument("--values", required=True, help="sign-off's values.csv of the landed design")
-    parser.add_argument("--run", required=True, help="the sign-off run that made the values, named in the file")
+    parser.add_argument("--values", help="sign-off's values.csv of the landed design")
+    parser.add_argument("--run", help="the sign-off run that made the values, named in the file")
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("--search", action="append", default=[], help="a search's folder to record, in order")
+    parser.add_argument("--sizing", action="append", default=[], help="a sizing's folder to record, in order")
+    parser.add_argument("--append", action="store_true", help="append the sizings' records to the document as it "
+                        "stands, without the judgements")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
+    if args.append:
+        try:
+            text = Path(args.out).read_text() if Path(args.out).is_file() else ""
+            for folder in args.sizing:
+                text = append_sizing(args.out, read_sizing(folder))
+                Path(args.out).write_text(text)
+        except (CompareError, OSError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {args.out}")
+        return 0
+    if not args.values or not args.run:
+        print("error: --values and --run name the sign-off run of the landed design", file=sys.stderr)
+        return 1
     try:
         vicm = design_file.load()["vicm"]
         schematic, wired = read_judged(args.schematic), read_judged(args.wired)
@@ -344,6 +469,8 @@ def main(argv=None):
         text += "\n## What the comparison shows\n\n" + findings(schematic, wired, extracted, found, vicm)
         for folder in args.search:
             text += "\n" + render_search(*read_search(folder))
+        for folder in args.sizing:
+            text += "\n" + render_sizing(read_sizing(folder))
     except (CompareError, judge.JudgeError, design_file.DesignError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

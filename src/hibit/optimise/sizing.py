@@ -388,16 +388,32 @@ def main(argv=None):
         search_module.plot(result, out / "search" / "pareto.png")
         if args.pareto:
             search_module.plot(result, Path(args.pareto).with_suffix(".png"))
+    def rows_of(outcomes):
+        return {name: [outcome.worst, outcome.at[0] and outcome.at[0].name, outcome.at[1], outcome.violation]
+                for name, outcome in outcomes.items()}
+
+    def schematic(finalist):
+        candidate = sizing.candidate_of.get(finalist.name, (None, None))[0]
+        if candidate is None or candidate.judgement is None:
+            return {}
+        return {"origin": candidate.origin, "candidate": candidate.index,
+                "schematic": rows_of(candidate.judgement.outcomes)}
+
     summary = {"commit": commit, "seed": args.seed, "search_budget": search_limits, "final_budget": final_limits,
                "final_used": dict(sizing.final.used), "stopped": sizing.stopped, "seconds": seconds,
                "workers": workers, "calibration_in": calibration_run, "rounds": sizing.rounds,
                "search_used": [dict(each[2].used) for each in sizing.searches],
                "finalists": [{"name": each.name, "feasible": each.feasible, "error": each.error,
                               "runs": each.runs, "seconds": each.seconds, "verdict": each.verdict,
-                              "current_ma": each.current(),
-                              "rows": {name: [outcome.worst, outcome.at[0] and outcome.at[0].name, outcome.at[1],
-                                              outcome.violation] for name, outcome in each.outcomes.items()}}
-                             for each in sizing.judged]}
+                              "current_ma": each.current(), "pair_width_um": finalists_module.pair_width(each.design),
+                              "rows": rows_of(each.outcomes)} | schematic(each)
+                             for each in sizing.judged],
+               "search": [{"generations": each[0].generation, "candidates": len(each[0].candidates),
+                           "fully_judged": len(each[0].judged()), "front": len(each[1].front),
+                           "feasible": bool(each[1].chosen and each[1].chosen.feasible), "stopped": each[0].stopped,
+                           "ngspice_runs": dict(each[3].runs), "taken_from_store": dict(each[3].reused),
+                           "failed_runs": each[3].failed} for each in sizing.searches],
+               "arguments": argv if argv is not None else sys.argv[1:]}
     (out / "summary.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
     if sizing.calibration:
         write_calibration(out / "calibration.json", sizing.calibration,
