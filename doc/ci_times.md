@@ -1,6 +1,39 @@
 # CI step times
 
-CI runs on the machine where the work is done, which has 8 cores today. The whole `.ci/run` of commit 1239142 on a
+CI runs on the machine where the work is done, which has 8 cores today (AMD EPYC of the first generation at 2.0 GHz
+under KVM). The whole `.ci/run` of commit 91d5072 on a fresh clone (a copy of shared beside it, an empty HOME,
+CI=true, all 8 cores, with nothing beside it but commands of a few seconds, on 2026-12-25) took 53 min 35 s of wall
+time and ended in SIGNOFF OPEN, exit 0, with none of its 420 runs at the transient operating point. This machine is
+about three times slower than the one of the runs below: one integrator run on the extracted netlist took 108 s of
+analysis on one core with six others busy, where 45 to 48 s were read before, and the device tables took 572 s
+against 117 s. From this commit on, `make test` builds the netlist, benches and layout first and then runs sign-off
+beside the device tables and the unit tests, which take one to eight cores while sign-off's serial steps (LVS,
+extraction, the fault copies' builds) leave cores idle. The steps' own times below add up to 81 minutes, though
+each ran slower for sharing the cores. The sign-off decks are the same as those of 1239142 below.
+
+No 2-core run of this commit is on record. A 2-core run of 7ff6feb (`taskset -c 0,1`, the other six cores busy
+with a finalist's sign-off run) took 1033 s for the device tables alone and was stopped in its unit tests, since
+at that pace it would have run for more than two hours.
+
+| step | seconds |
+|---|---|
+| netlist, benches, layout and LEF | 12 |
+| device tables (8 workers, beside sign-off) | 572 |
+| unit tests (958 passed, 3 listed misses; beside sign-off) | 1173 |
+| `signoff run signoff/miller_opamp.toml` | 3131 |
+| of which spec (31 rows, 30 passed) | 2154 |
+| of which faults (4 planted copies; ports_swapped, miller_quarter and tail_halved caught, pair_width_halved a listed miss) | 976 |
+| whole `make test` | 3195 |
+
+The slowest run of each bench: ac 42 s, loop 56 s, noise 62 s, startup 135 s, cmfb 145 s and integrator 338 s (ss,
+3.0 V, -40 C) on the clean design; 103 s for the loop bench of the miller_quarter copy.
+
+One finalist's extracted judgement (`signoff run --only spec` in its own folder, 336 runs) took 37 min 52 s of wall
+time and 199 min of processor time on 6 cores of this machine, for the landed design.
+
+## Earlier runs on a faster machine
+
+The whole `.ci/run` of commit 1239142 on a
 fresh clone (a copy of shared beside it, an empty HOME, CI=true, all 8 cores, with nothing beside it but commands of
 a few seconds, on 2026-12-25) took 26 min 16 s of wall time and ended in SIGNOFF OPEN, exit 0, with none of its 420 runs at the
 transient operating point. Against 2f3c4b6 below, the unit tests hold the search, its shifts and the settling
