@@ -859,6 +859,27 @@ Found at review
        conditions, a change of the circuit; part 3's finalists would also measure how far the shifts of one
        layout carry to another.
      - ``doc/sizing_runs.md`` (each run's figures beside the landed design's) and ``doc/pareto.csv``.
+   * - R33
+     - serious
+     - The first sizing with finalists (``make size SEED=1`` at commit ca23142, default budget) found none that
+       meets every row after extraction with its margin. Its search (1,893 runs, 2 generations, 13 designs
+       judged in full) gave the landed design as the least violating and, as the second finalist of another
+       pair width, candidate 23 (pair 160 um at 0.73 um, tail 420 uA, Cc 0.98 pF, Cs 0.5 pF). Sign-off's
+       extracted judgement (336 runs each, 38 and 32 min on this machine) reads for the landed design settling
+       0.174 % at ss, 3.0 V, 85 C, 55.3 deg, 68.2 dB and 1.837 mA, short of the aims of settling, phase margin,
+       gain and current; candidate 23 settles to 0.024 % but reads 46.2 deg, 61.9 dB, 2.62 mA and a
+       common-mode phase margin of 24.3 deg against 45 deg. The estimate followed the extraction on both pair
+       widths: gain within 0.16 dB, GBW 4 to 6 % under, noise and current within 2 %, the phase margin 0.8 deg
+       and 5.1 deg under. The calibration read extracted over estimated capacitance 0.79 to 0.98 and resistance
+       1.23 to 2.35 on the critical nets; the two finalists agreed on a saturation-margin shift of 22 mV and
+       on none for settling (k 1.110 and 1.007).
+     - Not fixed. The calibration and the agreed shifts are committed for the next sizing
+       (``designs/miller_opamp.calibration.json``, ``designs/miller_opamp.shifts.toml``, reproduced by a
+       resumed run of edba184 from the store). The sizing stops with finding 21's error and the design file
+       stays the hand first sizing's. This is the first of the three recorded sizings that the settling row
+       needs before it may stand as out of reach; the lever after them is the change of circuit of R32.
+     - ``doc/sizing_runs.md`` (each finalist's worst figure of every row on the schematic and after
+       extraction, the calibration and the shifts) and ``doc/pareto.png``.
 
 Attempts at the settling row, each judged by ``hibit.runner`` runs of the integrator, ac and loop benches on the
 schematic at the 28 conditions (2026-12-23), unless the row says extracted:
