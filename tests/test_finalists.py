@@ -9,6 +9,7 @@ import pytest
 
 from hibit import ROOT, design as design_file, wiring
 from hibit.optimise import finalists, search, shifts, sizing, store as store_module
+from test_search import FAST_NAMES, good
 
 ROWS = finalists.load_rows()
 ROW = {row.name: row for row in ROWS}
@@ -17,14 +18,6 @@ STUB = ROOT / "tests" / "cases" / "stub_ngspice.py"
 
 def key_of(condition, vicm):
     return f"{condition.name} vicm={vicm:g}"
-
-
-def good(row):
-    if row.low is not None and row.high is not None:
-        return (row.low + row.high) / 2
-    if row.low is not None:
-        return row.low * 1.2 if row.low > 0 else row.low + 1.0
-    return row.high * 0.5
 
 
 def table(value_of=good, rows=ROWS):
@@ -257,8 +250,6 @@ def test_a_garbled_sizing_budget_fails():
 # an empty finalist set
 
 def test_a_sizing_with_no_finalist_fails_naming_it_and_leaves_the_design_file(tmp_path, seeded):
-    from test_search import FAST_NAMES
-
     seeded(tmp_path / "store")
     design_out = tmp_path / "miller_opamp.json"
     design_out.write_text("left as it is\n")

@@ -523,28 +523,40 @@ def parse_budget(text):
     return limits
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="hibit search")
+def add_arguments(parser, out):
+    """The options that the search and the sizing share."""
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--budget", default="", help="runs by role, e.g. screening=450,full=950,settling=480,guesses=120")
     parser.add_argument("--population", type=int, default=8)
     parser.add_argument("--offspring", type=int, default=8)
     parser.add_argument("--initial", type=int, default=16, help="the first sample, of which the population is chosen")
     parser.add_argument("--workers", type=int, default=None)
-    parser.add_argument("--scheduler", default=None, help="address of a dask.distributed scheduler")
     parser.add_argument("--store", default=str(store_module.FOLDER))
-    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--out", default=str(out))
     parser.add_argument("--pareto", default=str(PARETO), help="where the front goes too; empty for nowhere")
     parser.add_argument("--shifts", default=str(shifts_module.TABLE))
     parser.add_argument("--command", default="ngspice", help="the simulator, split on spaces")
     parser.add_argument("--parsers", default="", help="fast=NAMES;integrator=NAMES in place of the benches' readers")
     parser.add_argument("--no-guesses", action="store_true", help="leave out the inner-node guesses")
-    args = parser.parse_args(argv)
-    started = time.monotonic()
+
+
+def progress_line():
+    """A progress printer that rewrites one terminal line, or prints a line each time where stderr is no terminal."""
     tty = sys.stderr.isatty()
 
     def progress(text, final=False):
         print(("\r" if tty else "") + text + ("" if tty and not final else "\n"), end="", file=sys.stderr, flush=True)
+
+    return progress
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="hibit search")
+    add_arguments(parser, OUT)
+    parser.add_argument("--budget", default="", help="runs by role, e.g. screening=450,full=950,settling=480,guesses=120")
+    parser.add_argument("--scheduler", default=None, help="address of a dask.distributed scheduler")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    progress = progress_line()
 
     try:
         limits = parse_budget(args.budget)

@@ -324,28 +324,14 @@ def provenance(sizing, chosen, seed, commit, seconds, workers):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hibit.optimise.sizing")
-    parser.add_argument("--seed", type=int, default=1)
+    search_module.add_arguments(parser, OUT)
     parser.add_argument("--budget", default="", help="runs by role, e.g. screening=450,full=950,extraction=672")
     parser.add_argument("--finalists", type=int, default=FINALISTS, help="finalists a round")
-    parser.add_argument("--population", type=int, default=POPULATION)
-    parser.add_argument("--offspring", type=int, default=8)
-    parser.add_argument("--initial", type=int, default=16, help="the first sample, of which the population is chosen")
-    parser.add_argument("--workers", type=int, default=None)
-    parser.add_argument("--store", default=str(store_module.FOLDER))
-    parser.add_argument("--out", default=str(OUT))
-    parser.add_argument("--shifts", default=str(shifts_module.TABLE))
     parser.add_argument("--calibration", default=str(CALIBRATION))
     parser.add_argument("--design-out", default=str(design_file.PATH))
-    parser.add_argument("--pareto", default=str(search_module.PARETO))
-    parser.add_argument("--command", default="ngspice", help="the simulator of the search, split on spaces")
-    parser.add_argument("--parsers", default="", help="fast=NAMES;integrator=NAMES in place of the benches' readers")
-    parser.add_argument("--no-guesses", action="store_true", help="leave out the inner-node guesses")
     args = parser.parse_args(argv)
     started = time.monotonic()
-    tty = sys.stderr.isatty()
-
-    def progress(text, final=False):
-        print(("\r" if tty else "") + text + ("" if tty and not final else "\n"), end="", file=sys.stderr, flush=True)
+    progress = search_module.progress_line()
 
     try:
         search_limits, final_limits = parse_budget(args.budget)
