@@ -880,6 +880,22 @@ Found at review
        needs before it may stand as out of reach; the lever after them is the change of circuit of R32.
      - ``doc/sizing_runs.md`` (each finalist's worst figure of every row on the schematic and after
        extraction, the calibration and the shifts) and ``doc/pareto.png``.
+   * - R34
+     - serious
+     - The second recorded sizing (``make size SEED=2`` at commit 397371b, default budget, with R33's
+       calibration and shifts) found no finalist either. Its search (1,853 runs of the budget, one generation,
+       13 designs judged in full) again gave the landed design as the least violating, and candidate 21 (pair
+       200 um at 1.03 um, tail 298 uA, Cs 1.05 pF) as the second. After extraction candidate 21 reads 58.2 deg
+       of phase margin where the landed design reads 55.3 deg, but settles to 0.212 % at ss, 3.0 V, 85 C,
+       draws 1.836 mA and holds 44.0 mV of saturation margin at vicm 1.2 V (ss_lowrc, 3.0 V, -40 C) against
+       the row's 50 mV. The two finalists agreed on shifts of gain (0.16 dB), common-mode phase margin
+       (3.95 deg), integrator step (0.77 mV), current (1.9 %) and saturation margin (21.8 mV), and again not on
+       settling (k 1.103 and 1.219).
+     - Not fixed. Its calibration and agreed shifts replace R33's for the next sizing; they were measured
+       against the judgement with the new calibration, so some are smaller than R33's. Two of the three
+       recorded sizings that the settling row needs are done; both show the trade of R32 between the phase
+       margin at the fast corners and settling at ss, 85 C.
+     - ``doc/sizing_runs.md`` and ``doc/pareto.png``.
 
 Attempts at the settling row, each judged by ``hibit.runner`` runs of the integrator, ac and loop benches on the
 schematic at the 28 conditions (2026-12-23), unless the row says extracted:

@@ -259,3 +259,58 @@ Round 1's calibration, extracted over estimated capacitance and resistance of ea
 | round1_candidate23 | 0.791, 2.35 | 0.789, 2.34 | 0.864, 1.82 | 0.867, 1.81 | 0.938, 1.23 | 0.96, 1.23 | 0.956, 1.44 | 0.978, 1.23 |
 
 Shifts that two finalists of different pair width agree on in round 1: gbw factor 1, gbw_icm factor 1, input_noise factor 1, input_noise_icm factor 1, integrator_cm_error offset 0, operating_current_ac offset 0, operating_current_ac_icm offset 0, operating_current_loop offset 0, operating_current_loop_icm offset 0, operating_current_noise offset 0, operating_current_noise_icm offset 0, phase_margin offset 0, phase_margin_icm offset 0, saturation_margin offset 22.335, saturation_margin_icm offset 21.571, servo_operating_point offset 0.0566, servo_operating_point_icm offset 0.0582.
+
+## The sizing of commit 397371b, seed 2
+
+`python -m hibit.optimise.sizing --seed 2` on 8 workers: 1 round, 1871.1 s of wall time. It stopped because the extraction budget cannot pay for another finalist.
+
+- budget by role (the search's roles each round): screening 450, full 950, settling 480, guesses 120, extraction 672, refinement 400, final_check 1008
+- runs used by role: guesses 96, full 862, settling 461, screening 434, extraction 672
+- search of round 1: 1 generations, 32 candidates, 13 judged in full, a front of 1, none feasible on the schematic; 1735 ngspice runs made, 451 taken from the store, 0 failed; stopped because the budget cannot screen another offspring
+- finalist round1_candidate1 (landed design, pair 240 um): 336 sign-off runs in 2272 s; misses dc_gain, phase_margin, supply_current, settling, dc_gain_icm, phase_margin_icm
+- finalist round1_candidate21 (offspring, pair 200 um): 336 sign-off runs in 1435.3 s; misses phase_margin, supply_current, settling, saturation_margin_icm, dc_gain_icm, phase_margin_icm
+- outcome: no finalist meets every row after extraction, so the design file was left as it was
+
+Each row's worst figure of each finalist at its worst condition, on the schematic with the wiring estimate (the search's judgement) and after extraction (sign-off's `--only spec` run in the finalist's folder). A figure in bold misses the aim of the plan's margin.
+
+| row | round1_candidate1 schematic | round1_candidate1 extracted | round1_candidate21 schematic | round1_candidate21 extracted |
+|---|---|---|---|---|
+| dc_gain | **68.34 (ss_lowrc_3.6V_85C, vicm 0.9)** | **68.19 (ss_lowrc_3.6V_85C, vicm 0.9)** | 69.93 (ss_lowrc_3.6V_85C, vicm 0.9) | 69.78 (ss_lowrc_3.6V_85C, vicm 0.9) |
+| gbw | 152.7 (ff_highrc_3V_85C, vicm 0.9) | 156.9 (ff_highrc_3V_85C, vicm 0.9) | 133.5 (ff_highrc_3V_85C, vicm 0.9) | 140.8 (ff_highrc_3V_85C, vicm 0.9) |
+| phase_margin | **53.22 (ff_3.6V_-40C, vicm 0.9)** | **55.32 (ff_3.6V_-40C, vicm 0.9)** | **54.93 (ff_3.6V_-40C, vicm 0.9)** | **58.2 (ff_3.6V_85C, vicm 0.9)** |
+| input_noise | 8.075 (ss_3V_85C, vicm 0.9) | 7.943 (ss_3V_85C, vicm 0.9) | 8.588 (ss_3V_85C, vicm 0.9) | 8.459 (ss_3V_85C, vicm 0.9) |
+| supply_current | **1.804 (ss_lowrc_3.6V_85C, vicm 0.9)** | **1.837 (ss_lowrc_3.6V_-40C, vicm 0.9)** | **1.805 (ss_lowrc_3.6V_85C, vicm 0.9)** | **1.836 (ss_lowrc_3.6V_-40C, vicm 0.9)** |
+| settling | **0.1503 (ff_highrc_3.6V_85C, vicm 0.9)** | **0.1742 (ss_3V_85C, vicm 0.9)** | **0.1415 (ff_highrc_3.6V_85C, vicm 0.9)** | **0.2123 (ss_3V_85C, vicm 0.9)** |
+| servo_operating_point | -2.182 (sf_3V_85C, vicm 0.9) | -2.237 (sf_3V_85C, vicm 0.9) | -2.17 (sf_3V_85C, vicm 0.9) | -2.229 (sf_3V_85C, vicm 0.9) |
+| servo_operating_point_icm | -2.195 (sf_3V_85C, vicm 0.6) | -2.252 (sf_3V_85C, vicm 0.6) | -2.183 (sf_3V_85C, vicm 0.6) | -2.244 (sf_3V_85C, vicm 0.6) |
+| saturation_margin | 311.6 (ss_lowrc_3V_-40C, vicm 0.9) | 294.4 (ss_lowrc_3V_-40C, vicm 0.9) | 280.9 (sf_3.6V_85C, vicm 0.9) | 259.1 (sf_3.6V_85C, vicm 0.9) |
+| saturation_margin_icm | 77.64 (ss_lowrc_3V_-40C, vicm 1.2) | 60.92 (ss_lowrc_3V_-40C, vicm 1.2) | **60.53 (ss_lowrc_3V_-40C, vicm 1.2)** | **43.99 (ss_lowrc_3V_-40C, vicm 1.2)** |
+| dc_gain_icm | **66.81 (ss_lowrc_3.6V_85C, vicm 0.6)** | **66.66 (ss_lowrc_3.6V_85C, vicm 0.6)** | **68.73 (ss_lowrc_3.6V_85C, vicm 0.6)** | **68.58 (ss_lowrc_3.6V_85C, vicm 0.6)** |
+| gbw_icm | 151.5 (ff_highrc_3V_85C, vicm 1.2) | 155.8 (ff_highrc_3V_85C, vicm 1.2) | 132.7 (ff_highrc_3V_85C, vicm 1.2) | 140.1 (ff_highrc_3V_85C, vicm 1.2) |
+| phase_margin_icm | **53.24 (ff_3.6V_-40C, vicm 1.2)** | **55.35 (ff_3.6V_-40C, vicm 1.2)** | **54.95 (ff_3.6V_-40C, vicm 0.6)** | **58.19 (ff_3.6V_85C, vicm 1.2)** |
+| input_noise_icm | 8.087 (ss_3V_85C, vicm 1.2) | 7.955 (ss_3V_85C, vicm 0.6) | 8.607 (ss_3V_85C, vicm 0.6) | 8.479 (ss_3V_85C, vicm 0.6) |
+| cm_phase_margin | 57.52 (ff_3V_-40C, vicm 0.9) | 53.57 (ff_3V_-40C, vicm 0.9) | 58.88 (ff_3V_-40C, vicm 0.9) | 55.63 (ff_3V_-40C, vicm 0.9) |
+| startup_current | - | 1.16 (ff_highrc_3V_85C, vicm 0.9) | - | 1.16 (ff_highrc_3V_85C, vicm 0.9) |
+| startup_settled | - | -0.0005687 (sf_3.6V_-40C, vicm 0.9) | - | -0.0005697 (sf_3.6V_-40C, vicm 0.9) |
+| startup_cm_error | - | -11.21 (ss_lowrc_3V_85C, vicm 0.9) | - | -13.08 (ss_lowrc_3V_85C, vicm 0.9) |
+| cm_settling | - | 229.4 (ss_3V_85C, vicm 0.9) | - | 226.2 (ss_3V_85C, vicm 0.9) |
+| cm_error | - | -11.76 (ss_lowrc_3V_85C, vicm 0.9) | - | -13.61 (ss_lowrc_3V_85C, vicm 0.9) |
+| cm_error_held | - | -18.4 (fs_3V_85C, vicm 0.9) | - | -19.75 (fs_3V_85C, vicm 0.9) |
+| integrator_step | -491.7 (ff_3.6V_-40C, vicm 0.9) | -490.9 (ff_3.6V_-40C, vicm 0.9) | -492.3 (ff_3.6V_-40C, vicm 0.9) | -491.5 (ss_lowrc_3.6V_-40C, vicm 0.9) |
+| integrator_final | 0.0007455 (sf_3V_85C, vicm 0.9) | 0.0009946 (ss_lowrc_3V_85C, vicm 0.9) | 0.001092 (fs_3.6V_85C, vicm 0.9) | 0.0003504 (tt_3V_85C, vicm 0.9) |
+| integrator_cm_error | 16.88 (ss_lowrc_3.6V_-40C, vicm 0.9) | -13.54 (ss_lowrc_3V_85C, vicm 0.9) | 16.74 (ss_lowrc_3.6V_-40C, vicm 0.9) | -15.21 (ss_lowrc_3V_85C, vicm 0.9) |
+| operating_current_ac | 1.141 (ff_highrc_3V_85C, vicm 0.9) | 1.156 (ff_highrc_3V_85C, vicm 0.9) | 1.142 (ff_highrc_3V_85C, vicm 0.9) | 1.155 (ff_highrc_3V_85C, vicm 0.9) |
+| operating_current_ac_icm | 1.138 (ff_highrc_3V_85C, vicm 1.2) | 1.153 (ff_highrc_3V_85C, vicm 1.2) | 1.139 (ff_highrc_3V_85C, vicm 1.2) | 1.152 (ff_highrc_3V_85C, vicm 1.2) |
+| operating_current_loop | 1.141 (ff_highrc_3V_85C, vicm 0.9) | 1.156 (ff_highrc_3V_85C, vicm 0.9) | 1.142 (ff_highrc_3V_85C, vicm 0.9) | 1.155 (ff_highrc_3V_85C, vicm 0.9) |
+| operating_current_loop_icm | 1.138 (ff_highrc_3V_85C, vicm 1.2) | 1.153 (ff_highrc_3V_85C, vicm 1.2) | 1.139 (ff_highrc_3V_85C, vicm 1.2) | 1.152 (ff_highrc_3V_85C, vicm 1.2) |
+| operating_current_noise | 1.141 (ff_highrc_3V_85C, vicm 0.9) | 1.156 (ff_highrc_3V_85C, vicm 0.9) | 1.142 (ff_highrc_3V_85C, vicm 0.9) | 1.155 (ff_highrc_3V_85C, vicm 0.9) |
+| operating_current_noise_icm | 1.138 (ff_highrc_3V_85C, vicm 1.2) | 1.153 (ff_highrc_3V_85C, vicm 1.2) | 1.139 (ff_highrc_3V_85C, vicm 1.2) | 1.152 (ff_highrc_3V_85C, vicm 1.2) |
+
+Round 1's calibration, extracted over estimated capacitance and resistance of each critical net:
+
+| finalist | inp | inn | x1 | x2 | z1 | z2 | outp | outn |
+|---|---|---|---|---|---|---|---|---|
+| round1_candidate1 | 0.874, 1.75 | 0.873, 1.74 | 0.908, 1.47 | 0.912, 1.54 | 0.97, 1.53 | 0.977, 1.54 | 0.973, 1.43 | 0.983, 1.36 |
+| round1_candidate21 | 0.873, 1.82 | 0.874, 1.81 | 0.923, 1.76 | 0.925, 1.81 | 0.956, 1.3 | 0.963, 1.31 | 0.956, 1.3 | 0.988, 1.22 |
+
+Shifts that two finalists of different pair width agree on in round 1: cm_phase_margin offset 3.9522, dc_gain offset 0.1562, dc_gain_icm offset 0.1551, gbw factor 1, gbw_icm factor 1, input_noise factor 1, input_noise_icm factor 1, integrator_cm_error offset 0, integrator_step offset 0.7743, operating_current_ac offset 0, operating_current_ac_icm offset 0, operating_current_loop offset 0, operating_current_loop_icm offset 0, operating_current_noise offset 0, operating_current_noise_icm offset 0, phase_margin offset 0, phase_margin_icm offset 0, saturation_margin offset 21.824, saturation_margin_icm offset 16.716, servo_operating_point offset 0.0591, servo_operating_point_icm offset 0.0607, supply_current factor 1.0187.
