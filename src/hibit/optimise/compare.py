@@ -362,7 +362,8 @@ def render_sizing(summary):
              ", ".join(f"{role} {count}" for role, count in budget.items()),
              "- runs used by role: " + (", ".join(f"{role} {count}" for role, count in used.items()) or "none")]
     for index, each in enumerate(summary["search"], 1):
-        lines.append(f"- search of round {index}: {each['generations']} generations, {each['candidates']} "
+        lines.append(f"- search of round {index}: {each['generations']} generation"
+                     f"{'s' if each['generations'] != 1 else ''} after the first population, {each['candidates']} "
                      f"candidates, {each['fully_judged']} judged in full, a front of {each['front']}, "
                      f"{'a feasible point' if each['feasible'] else 'none feasible'} on the schematic; "
                      f"{sum(each['ngspice_runs'].values())} ngspice runs made, "

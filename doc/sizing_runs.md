@@ -211,7 +211,7 @@ A figure in bold misses its aim.
 
 - budget by role (the search's roles each round): screening 450, full 950, settling 480, guesses 120, extraction 672, refinement 400, final_check 1008
 - runs used by role: guesses 120, full 903, settling 470, screening 400, extraction 672
-- search of round 1: 2 generations, 40 candidates, 13 judged in full, a front of 1, none feasible on the schematic; 1893 ngspice runs made, 282 taken from the store, 14 failed; stopped because the budget cannot screen another offspring
+- search of round 1: 2 generations after the first population, 40 candidates, 13 judged in full, a front of 1, none feasible on the schematic; 1893 ngspice runs made, 282 taken from the store, 14 failed; stopped because the budget cannot screen another offspring
 - finalist round1_candidate1 (landed design, pair 240 um): 336 sign-off runs in 2272 s; misses dc_gain, phase_margin, supply_current, settling, dc_gain_icm, phase_margin_icm
 - finalist round1_candidate23 (offspring, pair 160 um): 336 sign-off runs in 1900 s; misses dc_gain, phase_margin, supply_current, dc_gain_icm, phase_margin_icm, cm_phase_margin, cm_error_held, integrator_step
 - outcome: no finalist meets every row after extraction, so the design file was left as it was
@@ -266,7 +266,7 @@ Shifts that two finalists of different pair width agree on in round 1: gbw facto
 
 - budget by role (the search's roles each round): screening 450, full 950, settling 480, guesses 120, extraction 672, refinement 400, final_check 1008
 - runs used by role: guesses 96, full 862, settling 461, screening 434, extraction 672
-- search of round 1: 1 generations, 32 candidates, 13 judged in full, a front of 1, none feasible on the schematic; 1735 ngspice runs made, 451 taken from the store, 0 failed; stopped because the budget cannot screen another offspring
+- search of round 1: 1 generation after the first population, 32 candidates, 13 judged in full, a front of 1, none feasible on the schematic; 1735 ngspice runs made, 451 taken from the store, 0 failed; stopped because the budget cannot screen another offspring
 - finalist round1_candidate1 (landed design, pair 240 um): 336 sign-off runs in 2272 s; misses dc_gain, phase_margin, supply_current, settling, dc_gain_icm, phase_margin_icm
 - finalist round1_candidate21 (offspring, pair 200 um): 336 sign-off runs in 1435.3 s; misses phase_margin, supply_current, settling, saturation_margin_icm, dc_gain_icm, phase_margin_icm
 - outcome: no finalist meets every row after extraction, so the design file was left as it was
