@@ -1,8 +1,27 @@
 # CI step times
 
 CI runs on the machine where the work is done, which has 8 cores today (AMD EPYC of the first generation at 2.0 GHz
-under KVM). The whole `.ci/run` of commit 91d5072 on a fresh clone (a copy of shared beside it, an empty HOME,
-CI=true, all 8 cores, with nothing beside it but commands of a few seconds, on 2026-12-25) took 53 min 35 s of wall
+under KVM). The whole `.ci/run` of commit 0d38766 on a fresh clone (a copy of shared beside it, an empty HOME,
+CI=true, all 8 cores, with nothing beside it but commands of a few seconds, on 2026-12-25) took 46 min 34 s of wall
+time and ended in SIGNOFF OPEN, exit 0, with none of its 420 runs at the transient operating point. Against 91d5072
+below, the unit tests hold the finalists, the sizing, the refinement and the sizing records (961 passed, 3 listed
+misses); the sign-off decks are the same. The same steps took 7 minutes less than in that run, so the machine's
+pace varies by that much from run to run.
+
+| step | seconds |
+|---|---|
+| netlist, benches, layout and LEF | 13 |
+| device tables (8 workers, beside sign-off) | 444 |
+| unit tests (961 passed, 3 listed misses; beside sign-off) | 916 |
+| `signoff run signoff/miller_opamp.toml` | 2728 |
+| of which spec (31 rows, 30 passed) | 1787 |
+| of which faults (4 planted copies; ports_swapped, miller_quarter and tail_halved caught, pair_width_halved a listed miss) | 939 |
+| whole `make test` | 2794 |
+
+The slowest run of each bench: ac 44 s, loop 47 s, noise 52 s, startup 116 s, cmfb 134 s and integrator 257 s (ss,
+3.0 V, -40 C) on the clean design; 108 s for the loop bench of the miller_quarter copy.
+
+The whole `.ci/run` of commit 91d5072 on a fresh clone, run the same way on the same day, took 53 min 35 s of wall
 time and ended in SIGNOFF OPEN, exit 0, with none of its 420 runs at the transient operating point. This machine is
 about three times slower than the one of the runs below: one integrator run on the extracted netlist took 108 s of
 analysis on one core with six others busy, where 45 to 48 s were read before, and the device tables took 572 s
@@ -11,7 +30,7 @@ beside the device tables and the unit tests, which take one to eight cores while
 extraction, the fault copies' builds) leave cores idle. The steps' own times below add up to 81 minutes, though
 each ran slower for sharing the cores. The sign-off decks are the same as those of 1239142 below.
 
-No 2-core run of this commit is on record. A 2-core run of 7ff6feb (`taskset -c 0,1`, the other six cores busy
+No 2-core run of 91d5072 or 0d38766 is on record. A 2-core run of 7ff6feb (`taskset -c 0,1`, the other six cores busy
 with a finalist's sign-off run) took 1033 s for the device tables alone and was stopped in its unit tests, since
 at that pace it would have run for more than two hours.
 
