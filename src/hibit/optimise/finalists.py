@@ -162,8 +162,7 @@ class Finalist:
         return self.error is None and all(outcome.violation <= 0 for outcome in self.outcomes.values())
 
     def current(self):
-        outcome = self.outcomes.get("supply_current")
-        return math.inf if outcome is None or outcome.violation == math.inf else outcome.worst
+        return worst_current(self.outcomes)
 
     def missed(self):
         """{row: [(condition name, vicm, figure)]} of every place where a row misses its aim."""
@@ -175,23 +174,25 @@ class Finalist:
         return found
 
     def values(self):
-        """{row: {'condition vicm=v': figure}}, the form of the wired judgement's summary."""
-        return {name: {f"{condition.name} vicm={vicm:g}": value for (condition, vicm), value in outcome.values.items()}
-                for name, outcome in self.outcomes.items()}
+        return values_of(self.outcomes)
+
+
+def values_of(outcomes):
+    """{row: {'condition vicm=v': figure}} of outcomes, the form of sign-off's values read by compare."""
+    return {name: {f"{condition.name} vicm={vicm:g}": value for (condition, vicm), value in outcome.values.items()}
+            for name, outcome in outcomes.items()}
+
+
+def worst_current(outcomes):
+    outcome = outcomes.get("supply_current")
+    return math.inf if outcome is None or outcome.violation == math.inf else outcome.worst
 
 
 def judge(rows, table, design_vicm):
     """{row: Outcome} of sign-off's extracted values: each row's worst over all of its places. A place with no
     value counts as a failed run, so a missing figure never drops out."""
-    outcomes = {}
-    for row in rows:
-        found = table.get(row.name, {})
-        values = {}
-        for condition, vicm in row.places(design_vicm):
-            value = found.get(f"{condition.name} vicm={vicm:g}")
-            values[condition, vicm] = value if value is not None and math.isfinite(value) else None
-        outcomes[row.name] = judge_module.worst_of(row, values)
-    return outcomes
+    return judge_at(rows, table, [(row.name, condition, vicm) for row in rows
+                                  for condition, vicm in row.places(design_vicm)])
 
 
 def failed(rows, design, name, error):
@@ -354,11 +355,9 @@ def evaluation(outcomes, runs):
     """The refinement's Evaluation of outcomes: the worst current, the largest violation, each row's worst place."""
     from .refine import Evaluation
 
-    current = outcomes.get("supply_current")
-    worst_current = math.inf if current is None or current.violation == math.inf else current.worst
     violation = max((outcome.violation for outcome in outcomes.values()), default=math.inf)
     places = frozenset((name, *outcome.at) for name, outcome in outcomes.items() if outcome.at[0] is not None)
-    return Evaluation(worst_current, violation, places, runs)
+    return Evaluation(worst_current(outcomes), violation, places, runs)
 
 
 class Places:
@@ -371,12 +370,12 @@ class Places:
         self.runs = 0
 
     def evaluate(self, design, places):
-        name = "trial_" + key(design, self.finalists.config, self.finalists.command)[9:21]
-        folder = self.finalists.folder / name
+        design_key = key(design, self.finalists.config, self.finalists.command)
+        folder = self.finalists.folder / f"trial_{design_key[9:21]}"
         table, runs = {}, 0
         for bench, condition in sorted({(self.rows[row].bench, condition) for row, condition, _ in places},
                                        key=lambda pair: (pair[0], pair[1].name)):
-            entry_key = f"sim_{key(design, self.finalists.config, self.finalists.command)}_{bench}_{condition.name}"
+            entry_key = f"sim_{design_key}_{bench}_{condition.name}"
             entry = self.finalists.store.get(entry_key)
             if entry is None:
                 entry = self._simulate(design, folder, bench, condition)
