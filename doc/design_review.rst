@@ -896,6 +896,12 @@ Found at review
        recorded sizings that the settling row needs are done; both show the trade of R32 between the phase
        margin at the fast corners and settling at ss, 85 C.
      - ``doc/sizing_runs.md`` and ``doc/pareto.png``.
+   * - R35
+     - moderate
+     - Figures quoted without method and load: Middlebrook's loop gain reads 53.84 deg at ff, 3.6 V, -40 C;
+       a fixed 0.6 pF integrator load, 0.241 % settling at ss, 3.0 V, 85 C.
+     - The README names both.
+     - ``signoff sim`` at a46e8be.
 
 Attempts at the settling row, each judged by ``hibit.runner`` runs of the integrator, ac and loop benches on the
 schematic at the 28 conditions (2026-12-23), unless the row says extracted:

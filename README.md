@@ -47,9 +47,10 @@ charge, both drawn as cap_mim_m3_1 squares from the design file. The switches ar
 kit's 5 V devices (20/0.5 um n and p), clocked at 32 MHz by non-overlapping ph1 (integrating) and ph2
 (sampling) at the supply. The block's own CMFB runs on the same clocks and shares its charge with the outputs
 in the sampling phase. Each output carries the second integrator's sampling capacitor and the comparators'
-inputs, 0.6 pF. The run starts from the servo's operating point, with the CMFB held where its own loop
-settles, runs four clock cycles, applies a 1 V differential step in the last sampling phase, and then holds
-the integrating phase for 100 ns.
+inputs, 0.6 pF at the typical corner, drawn as a cap_mim_m3_1 square that follows the capacitor corner: larger
+at ss and ff_highrc (high capacitance), smaller at ff and ss_lowrc. The run starts from the servo's operating
+point, with the CMFB held where its own loop settles, runs four clock cycles, applies a 1 V differential step
+in the last sampling phase, and then holds the integrating phase for 100 ns.
 
 | figure | meaning |
 |---|---|
@@ -84,6 +85,14 @@ from the waveforms beside the deck's own measures.
   the port, m6's drains and the Miller capacitors cost phase margin after extraction. With them, a pmos unit
   of 22 um and Miller capacitors of 24.25 um a side, the loop phase margin reads 55.32 deg at its worst (ff,
   3.6 V, -40 C) and settling 0.174 % (ss, 3.0 V, 85 C; two conditions over 0.1 %, on `signoff/pending`).
+  The phase margin is read from Tian's loop gain, with a probe in each feedback branch driven in antiphase,
+  ph1 held high and 2 pF a side. Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), reads it lower
+  on this circuit: 53.84 deg at ff, 3.6 V, -40 C, under the specification's 55 deg, from the same two sweeps of
+  the loop deck of `signoff sim` at a46e8be. The break carries reverse transmission, through each input's
+  gate-drain capacitance and the Miller path to the opposite output, and the two methods count it differently.
+  The settling figures hold with the integrator's output load drawn as MIM squares that follow the capacitor
+  corner. With a fixed 0.6 pF in their place the miss at ss, 85 C is larger: 0.241 % at 3.0 V and 0.208 % at
+  3.6 V, from the integrator decks of `signoff sim` at a46e8be run again with the two squares replaced.
 
 ## Design equations
 
