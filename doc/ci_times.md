@@ -1,7 +1,46 @@
 # CI step times
 
 CI runs on the machine where the work is done, which has 8 cores today (AMD EPYC of the first generation at 2.0 GHz
-under KVM). The whole `.ci/run` of commit 0d38766 on a fresh clone (a copy of shared beside it, an empty HOME,
+under KVM). The whole `.ci/run` of commit 6bdd096 on a fresh clone (a copy of shared beside it, an empty HOME,
+CI=true, all 8 cores, with nothing beside it, on 2026-12-26) took 24 min 37 s of wall time and ended in SIGNOFF
+OPEN, exit 0, with none of its 420 runs at the transient operating point. Its code and decks are those of a46e8be
+(6bdd096 changes documents only). The same steps took half the time of the run of 0d38766 below on the same
+machine model, so this machine's pace varies by a factor of about two from day to day; the margin under 60 minutes
+to plan on is that of the slower run.
+
+| step | seconds |
+|---|---|
+| netlist, benches, layout and LEF | 11 |
+| device tables (8 workers, beside sign-off) | 258 |
+| unit tests (961 passed, 3 listed misses; beside sign-off) | 441 |
+| `signoff run signoff/miller_opamp.toml` | 1422 |
+| of which spec (31 rows, 30 passed) | 873 |
+| of which faults (4 planted copies; ports_swapped, miller_quarter and tail_halved caught, pair_width_halved a listed miss) | 549 |
+| whole `make test` | 1476 |
+
+The slowest run of each bench: ac 30 s, loop 34 s, noise 42 s, startup 45 s, cmfb 59 s and integrator 149 s (tt,
+3.0 V, -40 C) on the clean design; 57 s for the loop bench of the miller_quarter copy.
+
+The whole `.ci/run` of the same commit on a fresh clone under `taskset -c 0,1` (2 cores, set up as above, the other
+six cores idle, started after the 8-core run ended) took 75 min 12 s of wall time and ended in SIGNOFF OPEN, exit 0,
+with none of its 420 runs at the transient operating point. That is 15 minutes over the 60 minutes that CI has on the
+machine that runs it; on 2 cores, sign-off's spec step alone took 59 min, since the tables and unit tests took both
+cores for its first 28 minutes.
+
+| step | seconds |
+|---|---|
+| netlist, benches, layout and LEF | 10 |
+| device tables (2 workers, beside sign-off) | 921 |
+| unit tests (961 passed, 3 listed misses; beside sign-off) | 754 |
+| `signoff run signoff/miller_opamp.toml` | 4464 |
+| of which spec (31 rows, 30 passed) | 3538 |
+| of which faults (4 planted copies, as above) | 924 |
+| whole `make test` | 4512 |
+
+The slowest run of each bench: ac 24 s, loop 26 s, noise 43 s, startup 48 s, cmfb 77 s and integrator 195 s (tt,
+3.0 V, -40 C) on the clean design; 126 s for the loop bench of the miller_quarter copy.
+
+The whole `.ci/run` of commit 0d38766 on a fresh clone (a copy of shared beside it, an empty HOME,
 CI=true, all 8 cores, with nothing beside it but commands of a few seconds, on 2026-12-25) took 46 min 34 s of wall
 time and ended in SIGNOFF OPEN, exit 0, with none of its 420 runs at the transient operating point. Against 91d5072
 below, the unit tests hold the finalists, the sizing, the refinement and the sizing records (961 passed, 3 listed
