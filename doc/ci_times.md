@@ -5,8 +5,8 @@ under KVM). The whole `.ci/run` of commit 6bdd096 on a fresh clone (a copy of sh
 CI=true, all 8 cores, with nothing beside it, on 2026-12-26) took 24 min 37 s of wall time and ended in SIGNOFF
 OPEN, exit 0, with none of its 420 runs at the transient operating point. Its code and decks are those of a46e8be
 (6bdd096 changes documents only). The same steps took half the time of the run of 0d38766 below on the same
-machine model, so this machine's pace varies by a factor of about two from day to day; the margin under 60 minutes
-to plan on is that of the slower run.
+machine model, so this machine's pace varied by a factor of about two between the two days; the margin under 60
+minutes to plan on is that of the slower run.
 
 | step | seconds |
 |---|---|
@@ -24,8 +24,8 @@ The slowest run of each bench: ac 30 s, loop 34 s, noise 42 s, startup 45 s, cmf
 The whole `.ci/run` of the same commit on a fresh clone under `taskset -c 0,1` (2 cores, set up as above, the other
 six cores idle, started after the 8-core run ended) took 75 min 12 s of wall time and ended in SIGNOFF OPEN, exit 0,
 with none of its 420 runs at the transient operating point. That is 15 minutes over the 60 minutes that CI has on the
-machine that runs it; on 2 cores, sign-off's spec step alone took 59 min, since the tables and unit tests took both
-cores for its first 28 minutes.
+machine that runs it; on 2 cores, sign-off's spec step alone took 59 min, and the tables and unit tests shared the
+two cores with it for its first 28 minutes.
 
 | step | seconds |
 |---|---|
